@@ -1,0 +1,67 @@
+// Wake sequencer of the LNA, holding fast-charge for a fixed count of clocks.
+`timescale 1ns/1ps
+
+module wake_seq (
+    input  logic       clk,
+    input  logic       en,
+    input  logic [1:0] tsel,
+    output logic       bias_on,
+    output logic       boost,
+    output logic       fc,
+    output logic       mute,
+    output logic       sel_det,
+    output logic       sel_vb,
+    output logic       ready
+);
+
+    // Gray sequence, so each output decodes from one flop and cannot glitch
+    localparam logic [1:0] COUNT_START   = 2'b00;
+    localparam logic [1:0] COUNT_FIRST   = 2'b01;
+    localparam logic [1:0] COUNT_BOOST   = 2'b11;
+    localparam logic [1:0] COUNT_RELEASE = 2'b10;
+
+    logic       enable_latched;
+    logic       gated_clk;
+    logic [1:0] sync;
+    logic [1:0] count;
+
+    // CLOCK GATE
+    always_latch begin
+        if (!clk)
+            enable_latched = en;
+    end
+
+    assign gated_clk = clk & enable_latched;
+
+    // SYNCHRONISER
+    always_ff @(posedge gated_clk or negedge en) begin
+        if (!en)
+            sync <= 2'b00;
+        else
+            sync <= {sync[0], 1'b1};
+    end
+
+    // RELEASE COUNTER
+    always_ff @(posedge gated_clk or negedge en) begin
+        if (!en)
+            count <= COUNT_START;
+        else if (sync[1]) begin
+            case (count)
+                COUNT_START:   count <= COUNT_FIRST;
+                COUNT_FIRST:   count <= COUNT_BOOST;
+                COUNT_BOOST:   count <= COUNT_RELEASE;
+                default:       count <= COUNT_RELEASE;
+            endcase
+        end
+    end
+
+    // OUTPUTS
+    assign bias_on = en;
+    assign boost   = en & ~count[1];
+    assign fc      = en & ~(count[1] & ~count[0]);
+    assign mute    = fc;
+    assign ready   = en & count[1] & ~count[0];
+    assign sel_det = en & (tsel == 2'b01);
+    assign sel_vb  = en & (tsel == 2'b10);
+
+endmodule

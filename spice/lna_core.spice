@@ -1,0 +1,67 @@
+.subckt lna_core inp inn outp outn sp sn vb bias_on fc mute vdd vss
+
+* INPUT DC BLOCKS
+* 4 pF, 16 ohm at 2.44 GHz, absorbed into Lg
+xcin_p1 inp gp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_p2 inp gp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_p3 inp gp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_p4 inp gp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_n1 inn gn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_n2 inn gn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_n3 inn gn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_n4 inn gn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* GATE FEEDS
+* 10 kOhm keeps the feed's noise under 0.1 dB
+xrb_p vb gp vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xrb_n vb gn vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+
+* INPUT PAIR
+* 88 fingers of 3 um, 44 times the reference diode, 2.5 mA near an inversion coefficient of 2.5
+xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=88 m=88
+xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=88 m=88
+
+* EXPLICIT GATE-SOURCE CAPACITANCE
+* lowers wT so that wT*Ls with Ls = 1 nH meets 50 ohm less the coil losses
+xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* CASCODES
+* 64 fingers, two thirds of the input pair, to keep the drain node light
+xm3p outp cg dp vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=64 m=64
+xm3n outn cg dn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=64 m=64
+
+* CASCODE GATE DRIVE
+* cg low with bias_on low keeps both branches off in power-down
+xcgi1n cgb bias_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcgi1p cgb bias_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcgi2n cg cgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcgi2p cg cgb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xccg cg vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* FAST-CHARGE BYPASS
+* shorts each Rb while fc is high so that vb charges the gate nodes directly
+xfci1n fcb fc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfci1p fcb fc vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfci2n fcd fcb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfci2p fcd fcb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfcp vb fcd gp vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfcn vb fcd gn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MUTE
+* a pfet because the outputs sit at vdd; 20 um gives about 60 ohm across the 640 ohm differential tank
+xmui1n muteb mute vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmui1p muteb mute vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmute outp muteb outn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* ESTIMATED WIRE LOADS
+cw_gp gp vss 15f
+cw_gn gn vss 15f
+cw_dp dp vss 20f
+cw_dn dn vss 20f
+cw_sp sp vss 20f
+cw_sn sn vss 20f
+cw_outp outp vss 25f
+cw_outn outn vss 25f
+cw_cg cg vss 10f
+.ends lna_core

@@ -1,0 +1,87 @@
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from tools.iip3meas import available_dbm, common_period, measure_iip3
+from tools.spicedata import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+TWO_TONE = CASES / "generated_two_tone.txt"
+
+
+def dbc(im3, tone):
+    return 20 * math.log10(im3 / tone)
+
+
+# KNOWN ANSWERS
+def test_common_period():
+    assert common_period((2.435e9, 2.445e9, 2.425e9, 2.455e9)) == pytest.approx(200e-9, rel=1e-12)
+    assert common_period((2.40e9, 2.50e9, 2.30e9, 2.60e9)) == pytest.approx(10e-9, rel=1e-12)
+
+
+def test_available_power():
+    # 1 V EMF on 100 ohm gives 1/800 W, 0.97 dBm
+    assert available_dbm(1.0) == pytest.approx(10 * math.log10(1e3 / 800), abs=1e-9)
+    assert available_dbm(2.0) - available_dbm(1.0) == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_equal_products(cases):
+    result = measure_iip3(TWO_TONE, cases.TONE_F1, cases.TONE_F2, cases.TONE_EMF)
+    im3 = dbc(cases.TONE_IM3, cases.TONE_AMPLITUDE)
+    assert result["im3_dbc"] == pytest.approx(im3, abs=0.2)
+    assert result["iip3_dbm"] == pytest.approx(available_dbm(cases.TONE_EMF) - im3 / 2, abs=0.1)
+
+
+@pytest.mark.parametrize("side", (0, 1))
+def test_worse_side_both_orders(cases, side):
+    name = ("low", "high")[side]
+    path = CASES / f"generated_two_tone_{name}_im3_worse.txt"
+    result = measure_iip3(path, cases.WIDE_F1, cases.WIDE_F2, cases.TONE_EMF)
+    im3 = dbc(cases.WIDE_IM3[0], cases.WIDE_AMPLITUDES[side])
+    assert result["im3_dbc"] == pytest.approx(im3, abs=0.2)
+    assert result["iip3_dbm"] == pytest.approx(available_dbm(cases.TONE_EMF) - im3 / 2, abs=0.1)
+
+
+# BAD RECORDS
+def test_record_shorter_than_common_period_fails(cases):
+    path = CASES / "generated_two_tone_low_im3_worse.txt"
+    with pytest.raises(MeasureError, match="shorter than the common period of 200 ns"):
+        measure_iip3(path, cases.TONE_F1, cases.TONE_F2, cases.TONE_EMF)
+
+
+def test_missing_file_fails(cases, tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure_iip3(tmp_path / "absent.txt", cases.TONE_F1, cases.TONE_F2, cases.TONE_EMF)
+
+
+def test_garbled_file_fails(cases, garble, run_tool):
+    path, message = garble(TWO_TONE)
+    with pytest.raises(MeasureError, match=message) as failure:
+        measure_iip3(path, cases.TONE_F1, cases.TONE_F2, cases.TONE_EMF)
+    assert str(path) in str(failure.value)
+    done = run_tool("iip3meas.py", path, "--f1", cases.TONE_F1, "--f2", cases.TONE_F2, "--emf", cases.TONE_EMF)
+    assert done.returncode == 2
+    assert done.stderr.startswith("error: ") and str(path) in done.stderr
+    assert done.stdout == ""
+
+
+# COMMAND LINE
+def test_cli_reads_inside_signoff_dir(cases, run_tool):
+    env = {**os.environ, "SIGNOFF_DIR": str(CASES)}
+    done = run_tool("iip3meas.py", TWO_TONE.name, "--f1", cases.TONE_F1, "--f2", cases.TONE_F2,
+                    "--emf", cases.TONE_EMF, env=env)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert sorted(figures) == ["iip3_dbm", "im3_dbc"]
+    im3 = dbc(cases.TONE_IM3, cases.TONE_AMPLITUDE)
+    assert float(figures["iip3_dbm"]) == pytest.approx(available_dbm(cases.TONE_EMF) - im3 / 2, abs=0.1)
+
+
+def test_cli_missing_file_fails(cases, run_tool, tmp_path):
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+    done = run_tool("iip3meas.py", TWO_TONE.name, "--f1", cases.TONE_F1, "--f2", cases.TONE_F2,
+                    "--emf", cases.TONE_EMF, env=env)
+    assert done.returncode == 2
+    assert done.stderr.startswith("error: ") and str(tmp_path) in done.stderr

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# run as a script, the package sits one level up
+if not __package__:
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools.spicedata import MeasureError, expect_scale, read_wrdata, real_vector  # noqa: E402
+
+# Resample at 256 points per period of the highest frequency, because at 64 the
+# kinks of the linear interpolant alias onto the small IM3 bins by up to 0.5 dB.
+SAMPLES_PER_PERIOD = 256
+SOURCE_OHMS = 100
+
+
+def common_period(frequencies):
+    """Shortest time holding a whole number of periods of every frequency (whole Hz)."""
+    hertz = [round(frequency) for frequency in frequencies]
+    if min(hertz) <= 0:
+        raise MeasureError(f"frequencies must be positive, got {', '.join(f'{f:g}' for f in frequencies)}")
+    return 1 / math.gcd(*hertz)
+
+
+def available_dbm(emf_amplitude):
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * SOURCE_OHMS) * 1e3)
+
+
+def measure_iip3(path, f1, f2, emf_amplitude):
+    """IIP3 of a two-tone transient, the worse side, with the tone EMF peak in V."""
+    if emf_amplitude <= 0 or f1 == f2:
+        raise MeasureError("emf_amplitude must be positive and the tones distinct")
+    products = (2 * f1 - f2, 2 * f2 - f1)
+    period = common_period((f1, f2) + products)
+    scale_name, time, data = read_wrdata(path)
+    expect_scale(path, scale_name, "time")
+    vod = real_vector(data, "vod")
+
+    # LAST WHOLE WINDOW
+    if time[-1] - time[0] < period * (1 - 1e-9):
+        raise MeasureError(
+            f"{path}: record of {(time[-1] - time[0]) * 1e9:g} ns is shorter than "
+            f"the common period of {period * 1e9:g} ns")
+    count = math.ceil(SAMPLES_PER_PERIOD * max(f1, f2, *products) * period)
+    offsets = period * np.arange(count) / count
+    samples = np.interp(time[-1] - period + offsets, time, vod)
+
+    def amplitude(frequency):
+        return 2 / count * abs(np.sum(samples * np.exp(-2j * np.pi * frequency * offsets)))
+
+    # EACH SIDE
+    sides = []
+    for tone, product in ((f1, products[0]), (f2, products[1])):
+        fundamental, im3 = amplitude(tone), amplitude(product)
+        if fundamental <= 0 or im3 <= 0:
+            raise MeasureError(f"{path}: no output at {tone / 1e9:g} or {product / 1e9:g} GHz")
+        sides.append(20 * math.log10(im3 / fundamental))
+    im3_dbc = max(sides)
+    return {"iip3_dbm": available_dbm(emf_amplitude) - im3_dbc / 2, "im3_dbc": im3_dbc}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="IIP3 of a two-tone transient of vod.")
+    parser.add_argument("file", help="wrdata file, relative paths taken inside $SIGNOFF_DIR when set")
+    parser.add_argument("--f1", type=float, required=True, help="lower tone in Hz")
+    parser.add_argument("--f2", type=float, required=True, help="upper tone in Hz")
+    parser.add_argument("--emf", type=float, required=True,
+                        help="differential EMF peak amplitude of each tone in V")
+    args = parser.parse_args(argv)
+
+    path = args.file
+    base = os.environ.get("SIGNOFF_DIR")
+    if base and not os.path.isabs(path):
+        path = os.path.join(base, path)
+    try:
+        result = measure_iip3(path, args.f1, args.f2, args.emf)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    print(f"iip3_dbm = {result['iip3_dbm']:.3f}")
+    print(f"im3_dbc = {result['im3_dbc']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
