@@ -1,0 +1,121 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tools.acmeas import CODES, gain_db_at, pick_code  # noqa: E402
+from tools.spicedata import expect_scale, read_wrdata, vector  # noqa: E402
+
+F0 = 2.44e9
+MID_CODE = 7
+IREF = 50e-6
+SWEEP = "ac lin 451 2.0g 2.9g"
+STATIC_LOW = ("boost", "fc", "mute", "sel_det", "sel_vb")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
+        }
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set, run the bench through signoff") from None
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def deck_head(title, env):
+    """Title, models, cells, the parent and the common fixture of every command deck."""
+    return [
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT}/spice/nemwakelna.spice",
+        f".include {ROOT}/benches/fixture.spice",
+        "",
+        "* SUPPLY",
+        "vsup vdd 0 {vdd}",
+        "",
+    ]
+
+
+def reference_lines(source="dc 50u"):
+    """The SoC's reference current into iref, with its source impedance."""
+    return [
+        "* REFERENCE CURRENT",
+        f"iiref 0 iref {source}",
+        "rref iref 0 10meg",
+        "",
+    ]
+
+
+def static_controls(env, code):
+    """Control and trim pins held from DC sources through 1 kOhm, stage enabled."""
+    lines = ["* STATIC CONTROLS"]
+    levels = {"bias_on": 1, **{name: 0 for name in STATIC_LOW}}
+    levels.update({f"trim{bit}": value for bit, value in enumerate(bits(code))})
+    for pin, level in levels.items():
+        lines.append(f"vctl_{pin} ctl_{pin} 0 dc {level * env['vdd']:g}")
+        lines.append(f"rctl_{pin} ctl_{pin} {pin} 1k")
+    lines.append("")
+    return lines
+
+
+def alter_code(env, code):
+    return [f"alter vctl_trim{bit} dc = {value * env['vdd']:g}" for bit, value in enumerate(bits(code))]
+
+
+def run_ngspice(deck_path, log_path):
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                            capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}: "
+                         + (failed[0] if failed else f"exit {result.returncode}"))
+
+
+def trim_search(env):
+    """Gain of all 16 codes at 2.44 GHz in one ngspice run, and the code with the highest.
+
+    Returns the picked code, the gains by code, and the sweep file of each code.
+    """
+    work = env["dir"]
+    lines = deck_head("* trim search, 16 codes", env)
+    lines += ["* SOURCE", "vemf emf_p emf_n dc 0 ac 1", ""]
+    lines += reference_lines()
+    lines += static_controls(env, 0)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    files = {}
+    for code in CODES:
+        files[code] = work / f"trim_code{code}.txt"
+        lines += alter_code(env, code)
+        lines += [SWEEP,
+                  "let vout = v(rfout_p) - v(rfout_n)",
+                  "let vin = v(rfin_p) - v(rfin_n)",
+                  f"wrdata {files[code].name} vout vin"]
+    lines += [".endc", ".end", ""]
+    deck = work / "trim_search.sp"
+    deck.write_text("\n".join(lines))
+    run_ngspice(deck, work / "trim_search.log")
+
+    gains = {}
+    for code, path in files.items():
+        scale_name, freq, data = read_wrdata(path)
+        expect_scale(path, scale_name, "frequency")
+        gains[code] = gain_db_at(freq, vector(data, "vout"), F0)
+    return pick_code(gains), gains, files

@@ -1,0 +1,18 @@
+* DEVICE UNDER TEST
+xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
++ bias_on boost fc mute sel_det sel_vb nemwakelna
+
+* RF PORT
+* 50 ohm a side at 290 K, so that the noise figure refers to the standard source temperature
+rsrc_p emf_p rfin_p 50 temp=16.85
+rsrc_n emf_n rfin_n 50 temp=16.85
+rdc_p emf_p 0 1g
+rdc_n emf_n 0 1g
+
+* MIXER LOADS
+cmix_p rfout_p 0 150f
+cmix_n rfout_n 0 150f
+
+* TESTER PAD
+cpad atest 0 2p
+rpad atest 0 1meg
