@@ -14,7 +14,7 @@ module wake_seq (
     output logic       ready
 );
 
-    // Gray sequence, so each output decodes from one flop and cannot glitch
+    // Gray sequence, so one flop changes per clock and no decoded output can glitch
     localparam logic [1:0] COUNT_START   = 2'b00;
     localparam logic [1:0] COUNT_FIRST   = 2'b01;
     localparam logic [1:0] COUNT_BOOST   = 2'b11;
@@ -22,6 +22,7 @@ module wake_seq (
 
     logic       enable_latched;
     logic       gated_clk;
+    logic       reset_n;
     logic [1:0] sync;
     logic [1:0] count;
 
@@ -33,17 +34,22 @@ module wake_seq (
 
     assign gated_clk = clk & enable_latched;
 
+    // RESET
+    // always_comb runs once at time zero, after the flops wait on their reset, so
+    // they are cleared even when en is low from the start and never falls
+    always_comb reset_n = en;
+
     // SYNCHRONISER
-    always_ff @(posedge gated_clk or negedge en) begin
-        if (!en)
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n)
             sync <= 2'b00;
         else
             sync <= {sync[0], 1'b1};
     end
 
     // RELEASE COUNTER
-    always_ff @(posedge gated_clk or negedge en) begin
-        if (!en)
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n)
             count <= COUNT_START;
         else if (sync[1]) begin
             case (count)

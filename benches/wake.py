@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+import sys
+
+from common import (F0, IREF, ROOT, BenchError, bits, deck_head, environment, run_ngspice,
+                    trim_search)
+from tools.spicedata import MeasureError
+from tools.wakemeas import measure_wake, worse
+
+CLOCK_PERIOD = 31.25e-9
+FIRST_EDGE = 50e-9
+CASES = {"early": -1e-9, "late": 1e-9}
+EMF_PEAK = 5e-3
+REFERENCE_SETTLE = 60e-9
+RECORD_AFTER_ENABLE = 320e-9
+EDGE = 100e-12
+
+
+def transient_deck(env, code, t_en, name):
+    stop = t_en + RECORD_AFTER_ENABLE
+    lines = deck_head(f"* wake transient, {name} enable", env)
+    lines += [
+        "* SOURCE",
+        f"vemf emf_p emf_n dc 0 sin(0 {EMF_PEAK:g} {F0:g})",
+        "",
+        "* REFERENCE CURRENT",
+        "* the reference starts with en and is valid by its latest allowed time",
+        f"iiref 0 refsrc pwl(0 0 {t_en:g} 0 {t_en + REFERENCE_SETTLE:g} {IREF:g})",
+        "rref refsrc 0 10meg",
+        "vmref refsrc iref 0",
+        "",
+        "* CLOCK AND ENABLE",
+        f"vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE - CLOCK_PERIOD:g} {EDGE:g} {EDGE:g} "
+        f"{CLOCK_PERIOD / 2 - EDGE:g} {CLOCK_PERIOD:g})",
+        f"ven en 0 pwl(0 0 {t_en:g} 0 {t_en + EDGE:g} {{vdd}})",
+        "vtsel0 tsel0 0 0",
+        "vtsel1 tsel1 0 0",
+        "",
+        "* TRIM CODE",
+    ]
+    for bit, value in enumerate(bits(code)):
+        lines.append(f"vctl_trim{bit} ctl_trim{bit} 0 dc {value * env['vdd']:g}")
+        lines.append(f"rctl_trim{bit} ctl_trim{bit} trim{bit} 1k")
+    lines += [
+        "",
+        "* SEQUENCER",
+        f".model wake_seq_cosim d_cosim(simulation=\"ivlng\" sim_args=[\"{ROOT}/build/wake_seq.vvp\"] delay=100p)",
+        f".include {ROOT}/benches/wake_seq.spice",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(rfout_p) v(rfout_n) i(vsup) i(vmref) v(ready) v(xdut.xcore.gp) v(xdut.xcore.gn)",
+        f"tran 20p {stop:g} 0 20p",
+        "let vod = v(rfout_p) - v(rfout_n)",
+        "let idd = -i(vsup)",
+        "let iref = i(vmref)",
+        "let ready = v(ready)",
+        "let vgp = v(xdut.xcore.gp)",
+        "let vgn = v(xdut.xcore.gn)",
+        f"wrdata wake_{name}.txt vod idd iref ready vgp vgn",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    env = environment()
+    code, _, _ = trim_search(env)
+
+    results = {}
+    for name, offset in CASES.items():
+        t_en = FIRST_EDGE + offset
+        deck = env["dir"] / f"wake_{name}.sp"
+        deck.write_text(transient_deck(env, code, t_en, name))
+        run_ngspice(deck, env["dir"] / f"wake_{name}.log")
+        results[name] = measure_wake(env["dir"] / f"wake_{name}.txt", t_en, EMF_PEAK, env["vdd"], F0)
+
+    for name, result in results.items():
+        print(f"{name} enable: release {result['release_ns']:.1f} ns, wake {result['wake_ns']:.1f} ns, "
+              f"gate error {result['gate_error_mv']:.2f} mV, gain {result['gain_db']:.2f} dB")
+        print(f"wake_{name}_ns = {result['wake_ns']:.2f}")
+        print(f"gate_error_{name}_mv = {result['gate_error_mv']:.3f}")
+    worst = worse(results["early"], results["late"])
+    print(f"trim_code = {code}")
+    print(f"wake_ns = {worst['wake_ns']:.2f}")
+    print(f"gain_db = {worst['gain_db']:.3f}")
+    print(f"power_mw = {worst['power_mw']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

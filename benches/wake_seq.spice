@@ -1,0 +1,22 @@
+* INPUT BRIDGE
+* one threshold at mid-supply, so the logic never sees an unknown level
+aseq_in [clk en tsel1 tsel0] [clk_d en_d tsel1_d tsel0_d] wake_seq_in
+.model wake_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+
+* SEQUENCER
+* The including deck supplies .model wake_seq_cosim d_cosim, with delay=100p and
+* the absolute path to build/wake_seq.vvp, because each kind of deck writes that
+* path its own way. d_cosim takes the module's ports in declaration order, with
+* a vector's MSB first, so tsel1 comes before tsel0.
+aseq [clk_d en_d tsel1_d tsel0_d]
++ [bias_on_d boost_d fc_d mute_d sel_det_d sel_vb_d ready_d] wake_seq_cosim
+
+* OUTPUT BRIDGE
+* each block buffers its control pins with its own CMOS inverters, so the
+* bridge drives only their gates
+aseq_out [bias_on_d boost_d fc_d mute_d sel_det_d sel_vb_d ready_d]
++ [bias_on boost fc mute sel_det sel_vb ready] wake_seq_out
+* delays and edges of a small standard cell, set because the XSPICE default
+* of 1 ns would shift every edge of the wake sequence
+.model wake_seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=1f t_rise=200p t_fall=200p
