@@ -3,6 +3,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nemwakelna.toml
 
 .PHONY: all sequencer test unit signoff corners clean
+CORNERS := tt ss_cold ss_hot ff_hot
+BENCHES := rf wake pd iip3
 
 all: sequencer
 	signoff sim $(MAIN) wake --corner tt --samples 0
@@ -24,6 +26,13 @@ signoff: sequencer
 test: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# every bench at every corner, beyond the corners that the rows judge
+corners: sequencer
+	@for bench in $(BENCHES); do for corner in $(CORNERS); do \
+	    signoff sim $(MAIN) $$bench --corner $$corner --samples 0 --out build/signoff/corners_$${bench}_$$corner \
+	        | grep "^$$bench $$corner:"; \
+	done; done
 
 clean:
 	rm -rf build

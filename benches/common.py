@@ -15,6 +15,10 @@ SWEEP = "ac lin 451 2.0g 2.9g"
 STATIC_LOW = ("boost", "fc", "mute", "sel_det", "sel_vb")
 
 
+# one thread a run, because signoff runs the corners side by side
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -89,17 +93,23 @@ def run_ngspice(deck_path, log_path):
                          + (failed[0] if failed else f"exit {result.returncode}"))
 
 
+def small_signal_head(title, env, code):
+    """Deck up to its control section, with a 1 V AC EMF and the stage enabled at a code."""
+    lines = deck_head(title, env)
+    lines += ["* SOURCE", "vemf emf_p emf_n dc 0 ac 1", ""]
+    lines += reference_lines()
+    lines += static_controls(env, code)
+    return lines
+
+
 def trim_search(env):
     """Gain of all 16 codes at 2.44 GHz in one ngspice run, and the code with the highest.
 
     Returns the picked code, the gains by code, and the sweep file of each code.
     """
     work = env["dir"]
-    lines = deck_head("* trim search, 16 codes", env)
-    lines += ["* SOURCE", "vemf emf_p emf_n dc 0 ac 1", ""]
-    lines += reference_lines()
-    lines += static_controls(env, 0)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines = small_signal_head("* trim search, 16 codes", env, 0)
+    lines += CONTROL
     files = {}
     for code in CODES:
         files[code] = work / f"trim_code{code}.txt"

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from common import (F0, MID_CODE, BenchError, deck_head, environment, reference_lines, run_ngspice,
-                    static_controls, trim_search)
+from common import (CONTROL, F0, MID_CODE, BenchError, environment, run_ngspice, small_signal_head,
+                    trim_search)
 from tools.acmeas import peak
 from tools.spicedata import MeasureError, expect_scale, read_wrdata, vector
 
@@ -24,12 +24,8 @@ def s11_db_at(freq, vin, f0):
 
 def noise_and_bias(env, code):
     work = env["dir"]
-    lines = deck_head("* noise figure and input pair bias at the trimmed code", env)
-    lines += ["* SOURCE", "vemf emf_p emf_n dc 0 ac 1", ""]
-    lines += reference_lines()
-    lines += static_controls(env, code)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "op"]
+    lines = small_signal_head("* noise figure and input pair bias at the trimmed code", env, code)
+    lines += CONTROL + ["op"]
     lines += [f"echo m1_{name} $&{M1}[{name}]" for name in M1_FIGURES]
     lines += ["noise v(rfout_p, rfout_n) vemf lin 3 2.43g 2.45g",
               "setplot noise1",

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-from common import (F0, IREF, ROOT, BenchError, bits, deck_head, environment, run_ngspice,
+from common import (CONTROL, F0, IREF, ROOT, BenchError, bits, deck_head, environment, run_ngspice,
                     trim_search)
 from tools.spicedata import MeasureError
 from tools.wakemeas import measure_wake, worse
@@ -46,9 +46,7 @@ def transient_deck(env, code, t_en, name):
         f".model wake_seq_cosim d_cosim(simulation=\"ivlng\" sim_args=[\"{ROOT}/build/wake_seq.vvp\"] delay=100p)",
         f".include {ROOT}/benches/wake_seq.spice",
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *CONTROL,
         "save v(rfout_p) v(rfout_n) i(vsup) i(vmref) v(ready) v(xdut.xcore.gp) v(xdut.xcore.gn)",
         f"tran 20p {stop:g} 0 20p",
         "let vod = v(rfout_p) - v(rfout_n)",

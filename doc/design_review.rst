@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan was reviewed before the first circuit was drawn up, by reading the
+specification and the plan and working concrete cases by hand. Each finding
+below is kept with the fix that the design carries and the bench figure that
+shows it. The last row comes from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Fast-charge fed from the 50 uA reference alone needs about 125 ns to
+       charge the 9.6 pF of gate nodes to 0.65 V. At ss_cold with an early
+       release the output settles after the 250 ns limit.
+     - high
+     - A boost diode of 20 fingers (ten times the reference) is switched onto
+       vb during fast-charge and fed about 0.5 mA from vdd, so vb keeps its
+       final value and the gates charge in a few ns.
+     - wake bench, ``gate_error_early_mv`` and ``gate_error_late_mv`` at
+       release and ``wake_ns``, every corner
+   * - 2
+     - Only enable just after a clock edge was simulated (release at
+       156 ns). The earliest release (125 ns) is the hard case when charging
+       is slow.
+     - high
+     - The wake bench runs en 1 ns before and 1 ns after a rising clock edge
+       and reports the worse.
+     - wake bench, ``wake_early_ns`` and ``wake_late_ns``
+   * - 3
+     - A 100 um input pair at 2.5 mA sits near an inversion coefficient of
+       7.5, so gm/Id is near 8. At ss_hot this costs gain and pushes the noise
+       figure over 4.5 dB.
+     - high
+     - The pair is 88 fingers of 3 um at L 0.15 um (264 um), so gm/Id stays
+       above 12 at every corner.
+     - rf bench, ``m1_gm_ms``, ``m1_gm_over_id`` and ``m1_cgs_ff`` at every
+       corner, and ``nf_db`` at ss_hot
+   * - 4
+     - A free-running 32 MHz clock toggles the sequencer's flops in
+       power-down, about 0.6 uA a flop at ff_hot.
+     - high
+     - The sequencer gates clk with en through a latch clock gate.
+     - pd bench with clk running at 32 MHz (``idd_ua``). The sequencer runs in
+       d_cosim there and draws no supply current, so its share comes with the
+       synthesised sequencer as transistors.
+   * - 5
+     - The wake bench ran at the mid code, which at the cap-high corners
+       loses 2 to 3 dB at 2.44 GHz.
+     - high
+     - The wake bench runs the same 16-code trim search as the rf bench and
+       runs its transients at the picked code.
+     - wake bench, ``trim_code`` and ``gain_db`` at ss_cold and ss_hot
+   * - 6
+     - A model with the fixed tank capacitance at its design value picks
+       code 6 to 7 at cap high against 1 to 3 on transistors.
+     - medium
+     - The model takes C0 and each bit's capacitance from block runs at the
+       corner and models the coil as L with its series R.
+     - Not built yet. The model bench (``model_gain``, ``tester_pick``) is
+       later work and is listed in signoff/pending.
+   * - 7
+     - A 27 fF trim unit runs out of range at cap low, where ff_hot needs
+       code 15.
+     - medium
+     - Unit of about 32 fF (3.85 um square), tt near code 7.
+     - rf bench, ``trim_code`` at every corner and in the mismatch samples
+   * - 8
+     - With no reference current the detector is flat over all 16 codes and
+       the tester would report its tie-break code.
+     - medium
+     - The tester checks vb through the mux against a window and requires a
+       minimum spread of the detector readings.
+     - Not built yet. The tester program and its tests are later work and are
+       listed in signoff/pending.
+   * - 9
+     - No bench saw the input pair's gate resistance, because the kit's
+       nfet_01v8 has no gate resistance model and the extraction is
+       capacitance only.
+     - medium
+     - Fingers of 3 um contacted at both ends, and an explicit 0.91 ohm
+       resistor in series with each Lg in the parent, from
+       Rsh W / (12 L nf).
+     - rf bench, ``nf_db`` with the resistor in place. The match of the
+       drawn finger count to the resistor comes with the layout.
+   * - 10
+     - An off trim switch's drain receives most of the output swing through
+       its MIM and can exceed 1.98 V at -20 dBm input.
+     - low
+     - The off-state drain bias is chosen so that no terminal pair exceeds
+       1.98 V.
+     - Not run yet. The large-signal run at -20 dBm is later work and is
+       listed in signoff/pending.
+   * - 11
+     - The time by which iref must be valid after enable was not defined. A
+       reference that settles 300 ns after en leaves vb discharging after
+       the boost is removed, while ready is high.
+     - high
+     - iref must be within 1 % of 50 uA no later than 60 ns after en rises,
+       and may start earlier. The wake bench starts iref at 0 when en rises
+       and ramps it to 50 uA at en + 60 ns through a 10 MOhm source
+       impedance.
+     - wake bench, ``wake_ns`` and ``gain_db`` of both enable cases
