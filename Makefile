@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nemwakelna.toml
@@ -7,9 +9,11 @@ CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3
 
 all: sequencer
-	signoff sim $(MAIN) wake --corner tt --samples 0
-	signoff sim $(MAIN) rf --corner tt --samples 0
-	@cat build/signoff/nemwakelna.sim.wake/spec/table.md build/signoff/nemwakelna.sim.rf/spec/table.md
+	signoff sim $(MAIN) wake --corner tt --samples 0 | tee build/main.log
+	signoff sim $(MAIN) rf --corner tt --samples 0 | tee -a build/main.log
+	@echo; echo "| Bench | Figure | tt (schematic) |"; echo "|---|---|---|"
+	@awk '/^(wake|rf) tt: / { bench = $$1; sub(/^[a-z]+ tt: /, ""); count = split($$0, pairs, /, /); \
+	    for (i = 1; i <= count; i++) { split(pairs[i], item, "="); printf "| %s | %s | %s |\n", bench, item[1], item[2] } }' build/main.log
 
 sequencer: build/wake_seq.vvp
 
