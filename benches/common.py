@@ -87,7 +87,8 @@ def run_ngspice(deck_path, log_path):
                             capture_output=True, text=True)
     log_path.write_text(result.stdout + result.stderr)
     failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+              if line.lower().startswith(("error", "fatal"))
+              or "simulation(s) aborted" in line or "unable to open" in line.lower()]
     if result.returncode != 0 or failed:
         raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}: "
                          + (failed[0] if failed else f"exit {result.returncode}"))

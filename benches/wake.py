@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import shutil
 import sys
 
 from common import (CONTROL, F0, IREF, ROOT, BenchError, bits, deck_head, environment, run_ngspice,
@@ -13,6 +14,7 @@ EMF_PEAK = 5e-3
 REFERENCE_SETTLE = 60e-9
 RECORD_AFTER_ENABLE = 320e-9
 EDGE = 100e-12
+SEQUENCER = ROOT / "build" / "wake_seq.vvp"
 
 
 def transient_deck(env, code, t_en, name):
@@ -43,7 +45,8 @@ def transient_deck(env, code, t_en, name):
     lines += [
         "",
         "* SEQUENCER",
-        f".model wake_seq_cosim d_cosim(simulation=\"ivlng\" sim_args=[\"{ROOT}/build/wake_seq.vvp\"] delay=100p)",
+        "* ngspice lowercases model parameters, so the module is copied beside the deck",
+        ".model wake_seq_cosim d_cosim(simulation=\"ivlng\" sim_args=[\"./wake_seq.vvp\"] delay=100p)",
         f".include {ROOT}/benches/wake_seq.spice",
         "",
         *CONTROL,
@@ -66,6 +69,7 @@ def transient_deck(env, code, t_en, name):
 def main():
     env = environment()
     code, _, _ = trim_search(env)
+    shutil.copy(SEQUENCER, env["dir"] / SEQUENCER.name)
 
     results = {}
     for name, offset in CASES.items():

@@ -45,12 +45,13 @@ def wave(tmp_path_factory):
     assert shutil.which("iverilog"), "iverilog is not on the PATH"
     build()
     folder = tmp_path_factory.mktemp("wake_seq_cosim")
+    shutil.copy(VVP, folder / VVP.name)
     deck = folder / CASE.name
     deck.write_text(CASE.read_text().replace("$ROOT", str(ROOT)))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
-    assert not re.search(r"error|cannot|failed", log, re.IGNORECASE), log
+    assert not re.search(r"error|cannot|failed|unable to open", log, re.IGNORECASE), log
     _, time, data = read_wrdata(folder / "wake_seq_cosim.txt")
     wave = {name: real_vector(data, name) for name in INPUTS + OUTPUTS}
     wave["time"] = time

@@ -5,8 +5,9 @@ Wake sequencer alone through its bridges, 32 MHz clock
 .param edge=1n
 
 * SEQUENCER
-* the test replaces $ROOT with the project root before the run, as signoff does
-.model wake_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_seq.vvp"] delay=100p
+* The test copies the compiled sequencer beside this deck and replaces $ROOT with the
+* project root. ngspice lowercases model parameters, so the module is named relative.
+.model wake_seq_cosim d_cosim simulation="ivlng" sim_args=["./wake_seq.vvp"] delay=100p
 .include $ROOT/benches/wake_seq.spice
 
 * CLOCK
