@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tools.acmeas import CODES, gain_db_at, pick_code  # noqa: E402
-from tools.spicedata import expect_scale, read_wrdata, vector  # noqa: E402
+from tools.spicedata import MeasureError, expect_scale, read_wrdata, vector  # noqa: E402
 
 F0 = 2.44e9
 MID_CODE = 7
@@ -21,6 +21,15 @@ CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnam
 
 class BenchError(RuntimeError):
     pass
+
+
+def run(main):
+    """Exit with main's status, or 1 with the message of a failed simulation or measurement."""
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def environment():

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import re
-import sys
 
 import numpy as np
 
-from common import (CONTROL, F0, MID_CODE, BenchError, environment, run_ngspice, small_signal_head,
+from common import (CONTROL, F0, MID_CODE, BenchError, environment, run, run_ngspice, small_signal_head,
                     trim_search)
 from tools.acmeas import peak
-from tools.spicedata import MeasureError, expect_scale, read_wrdata, vector
+from tools.spicedata import expect_scale, read_wrdata, vector
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -82,8 +81,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 import shutil
-import sys
 
-from common import (CONTROL, F0, IREF, ROOT, BenchError, bits, deck_head, environment, run_ngspice,
-                    trim_search)
-from tools.spicedata import MeasureError
+from common import CONTROL, F0, IREF, ROOT, bits, deck_head, environment, run, run_ngspice, trim_search
 from tools.wakemeas import measure_wake, worse
 
 CLOCK_PERIOD = 31.25e-9
@@ -93,8 +90,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -22,9 +22,10 @@ xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3
 xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=88 m=88
 
 * EXPLICIT GATE-SOURCE CAPACITANCE
-* lowers wT so that wT*Ls with Ls = 1 nH meets 50 ohm less the coil losses
-xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* about 0.35 pF beside the pair's 0.13 pF, so that wT*Ls with Ls = 1 nH matches the port
+* at every corner; a larger MIM lowers wT and costs noise figure at ss_hot
+xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * CASCODES
 * 64 fingers, two thirds of the input pair, to keep the drain node light

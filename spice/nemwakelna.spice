@@ -2,9 +2,9 @@
 + bias_on boost fc mute sel_det sel_vb
 
 * INPUT MATCH
-* Lg and Ls resonate the 0.8 pF gate-source capacitance with Cin at 2.44 GHz
-xlgp rfin_p lgp coil l=5.4n
-xlgn rfin_n lgn coil l=5.4n
+* Lg and Ls resonate the gate-source capacitance in series with Cin at 2.44 GHz
+xlgp rfin_p lgp coil l=6.2n
+xlgn rfin_n lgn coil l=6.2n
 xlsp sp vss coil l=1n
 xlsn sn vss coil l=1n
 
@@ -24,4 +24,19 @@ xbankn rfout_n trim0 trim1 trim2 trim3 vdd vss trim_bank
 xbias iref det bias_on boost vdd vss lna_bias
 xdet rfout_p rfout_n det vdd vss peak_det
 xmux det iref atest sel_det sel_vb vdd vss test_mux
+
+* ESTIMATED WIRE LOADS
+* routes between the blocks; each block carries its own internal loads
+cw_inp inp vss 20f
+cw_inn inn vss 20f
+cw_bias_on bias_on vss 10f
+cw_boost boost vss 10f
+cw_fc fc vss 10f
+cw_mute mute vss 10f
+cw_sel_det sel_det vss 10f
+cw_sel_vb sel_vb vss 10f
+cw_trim0 trim0 vss 15f
+cw_trim1 trim1 vss 15f
+cw_trim2 trim2 vss 15f
+cw_trim3 trim3 vss 15f
 .ends nemwakelna

@@ -1,6 +1,6 @@
 # nemwakelna
 
-nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro in SKY130 for the receiver of a low-power radio SoC. Each side is an inductively degenerated nfet_01v8 cascode with an explicit MIM gate-source capacitor, so that Ls = 1 nH and Lg = 5.4 nH match 50 ohm. A tail mirror fed by the SoC's 50 uA reference sets the current, a 4-bit binary MIM bank on each load tank is the production trim, and a source-follower peak detector with a transmission-gate mux lets a tester read the output level. A small sequencer wakes the stage within 250 ns of enable.
+nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro in SKY130 for the receiver of a low-power radio SoC. Each side is an inductively degenerated nfet_01v8 cascode with an explicit MIM gate-source capacitor, so that Ls = 1 nH and Lg = 6.2 nH match 50 ohm. A tail mirror fed by the SoC's 50 uA reference sets the current, a 4-bit binary MIM bank on each load tank is the production trim, and a source-follower peak detector with a transmission-gate mux lets a tester read the output level. A small sequencer wakes the stage within 250 ns of enable.
 
 ```
  rfin_p -- Lg -- Rg -+                                +-- LL -- vdd
@@ -23,16 +23,16 @@ Figures of the schematic (no block is drawn yet), from `signoff run signoff/nemw
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | Trimmed code | | 7 | 3 | 3 | 13 |
-| Gain at 2.44 GHz (dB) | at least 10 | 17.53 | 17.09 | 16.05 | 17.89 |
-| Noise figure (dB) | at most 4.5 | 3.11 | 2.93 | 4.35 | 3.17 |
-| S11 (dB) | at most -7 | -23.6 | -18.4 | -16.3 | -20.8 |
-| Gain peak, trimmed code (GHz) | 2.40 to 2.48 | 2.474 | 2.468 | 2.467 | 2.459 |
-| Gain peak, code 7 (GHz) | reported | 2.474 | 2.353 | 2.352 | 2.605 |
+| Gain at 2.44 GHz (dB) | at least 10 | 18.48 | 18.14 | 17.15 | 18.74 |
+| Noise figure (dB) | at most 4.5 | 2.81 | 2.56 | 3.79 | 2.95 |
+| S11 (dB) | at most -7 | -26.0 | -26.8 | -22.3 | -19.3 |
+| Gain peak, trimmed code (GHz) | 2.40 to 2.48 | 2.474 | 2.468 | 2.467 | 2.458 |
+| Gain peak, code 7 (GHz) | reported | 2.474 | 2.353 | 2.353 | 2.603 |
 | Wake, en to within 1 dB (ns) | at most 250 | 157.8 | 157.8 | 157.8 | 157.8 |
-| Gain after wake, transient (dB) | at least 10 | 17.57 | 17.11 | 16.07 | 17.86 |
+| Gain after wake, transient (dB) | at least 10 | 18.52 | 18.17 | 17.17 | 18.70 |
 | Enabled power (mW) | at most 12 at tt | 8.37 | 6.12 | 6.73 | 11.07 |
 | Power-down current (uA) | at most 2 at ff_hot | 0.005 | 0.0003 | 0.013 | 0.957 |
-| IIP3, -35 dBm a tone (dBm) | at least -12 at tt (stretch) | 4.6 | | | |
+| IIP3, -35 dBm a tone (dBm) | at least -12 at tt (stretch) | 3.3 | | | |
 
 The iip3 deck holds trim code 7, the trimmed code of tt, so only its tt figure is at the trimmed code. doc/corners.md keeps the whole output of `make corners`.
 
@@ -68,7 +68,7 @@ The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_de
 
 ## Wake sequence
 
-En asserts bias, boost, fast-charge and mute at once. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, fed about 0.5 mA from vdd, holds vb at its final value, so the 9.6 pF of gate nodes charge in a few ns. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is under 4 mV at every corner (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
+En asserts bias, boost, fast-charge and mute at once. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, fed about 0.5 mA from vdd, holds vb at its final value, so the 9.6 pF of gate nodes charge in a few ns. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is under 3.5 mV at every corner (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
 
 ## Layout of the repository
 
