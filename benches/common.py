@@ -40,7 +40,6 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "dir": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "corner": os.environ["SIGNOFF_CORNER"],
         }
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set, run the bench through signoff") from None
@@ -65,11 +64,11 @@ def deck_head(title, env):
     ]
 
 
-def reference_lines(source="dc 50u"):
+def reference_lines():
     """The SoC's reference current into iref, with its source impedance."""
     return [
         "* REFERENCE CURRENT",
-        f"iiref 0 iref {source}",
+        f"iiref 0 iref dc {IREF:g}",
         "rref iref 0 10meg",
         "",
     ]

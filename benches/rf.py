@@ -5,20 +5,11 @@ import numpy as np
 
 from common import (CONTROL, F0, MID_CODE, BenchError, environment, run, run_ngspice, small_signal_head,
                     trim_search)
-from tools.acmeas import peak
+from tools.acmeas import noise_figure_db, peak, s11_db_at
 from tools.spicedata import expect_scale, read_wrdata, vector
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-PORT_OHMS = 100.0
 M1 = "@m.xdut.xcore.xm1p.msky130_fd_pr__nfet_01v8"
 M1_FIGURES = ("gm", "id", "cgs", "cgg")
-
-
-def s11_db_at(freq, vin, f0):
-    """Reflection of the 100 ohm port from its input voltage for a 1 V EMF."""
-    gamma = 20 * np.log10(np.abs(2 * vin - 1))
-    return float(np.interp(f0, freq, gamma))
 
 
 def noise_and_bias(env, code):
@@ -45,7 +36,7 @@ def noise_and_bias(env, code):
     scale_name, freq, data = read_wrdata(work / "noise.txt")
     expect_scale(work / "noise.txt", scale_name, "frequency")
     inoise = np.interp(F0, freq, vector(data, "inoise_spectrum").real)
-    values["nf_db"] = 10 * np.log10(inoise ** 2 / (4 * BOLTZMANN * T0 * PORT_OHMS))
+    values["nf_db"] = noise_figure_db(float(inoise))
     return values
 
 
@@ -54,7 +45,7 @@ def main():
     code, gains, files = trim_search(env)
 
     # TRIMMED AND MID CODE
-    scale_name, freq, data = read_wrdata(files[code])
+    _, freq, data = read_wrdata(files[code])
     vout = vector(data, "vout")
     peak_freq, _ = peak(freq, vout)
     s11 = s11_db_at(freq, vector(data, "vin"), F0)

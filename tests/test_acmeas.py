@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools.acmeas import gain_db_at, peak, pick_code
+from tools.acmeas import gain_db_at, noise_figure_db, peak, pick_code, s11_db_at
 from tools.spicedata import MeasureError, read_wrdata, vector
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -168,3 +168,50 @@ def test_cli_errors(run_tool, args, message):
     done = run_tool("acmeas.py", *args)
     assert done.returncode == 2
     assert done.stderr.startswith("error: ") and message in done.stderr
+
+
+# REFLECTION AND NOISE FIGURE
+def port_voltage(freq, zin):
+    return zin / (zin + 100.0) * np.ones_like(freq)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_s11_known_load(order):
+    freq = np.linspace(2.0e9, 2.9e9, 10)
+    if order == "descending":
+        freq = freq[::-1]
+    # 300 ohm on a 100 ohm port reflects one half
+    assert s11_db_at(freq, port_voltage(freq, 300.0), 2.44e9) == pytest.approx(-6.021, abs=1e-3)
+    # 100 + 50j ohm reflects |50j / (200 + 50j)|
+    expected = 20 * math.log10(abs(50j / (200 + 50j)))
+    assert s11_db_at(freq, port_voltage(freq, 100 + 50j), 2.44e9) == pytest.approx(expected, abs=1e-3)
+
+
+def test_s11_catches_factor_and_sign():
+    freq = np.linspace(2.0e9, 2.9e9, 10)
+    vin = port_voltage(freq, 300.0)
+    assert abs(s11_db_at(freq, 2 * vin, 2.44e9) - (-6.021)) > 3
+    assert abs(s11_db_at(freq, -vin, 2.44e9) - (-6.021)) > 3
+
+
+def test_s11_bad_input_fails():
+    freq = np.linspace(2.0e9, 2.9e9, 10)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        s11_db_at(freq, port_voltage(freq, 300.0), 3e9)
+    with pytest.raises(MeasureError, match="NaN or inf"):
+        s11_db_at(freq, np.full(10, np.nan), 2.44e9)
+    with pytest.raises(MeasureError, match="equal length"):
+        s11_db_at(freq, np.ones(9), 2.44e9)
+
+
+def test_noise_figure_known_answers():
+    source = math.sqrt(4 * 1.380649e-23 * 290 * 100)
+    assert noise_figure_db(source) == pytest.approx(0, abs=1e-9)
+    assert noise_figure_db(math.sqrt(2) * source) == pytest.approx(3.0103, abs=1e-4)
+    assert noise_figure_db(2 * source) == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9, float("nan"), float("inf")])
+def test_noise_figure_bad_input_fails(value):
+    with pytest.raises(MeasureError, match="finite and positive"):
+        noise_figure_db(value)

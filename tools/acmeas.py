@@ -12,6 +12,7 @@ if not __package__:
 from tools.spicedata import MeasureError, expect_scale, read_wrdata, vector  # noqa: E402
 
 CODES = range(16)
+BOLTZMANN = 1.380649e-23
 
 
 def _sorted_db(freq, h):
@@ -53,6 +54,36 @@ def peak(freq, h):
     if a >= 0:
         return float(freq[top]), float(db[top])
     return float(freq[top] - b / (2 * a) * 1e9), float(c - b * b / (4 * a))
+
+
+def s11_db_at(freq, vin, f0, port_ohms=100.0):
+    """Input reflection in dB at f0 from the port voltage for a 1 V EMF behind port_ohms.
+
+    The port voltage is Zin / (Zin + Rs), so the reflection is 2 vin - 1.
+    """
+    freq = np.asarray(freq, dtype=float)
+    vin = np.asarray(vin)
+    if freq.ndim != 1 or freq.shape != vin.shape or freq.size < 2:
+        raise MeasureError("frequency and port voltage must be 1-D of equal length, at least 2 points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(vin))):
+        raise MeasureError("frequency or port voltage holds NaN or inf")
+    order = np.argsort(freq)
+    freq, vin = freq[order], vin[order]
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(
+            f"{f0 / 1e9:g} GHz lies outside the sweep ({freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz)")
+    gamma = np.interp(f0, freq, (2 * vin - 1).real) + 1j * np.interp(f0, freq, (2 * vin - 1).imag)
+    if gamma == 0:
+        raise MeasureError("reflection is exactly zero, its dB value is undefined")
+    return float(20 * np.log10(abs(gamma)))
+
+
+def noise_figure_db(input_noise, port_ohms=100.0, t0=290.0):
+    """Noise figure from the input-referred noise density (V/sqrt(Hz)) of the port's EMF."""
+    if not (math.isfinite(input_noise) and input_noise > 0 and port_ohms > 0):
+        raise MeasureError(f"input noise {input_noise} V/sqrt(Hz) must be finite and positive")
+    source = 4 * BOLTZMANN * t0 * port_ohms
+    return 10 * math.log10(input_noise ** 2 / source)
 
 
 def pick_code(gains):

@@ -77,7 +77,7 @@ En asserts bias, boost, fast-charge and mute at once. During fast-charge each ga
 | spice/ | one subcircuit a file, hand-written |
 | rtl/ | the wake sequencer |
 | benches/ | ngspice decks and the command benches (rf, wake) |
-| tools/ | gain, peak, trim search, wake and IIP3 measurements |
+| tools/ | gain, peak, code pick, reflection, noise figure, wake and IIP3 measurements |
 | tests/ | unit tests, with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review findings and notes on design failures |

@@ -11,4 +11,4 @@ The trim search keeps the code with the highest gain at 2.44 GHz. With coils of 
 
 These come from `make corners` of 2026-12-23 on the schematic (doc/corners.md). Every corner meets the specification's 2.40 to 2.48 GHz, but tt has only 6 MHz of margin, and the architecture's aim of 15 MHz is missed at every corner.
 
-The offset is bounded by the search itself (the ideal offset plus half a code step), so mismatch moves it little. In the rf bench's ten mismatch samples at tt of the earlier design (Cgs MIM 16 um, Lg 5.4 nH), the peak stayed between 2.4740 and 2.4746 GHz. A larger Lg tilts the input network against the tank, but in the scan recorded in doc/nf_margin.md each 0.4 nH of Lg moved the tt peak by only about 2 MHz, while S11 changed by several dB. No fix is in place yet. A finer trim step or a higher loaded Q would shrink the offset.
+The offset is bounded by the search itself (the ideal offset plus half a code step), so mismatch moves it little. In the ten mismatch samples at tt of the CI run of `signoff run signoff/nemwakelna.toml` (2026-12-23), the peak stayed between 2.4734 and 2.4742 GHz. A larger Lg tilts the input network against the tank, but in the scan recorded in doc/nf_margin.md each 0.4 nH of Lg moved the tt peak by only about 2 MHz, while S11 changed by several dB. No fix is in place yet. A finer trim step or a higher loaded Q would shrink the offset.
