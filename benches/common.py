@@ -74,16 +74,23 @@ def reference_lines():
     ]
 
 
-def static_controls(env, code):
-    """Control and trim pins held from DC sources through 1 kOhm, stage enabled."""
-    lines = ["* STATIC CONTROLS"]
-    levels = {"bias_on": 1, **{name: 0 for name in STATIC_LOW}}
-    levels.update({f"trim{bit}": value for bit, value in enumerate(bits(code))})
+def held_pins(env, levels):
+    """Pins held at logic levels from DC sources through 1 kOhm."""
+    lines = []
     for pin, level in levels.items():
         lines.append(f"vctl_{pin} ctl_{pin} 0 dc {level * env['vdd']:g}")
         lines.append(f"rctl_{pin} ctl_{pin} {pin} 1k")
-    lines.append("")
     return lines
+
+
+def trim_levels(code):
+    return {f"trim{bit}": value for bit, value in enumerate(bits(code))}
+
+
+def static_controls(env, code):
+    """Control and trim pins held through 1 kOhm, stage enabled."""
+    levels = {"bias_on": 1, **{name: 0 for name in STATIC_LOW}, **trim_levels(code)}
+    return ["* STATIC CONTROLS", *held_pins(env, levels), ""]
 
 
 def alter_code(env, code):

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 import shutil
 
-from common import CONTROL, F0, IREF, ROOT, bits, deck_head, environment, run, run_ngspice, trim_search
+from common import (CONTROL, F0, IREF, ROOT, deck_head, environment, held_pins, run, run_ngspice, trim_levels,
+                    trim_search)
 from tools.wakemeas import measure_wake, worse
 
 CLOCK_PERIOD = 31.25e-9
@@ -35,11 +36,7 @@ def transient_deck(env, code, t_en, name):
         "vtsel1 tsel1 0 0",
         "",
         "* TRIM CODE",
-    ]
-    for bit, value in enumerate(bits(code)):
-        lines.append(f"vctl_trim{bit} ctl_trim{bit} 0 dc {value * env['vdd']:g}")
-        lines.append(f"rctl_trim{bit} ctl_trim{bit} trim{bit} 1k")
-    lines += [
+        *held_pins(env, trim_levels(code)),
         "",
         "* SEQUENCER",
         "* ngspice lowercases model parameters, so the module is copied beside the deck",

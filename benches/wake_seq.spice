@@ -5,8 +5,8 @@ aseq_in [clk en tsel1 tsel0] [clk_d en_d tsel1_d tsel0_d] wake_seq_in
 
 * SEQUENCER
 * The including deck supplies .model wake_seq_cosim d_cosim, with delay=100p and
-* the absolute path to build/wake_seq.vvp, because each kind of deck writes that
-* path its own way. d_cosim takes the module's ports in declaration order, with
+* the path to the compiled sequencer, because each kind of deck writes that path
+* its own way. d_cosim takes the module's ports in declaration order, with
 * a vector's MSB first, so tsel1 comes before tsel0.
 aseq [clk_d en_d tsel1_d tsel0_d]
 + [bias_on_d boost_d fc_d mute_d sel_det_d sel_vb_d ready_d] wake_seq_cosim
