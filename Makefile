@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nemwakelna.toml
 
-.PHONY: all sequencer test unit signoff corners clean
+.PHONY: all sequencer test unit signoff corners large-signal clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3
 
@@ -37,6 +37,13 @@ corners: sequencer
 	    signoff sim $(MAIN) $$bench --corner $$corner --samples 0 --out build/signoff/corners_$${bench}_$$corner \
 	        | grep "^$$bench $$corner:"; \
 	done; done
+
+# -20 dBm at the trimmed code: the largest voltage across each off switch
+large-signal: sequencer
+	@for corner in tt ff_hot; do \
+	    signoff sim $(MAIN) swing --corner $$corner --samples 0 --out build/signoff/swing_$$corner \
+	        | grep "^swing $$corner:"; \
+	done
 
 clean:
 	rm -rf build

@@ -19,8 +19,8 @@ xlln vdd rfout_n coil l=3n
 
 * BLOCKS
 xcore inp inn rfout_p rfout_n sp sn iref bias_on fc mute vdd vss lna_core
-xbankp rfout_p trim0 trim1 trim2 trim3 vdd vss trim_bank
-xbankn rfout_n trim0 trim1 trim2 trim3 vdd vss trim_bank
+xbankp rfout_p trim0 trim1 trim2 trim3 iref vdd vss trim_bank
+xbankn rfout_n trim0 trim1 trim2 trim3 iref vdd vss trim_bank
 xbias iref det bias_on boost vdd vss lna_bias
 xdet rfout_p rfout_n det vdd vss peak_det
 xmux det iref atest sel_det sel_vb vdd vss test_mux

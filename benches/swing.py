@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+from common import (CONTROL, F0, bits, environment, reference_lines, run, run_ngspice, static_controls, deck_head,
+                    trim_search)
+from tools.swingmeas import largest_terminal_voltage
+
+INPUT_DBM = -20
+PORT_OHMS = 100
+RECORD = 15e-9
+SETTLED = 5e-9
+ABSOLUTE_MAX = 1.98
+
+
+def emf_peak(dbm):
+    """Differential EMF peak that makes dbm available from the port."""
+    return (8 * PORT_OHMS * 1e-3 * 10 ** (dbm / 10)) ** 0.5
+
+
+def switches(code):
+    """Terminal nodes (drain, gate, source, body) of each switch that is off at this code."""
+    devices = {}
+    for side in ("p", "n"):
+        for bit, value in enumerate(bits(code)):
+            if not value:
+                devices[f"trim_{side}{bit}"] = [f"xdut.xbank{side}.b{bit}", f"xdut.xbank{side}.t{bit}", "0"]
+    devices["mute"] = ["rfout_p", "xdut.xcore.muteb", "rfout_n", "vdd"]
+    devices["fc_p"] = ["iref", "xdut.xcore.fcd", "xdut.xcore.gp", "0"]
+    devices["fc_n"] = ["iref", "xdut.xcore.fcd", "xdut.xcore.gn", "0"]
+    return devices
+
+
+def main():
+    env = environment()
+    code, _, _ = trim_search(env)
+    devices = switches(code)
+    nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
+    names = [node.replace(".", "_") for node in nodes]
+
+    lines = deck_head(f"* {INPUT_DBM} dBm at the trimmed code", env)
+    lines += ["* SOURCE", f"vemf emf_p emf_n dc 0 sin(0 {emf_peak(INPUT_DBM):g} {F0:g})", ""]
+    lines += reference_lines()
+    lines += static_controls(env, code)
+    lines += CONTROL
+    lines += ["save " + " ".join(f"v({node})" for node in nodes),
+              f"tran 10p {RECORD:g} 0 10p"]
+    lines += [f"let {name} = v({node})" for name, node in zip(names, nodes)]
+    lines += ["wrdata swing.txt " + " ".join(names), ".endc", ".end", ""]
+    deck = env["dir"] / "swing.sp"
+    deck.write_text("\n".join(lines))
+    run_ngspice(deck, env["dir"] / "swing.log")
+
+    renamed = {device: [node.replace(".", "_") for node in terminals] for device, terminals in devices.items()}
+    results = largest_terminal_voltage(env["dir"] / "swing.txt", renamed, start=SETTLED)
+    for device, (volts, when, first, second) in sorted(results.items()):
+        print(f"{device}: {volts:.3f} V from {first} to {second} at {when * 1e9:.3f} ns")
+    groups = {"trim": [name for name in results if name.startswith("trim_")],
+              "mute": ["mute"], "fc": ["fc_p", "fc_n"]}
+    print(f"trim_code = {code}")
+    for group, members in groups.items():
+        worst = max((results[name][0] for name in members), default=0.0)
+        print(f"{group}_max_v = {worst:.3f}")
+    worst = max(volts for volts, _, _, _ in results.values())
+    print(f"switch_max_v = {worst:.3f}")
+    print(f"over_absolute_max = {int(worst > ABSOLUTE_MAX)}")
+    return 0
+
+
+if __name__ == "__main__":
+    run(main)

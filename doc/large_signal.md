@@ -1,0 +1,18 @@
+# Off trim switches at -20 dBm
+
+An off trim switch has its gate and source at 0 V, and its drain couples to the output through the unit MIM. The off switch's capacitance is a few fF against the 32 fF unit, so the drain carries most of the output swing on top of its DC bias. The first cut held that bias at vdd through 286 kOhm from the bit's inverted buffer.
+
+`make large-signal` runs the swing bench at tt and ff_hot. It finds the trimmed code, drives -20 dBm from the 100 ohm port (89 mV differential EMF peak at 2.44 GHz), and reports the largest voltage between any two terminals of each off trim switch, the mute switch and both fast-charge switches over the last 10 ns of a 15 ns record.
+
+## Failure and fix
+
+With the drain bias at vdd, the off switch of bit 1 reached 2.319 V from drain to gate at ff_hot (code 13) and bit 3 reached 2.149 V at tt (code 7), over the 1.98 V that the thin-oxide devices take (schematic, 2026-12-23).
+
+We now take the off drain bias from vb, about 0.6 V. Two minimum nfets for each bit select vb when the bit is off and vss when it is on, so vb sees only the charge of the bias nodes and no DC current. trim_bank gained a vb pin, which the parent ties to the iref net. With the drain near 0.6 V the swing stays between about 0.1 and 1.1 V, and the junction keeps a reverse bias.
+
+| Corner | Code | Off trim switch (V) | Mute switch (V) | Fast-charge switch (V) |
+|---|---|---|---|---|
+| tt | 7 | 1.102 | 0.752 | 0.797 |
+| ff_hot | 13 | 1.035 | 0.768 | 0.742 |
+
+These are schematic figures from `make large-signal` of 2026-12-23. The larger junction capacitance at 0.6 V of reverse bias moved the tt peak at the trimmed code from 2.4738 to 2.4719 GHz and left the trimmed codes unchanged at tt and ff_hot. The run has not been repeated on the extracted blocks yet.
