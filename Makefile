@@ -3,8 +3,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nemwakelna.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := lna_core trim_bank
 
-.PHONY: all sequencer test unit signoff corners large-signal clean
+.PHONY: all sequencer layout snapshots test unit signoff corners large-signal clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3
 
@@ -20,6 +22,16 @@ sequencer: build/wake_seq.vvp
 build/wake_seq.vvp: rtl/wake_seq.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s wake_seq -o $@ $<
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
+
+# the committed pictures of the layouts
+snapshots: layout
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
 unit: sequencer
 	$(PYTHON) -m pytest -q tests
