@@ -3,19 +3,30 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nemwakelna.toml
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank
 
-.PHONY: all sequencer layout snapshots test unit signoff corners large-signal clean
+.PHONY: all packages sequencer layout snapshots test unit signoff corners large-signal clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3
 
-all: sequencer
+all: packages sequencer layout
 	signoff sim $(MAIN) wake --corner tt --samples 0 | tee build/main.log
 	signoff sim $(MAIN) rf --corner tt --samples 0 | tee -a build/main.log
 	@echo; echo "| Bench | Figure | tt (schematic) |"; echo "|---|---|---|"
 	@awk '/^(wake|rf) tt: / { bench = $$1; sub(/^[a-z]+ tt: /, ""); count = split($$0, pairs, /, /); \
 	    for (i = 1; i <= count; i++) { split(pairs[i], item, "="); printf "| %s | %s | %s |\n", bench, item[1], item[2] } }' build/main.log
+
+# pip keeps its cache under HOME, which may be empty on a fresh machine
+packages: $(PACKAGES)
+
+$(PACKAGES):
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-script-location numpy pytest
+	$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null \
+	    || $(KLAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-script-location klayout
+	touch $@
 
 sequencer: build/wake_seq.vvp
 
@@ -33,10 +44,10 @@ build/gds/%.gds: layout/%.py
 snapshots: layout
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
-unit: sequencer
+unit: packages sequencer
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer
+signoff: packages sequencer layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit
@@ -44,14 +55,14 @@ test: unit
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # every bench at every corner, beyond the corners that the rows judge
-corners: sequencer
+corners: packages sequencer layout
 	@for bench in $(BENCHES); do for corner in $(CORNERS); do \
 	    signoff sim $(MAIN) $$bench --corner $$corner --samples 0 --out build/signoff/corners_$${bench}_$$corner \
 	        | grep "^$$bench $$corner:"; \
 	done; done
 
 # -20 dBm at the trimmed code: the largest voltage across each off switch
-large-signal: sequencer
+large-signal: packages sequencer layout
 	@for corner in tt ff_hot; do \
 	    signoff sim $(MAIN) swing --corner $$corner --samples 0 --out build/signoff/swing_$$corner \
 	        | grep "^swing $$corner:"; \

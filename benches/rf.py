@@ -36,6 +36,14 @@ def main():
     _, mid_freq, mid_data = read_wrdata(files[MID_CODE])
     mid_peak, _ = peak(mid_freq, vector(mid_data, "vout"))
 
+    # CODE STEP AROUND THE TRIMMED CODE
+    neighbours = [each for each in (code - 1, code + 1) if each in files]
+    neighbour_peaks = {}
+    for each in neighbours:
+        _, each_freq, each_data = read_wrdata(files[each])
+        neighbour_peaks[each], _ = peak(each_freq, vector(each_data, "vout"))
+    step = (neighbour_peaks[neighbours[0]] - neighbour_peaks[neighbours[-1]]) / (neighbours[-1] - neighbours[0])
+
     # NOISE
     nf_db = noise_figure(env, code)
 
@@ -47,6 +55,8 @@ def main():
     print(f"s11_db = {s11:.3f}")
     print(f"peak_ghz = {peak_freq / 1e9:.4f}")
     print(f"mid_peak_ghz = {mid_peak / 1e9:.4f}")
+    print(f"peak_offset_mhz = {(peak_freq - F0) / 1e6:.1f}")
+    print(f"step_mhz = {step / 1e6:.1f}")
     return 0
 
 
