@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank
 
-.PHONY: all packages sequencer layout snapshots test unit signoff corners large-signal clean
+.PHONY: all packages sequencer layout snapshots test unit signoff corners crossings large-signal clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3
 
@@ -60,6 +60,16 @@ corners: packages sequencer layout
 	    signoff sim $(MAIN) $$bench --corner $$corner --samples 0 --out build/signoff/corners_$${bench}_$$corner \
 	        | grep "^$$bench $$corner:"; \
 	done; done
+
+# the shortest benches at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc
+crossings: packages sequencer
+	@mkdir -p build/signoff; status=0; for corner in $(CROSSINGS); do for bench in rf wake pd; do \
+	    log=build/signoff/crossings_$${bench}_$$corner.log; \
+	    signoff sim crossings/nemwakelna.toml $$bench --corner $$corner --samples 0 \
+	        --out build/signoff/crossings_$${bench}_$$corner > $$log 2>&1 || status=1; \
+	    grep "^$$bench $$corner:" $$log || { echo "$$bench $$corner: no figures, see $$log"; status=1; }; \
+	done; done; exit $$status
 
 # -20 dBm at the trimmed code: the largest voltage across each off switch
 large-signal: packages sequencer layout

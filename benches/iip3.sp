@@ -7,10 +7,12 @@ vsup vdd 0 {vdd}
 
 * TWO TONES
 * ngspice 45 reads am(vo vmo vma fm fc), so vmo = 0 leaves exactly two tones of vma/2 at
-* fc -/+ fm, rising from zero. Each tone is 15.9 mV of EMF, -35 dBm available from the
-* 100 ohm port. This is far enough under the intercept for IM3 to grow at 3 dB/dB, and the
-* IM3 products still stand well clear of the simulator's numerical floor.
-vemf emf_p emf_n am(0 0 31.81m 5meg 2.44g)
+* fc -/+ fm, rising from zero. Each tone is 22.47 mV of EMF, -32 dBm available from the
+* 100 ohm port, in the first run and twice that, -26 dBm, in the second. Lower levels
+* read a product near -86 dBc from the off mute pfet at Vds = 0, which grows more slowly
+* than the cube of the input and flattens the slope.
+.param tone_vma = 44.94m
+vemf emf_p emf_n am(0 0 {tone_vma} 5meg 2.44g)
 
 * REFERENCE CURRENT
 iiref 0 iref 50u
@@ -44,16 +46,23 @@ vctl_trim3 ctl_trim3 0 dc 0
 rctl_trim3 ctl_trim3 trim3 1k
 
 * TRANSIENT
-* The operating point starts the stage biased and the tones rise from zero, so 50 ns is
-* ample for the start-up to die out. The measurement takes the last 200 ns, the common
-* period of the tones and their IM3 products.
+* Each run starts from the operating point with the tones rising from zero, and 30 ns
+* is ample for the start-up to die out. The measurement takes the last 200 ns, the
+* common period of the tones and their IM3 products. A 10 ps step moves IM3 by under
+* 0.1 dB against 2.5 ps.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfout_p) v(rfout_n)
-tran 5p 250n 0 5p
+tran 10p 230n 0 10p
 let vod = v(rfout_p) - v(rfout_n)
-wrdata two_tone.txt vod
+wrdata two_tone_low.txt vod
+
+alterparam tone_vma = 89.66m
+reset
+tran 10p 230n 0 10p
+let vod = v(rfout_p) - v(rfout_n)
+wrdata two_tone_high.txt vod
 .endc
 .end

@@ -37,12 +37,13 @@ def main():
     mid_peak, _ = peak(mid_freq, vector(mid_data, "vout"))
 
     # CODE STEP AROUND THE TRIMMED CODE
-    neighbours = [each for each in (code - 1, code + 1) if each in files]
-    neighbour_peaks = {}
-    for each in neighbours:
-        _, each_freq, each_data = read_wrdata(files[each])
-        neighbour_peaks[each], _ = peak(each_freq, vector(each_data, "vout"))
-    step = (neighbour_peaks[neighbours[0]] - neighbour_peaks[neighbours[-1]]) / (neighbours[-1] - neighbours[0])
+    # one-sided at the ends of the bank, where the search found no code to spare
+    peaks = {code: peak_freq}
+    for each in (code - 1, code + 1):
+        if each in files:
+            _, each_freq, each_data = read_wrdata(files[each])
+            peaks[each], _ = peak(each_freq, vector(each_data, "vout"))
+    step = (peaks[min(peaks)] - peaks[max(peaks)]) / (max(peaks) - min(peaks))
 
     # NOISE
     nf_db = noise_figure(env, code)

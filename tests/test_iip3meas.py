@@ -1,14 +1,26 @@
+import importlib.util
 import math
 import os
 from pathlib import Path
 
 import pytest
 
-from tools.iip3meas import available_dbm, common_period, measure_iip3
+from tools.iip3meas import available_dbm, common_period, measure_iip3, measure_two_levels
 from tools.spicedata import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
 TWO_TONE = CASES / "generated_two_tone.txt"
+LOW = CASES / "generated_two_level_low.txt"
+HIGH = CASES / "generated_two_level_high.txt"
+HIGH_SLOPE2 = CASES / "generated_two_level_high_slope2.txt"
+
+
+@pytest.fixture(scope="module")
+def levels():
+    spec = importlib.util.spec_from_file_location("make_two_level_cases", CASES / "make_two_level_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def dbc(im3, tone):
@@ -42,6 +54,75 @@ def test_worse_side_both_orders(cases, side):
     im3 = dbc(cases.WIDE_IM3[0], cases.WIDE_AMPLITUDES[side])
     assert result["im3_dbc"] == pytest.approx(im3, abs=0.2)
     assert result["iip3_dbm"] == pytest.approx(available_dbm(cases.TONE_EMF) - im3 / 2, abs=0.1)
+
+
+# TWO LEVELS
+@pytest.mark.parametrize("reverse", (False, True))
+def test_two_levels_cubic_both_orders(cases, levels, reverse):
+    paths, emfs = [LOW, HIGH], [levels.LEVEL_EMF, 2 * levels.LEVEL_EMF]
+    if reverse:
+        paths, emfs = paths[::-1], emfs[::-1]
+    result = measure_two_levels(paths, cases.WIDE_F1, cases.WIDE_F2, emfs)
+    assert result["im3_slope"] == pytest.approx(3, abs=0.03)
+    assert result["tone_slope"] == pytest.approx(1, abs=0.01)
+    low_dbc = dbc(levels.LEVEL_IM3[0], levels.LEVEL_TONES[0])
+    assert result["im3_dbc"] == pytest.approx(low_dbc, abs=0.2)
+    assert result["im3_high_dbc"] == pytest.approx(low_dbc + 20 * math.log10(levels.CUBIC / 2), abs=0.2)
+    assert result["iip3_dbm"] == pytest.approx(available_dbm(levels.LEVEL_EMF) - low_dbc / 2, abs=0.1)
+    assert result["iip3_high_dbm"] == pytest.approx(result["iip3_dbm"], abs=0.1)
+
+
+def test_two_levels_square_law(cases, levels):
+    result = measure_two_levels([HIGH_SLOPE2, LOW], cases.WIDE_F1, cases.WIDE_F2,
+                                [2 * levels.LEVEL_EMF, levels.LEVEL_EMF])
+    assert result["im3_slope"] == pytest.approx(2, abs=0.03)
+    # at 2 dB/dB the intercept read at the higher level lies 3 dB above the lower one
+    assert result["iip3_high_dbm"] - result["iip3_dbm"] == pytest.approx(3.01, abs=0.1)
+
+
+def test_two_levels_swapped_emf_is_caught(cases, levels):
+    # the records named against the wrong levels turn the slope negative
+    result = measure_two_levels([LOW, HIGH], cases.WIDE_F1, cases.WIDE_F2,
+                                [2 * levels.LEVEL_EMF, levels.LEVEL_EMF])
+    assert result["im3_slope"] == pytest.approx(-3, abs=0.03)
+
+
+def test_two_levels_bad_input_fails(cases, levels, tmp_path):
+    with pytest.raises(MeasureError, match="levels must differ"):
+        measure_two_levels([LOW, HIGH], cases.WIDE_F1, cases.WIDE_F2, [levels.LEVEL_EMF] * 2)
+    with pytest.raises(MeasureError, match="two records"):
+        measure_two_levels([LOW], cases.WIDE_F1, cases.WIDE_F2, [levels.LEVEL_EMF])
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure_two_levels([LOW, tmp_path / "absent.txt"], cases.WIDE_F1, cases.WIDE_F2,
+                           [levels.LEVEL_EMF, 2 * levels.LEVEL_EMF])
+
+
+def test_two_levels_garbled_file_fails(cases, levels, garble, run_tool):
+    path, message = garble(HIGH)
+    with pytest.raises(MeasureError, match=message):
+        measure_two_levels([LOW, path], cases.WIDE_F1, cases.WIDE_F2,
+                           [levels.LEVEL_EMF, 2 * levels.LEVEL_EMF])
+    done = run_tool("iip3meas.py", LOW, path, "--f1", cases.WIDE_F1, "--f2", cases.WIDE_F2,
+                    "--emf", levels.LEVEL_EMF, 2 * levels.LEVEL_EMF)
+    assert done.returncode == 2
+    assert done.stderr.startswith("error: ") and str(path) in done.stderr
+    assert done.stdout == ""
+
+
+def test_cli_two_levels(cases, levels, run_tool):
+    done = run_tool("iip3meas.py", HIGH, LOW, "--f1", cases.WIDE_F1, "--f2", cases.WIDE_F2,
+                    "--emf", 2 * levels.LEVEL_EMF, levels.LEVEL_EMF)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert sorted(figures) == ["iip3_dbm", "iip3_high_dbm", "im3_dbc", "im3_high_dbc", "im3_slope", "tone_slope"]
+    assert float(figures["im3_slope"]) == pytest.approx(3, abs=0.03)
+
+
+@pytest.mark.parametrize("emfs", (["0.02"], ["0.02", "0.04", "0.08"]))
+def test_cli_emf_count_must_match(cases, run_tool, emfs):
+    done = run_tool("iip3meas.py", LOW, HIGH, "--f1", cases.WIDE_F1, "--f2", cases.WIDE_F2, "--emf", *emfs)
+    assert done.returncode == 2
+    assert "give one or two of each" in done.stderr
 
 
 # BAD RECORDS

@@ -58,32 +58,63 @@ def measure_iip3(path, f1, f2, emf_amplitude):
         fundamental, im3 = amplitude(tone), amplitude(product)
         if fundamental <= 0 or im3 <= 0:
             raise MeasureError(f"{path}: no output at {tone / 1e9:g} or {product / 1e9:g} GHz")
-        sides.append(20 * math.log10(im3 / fundamental))
-    im3_dbc = max(sides)
-    return {"iip3_dbm": available_dbm(emf_amplitude) - im3_dbc / 2, "im3_dbc": im3_dbc}
+        sides.append((20 * math.log10(im3 / fundamental), 20 * math.log10(im3), 20 * math.log10(fundamental)))
+    im3_dbc, im3_db, tone_db = max(sides)
+    return {"iip3_dbm": available_dbm(emf_amplitude) - im3_dbc / 2, "im3_dbc": im3_dbc,
+            "im3_db": im3_db, "tone_db": tone_db}
+
+
+def measure_two_levels(paths, f1, f2, emf_amplitudes):
+    """IIP3 at two input levels and the IM3 slope between them, in dB of IM3 output per dB of input.
+
+    The records may come in either order. IIP3 and IM3 are those of the worse side at each
+    level, and iip3_dbm is taken at the lower level.
+    """
+    if len(paths) != 2 or len(emf_amplitudes) != 2:
+        raise MeasureError("two records and two EMF amplitudes are needed")
+    if emf_amplitudes[0] == emf_amplitudes[1]:
+        raise MeasureError("the two levels must differ")
+    low, high = sorted(zip(emf_amplitudes, paths))
+    results = [measure_iip3(path, f1, f2, emf) for emf, path in (low, high)]
+    step_db = available_dbm(high[0]) - available_dbm(low[0])
+    tone_db = [result["tone_db"] for result in results]
+    im3_db = [result["im3_db"] for result in results]
+    return {
+        "iip3_dbm": results[0]["iip3_dbm"],
+        "iip3_high_dbm": results[1]["iip3_dbm"],
+        "im3_dbc": results[0]["im3_dbc"],
+        "im3_high_dbc": results[1]["im3_dbc"],
+        "im3_slope": (im3_db[1] - im3_db[0]) / step_db,
+        "tone_slope": (tone_db[1] - tone_db[0]) / step_db,
+    }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="IIP3 of a two-tone transient of vod.")
-    parser.add_argument("file", help="wrdata file, relative paths taken inside $SIGNOFF_DIR when set")
+    parser = argparse.ArgumentParser(description="IIP3 of two-tone transients of vod, at one or two levels.")
+    parser.add_argument("files", nargs="+", metavar="file",
+                        help="wrdata file, relative paths taken inside $SIGNOFF_DIR when set")
     parser.add_argument("--f1", type=float, required=True, help="lower tone in Hz")
     parser.add_argument("--f2", type=float, required=True, help="upper tone in Hz")
-    parser.add_argument("--emf", type=float, required=True,
-                        help="differential EMF peak amplitude of each tone in V")
+    parser.add_argument("--emf", type=float, nargs="+", required=True,
+                        help="differential EMF peak amplitude of each tone in V, one for each file")
     args = parser.parse_args(argv)
 
-    path = args.file
     base = os.environ.get("SIGNOFF_DIR")
-    if base and not os.path.isabs(path):
-        path = os.path.join(base, path)
+    paths = [os.path.join(base, path) if base and not os.path.isabs(path) else path for path in args.files]
     try:
-        result = measure_iip3(path, args.f1, args.f2, args.emf)
+        if len(paths) != len(args.emf) or len(paths) > 2:
+            raise MeasureError(f"{len(paths)} files and {len(args.emf)} EMF amplitudes; give one or two of each")
+        if len(paths) == 1:
+            result = measure_iip3(paths[0], args.f1, args.f2, args.emf[0])
+        else:
+            result = measure_two_levels(paths, args.f1, args.f2, args.emf)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    print(f"iip3_dbm = {result['iip3_dbm']:.3f}")
-    print(f"im3_dbc = {result['im3_dbc']:.3f}")
+    for name in ("iip3_dbm", "im3_dbc", "iip3_high_dbm", "im3_high_dbc", "im3_slope", "tone_slope"):
+        if name in result:
+            print(f"{name} = {result[name]:.3f}")
     return 0
 
 

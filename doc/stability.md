@@ -1,0 +1,37 @@
+# Stability of the differential two-port
+
+The stage has no feedback amplifier and no self-biased block, so we show its stability by the mu-factor (Edwards and Sinsky) of the differential two-port. Port 1 is the 100 ohm differential input at rfin_p and rfin_n, at the macro's pins after the source. Port 2 is the differential output at rfout_p and rfout_n, with the 150 fF mixer loads and the tester pad of benches/fixture.spice inside the two-port. Both ports refer to 100 ohm differential. A mu above 1 at every frequency means that no passive source or load makes the stage oscillate, and mu is the distance from the centre of the load's Smith chart to the nearest load that would.
+
+## Bench
+
+The stability bench (benches/stability.py) runs one ngspice deck with two AC sweeps a code, from 0.1 to 10 GHz at 100 points a decade, at trim codes 0, 8 and 15:
+
+- In the first sweep a 1 V EMF drives port 1 through the fixture's 50 ohm a side, and port 2 ends in 50 ohm a side. The output termination floats, so the outputs keep their DC level.
+- In the second sweep the EMF moves into the output termination and port 1 ends in the source resistors.
+
+The measurement (tools/stabilitymeas.py) turns the port voltages into S-parameters (S11 = 2 V1 - 1 and S21 = 2 V2 for a 1 V EMF at port 1, and the same for port 2), computes mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|) with D = S11 S22 - S12 S21, and prints the least value with its frequency and code. Its tests check a unilateral two-port (mu = 1/|S22|), a matched 6 dB attenuator (mu = 4), a bilateral two-port against the largest output reflection over passive sources, and the least code in both orders.
+
+## Results
+
+Schematic, `signoff sim signoff/nemwakelna.toml stability --corner CORNER --out build/signoff/corners_stability_CORNER` on commit cbccc42 with the stability bench added, run on 2026-12-24. No block was drawn in these runs.
+
+| Corner | Code 0 | Code 8 | Code 15 | Least mu | At (GHz) |
+|---|---|---|---|---|---|
+| tt | 1.0057 | 1.0346 | 1.0480 | 1.0057 | 10.0 |
+| ss_cold | 1.0048 | 1.0363 | 1.0505 | 1.0048 | 10.0 |
+| ss_hot | 1.0048 | 1.0442 | 1.0638 | 1.0048 | 10.0 |
+| ff_hot | 1.0069 | 1.0331 | 1.0455 | 1.0069 | 10.0 |
+
+The code columns give each code's least mu over the sweep, and every one of them falls at 10 GHz. The project row `stability_mu` (at least 1) is met at every corner.
+
+## Why the margin is small
+
+The least mu sits at the top of the sweep, where the stage has little gain left. There |S12 S21| is about 1e-4, so mu is 1/|S22| to within 1e-4, and |S22| is close to 1 because the output is the tank capacitance behind the load coil with very little loss. At tt and code 0 the output impedance at 10 GHz is 0.31 - 29.5j ohm differential. Code 0 is the lowest because its off switches leave the bank's units nearly lossless, while at code 15 the on switches add series loss (2.45 - 21.7j ohm at 10 GHz).
+
+In a probe run outside the bench, the same deck swept from 1 to 40 GHz at tt, mu kept falling slowly towards 1 (1.0011 at 40 GHz, code 0) without crossing it. The real part of the output impedance stayed positive (0.057 ohm differential or more). The margin is that of a low-loss capacitive port, not of a loop close to oscillation. A negative output resistance from the extracted cascode node would show here as mu below 1.
+
+## Not covered
+
+- Only the differential mode is analysed. The common-mode two-port and the conversion between modes were not run.
+- Codes 0, 8 and 15 only, with no mismatch.
+- The extracted core is not in these figures. The bench probes only top-level nodes, so it runs unchanged once lna_core and trim_bank carry their layout keys.
