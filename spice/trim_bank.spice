@@ -1,11 +1,13 @@
 .subckt trim_bank out trim0 trim1 trim2 trim3 vb vdd vss
 
 * FIXED TANK CAPACITANCE
-* sets the resonance at 2.44 GHz near code 7 with the stage and mixer loads
-xc0 out vss sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
+* Sets the resonance at 2.44 GHz near code 7 with the stage and mixer loads. The bottom
+* plate (second terminal) is on vss, which takes its capacitance to substrate.
+xc0 out vss sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6
 
 * UNIT CAPACITORS
-* 32 fF units, each about 1 % of the tank's frequency
+* 32 fF units, each about 1 % of the tank's frequency. The top plate is on out and the
+* bottom plate on bK, so the plate's capacitance to substrate is switched with the unit.
 xu0 out b0 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 xu1a out b1 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 xu1b out b1 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
@@ -23,52 +25,62 @@ xu3g out b3 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 xu3h out b3 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 
 * SWITCHES
-* one 4 um finger per unit, about 100 ohm against the unit's 2 kOhm
-xs0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1 b1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29 mult=2 m=2
-xs2 b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29 mult=4 m=4
-xs3 b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29 mult=8 m=8
+* One 4 um finger per unit, about 100 ohm against the unit's 2 kOhm. Each finger has a
+* drain of its own, so every unit sees the same junction; pairs share their source.
+xs0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+xs1a b1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs1b b1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs2a b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs2b b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs2c b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs2d b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs3a b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs3b b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs3c b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs3d b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs3e b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs3f b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs3g b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+xs3h b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
 
 * OFF-STATE DRAIN BIAS
 * An off switch's drain is held at vb, not vdd, because its MIM carries most of the
 * output swing onto it: from vdd it peaked at 2.32 V at -20 dBm and ff_hot. Two nfets
-* select vb or vss for each bit, so the bias draws no current from vb.
-xh0 bias0 tb0 vb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl0 bias0 t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh1 bias1 tb1 vb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1 bias1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh2 bias2 tb2 vb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl2 bias2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xh3 bias3 tb3 vb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl3 bias3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr0 bias0 b0 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xr1 bias1 b1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xr2 bias2 b2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xr3 bias3 b3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+* select vb or vss for each bit, so the bias draws no current from vb. Each bit's
+* resistor is two 25 um halves of about 23 kOhm, folded so both heads sit under its switches.
+xh0 bias0 tb0 vb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.126 as=0.21 pd=1.02 ps=1.84
+xl0 bias0 t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.126 as=0.168 pd=1.02 ps=1.64
+xh1 bias1 tb1 vb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.126 as=0.21 pd=1.02 ps=1.84
+xl1 bias1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.126 as=0.168 pd=1.02 ps=1.64
+xh2 bias2 tb2 vb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.126 as=0.21 pd=1.02 ps=1.84
+xl2 bias2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.126 as=0.168 pd=1.02 ps=1.64
+xh3 bias3 tb3 vb vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.126 as=0.21 pd=1.02 ps=1.84
+xl3 bias3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.126 as=0.168 pd=1.02 ps=1.64
+xr0a b0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xr0b mid0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xr1a b1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xr1b mid1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xr2a b2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xr2b mid2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xr3a b3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xr3b mid3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=25
 
 * BIT BUFFERS
 * pfets of 0.35 um, because an off pfet of 0.15 um leaks about 37 nA at ff_hot
-xi0n tb0 trim0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi0p tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xj0n t0 tb0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xj0p t0 tb0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi1n tb1 trim1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi1p tb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xj1n t1 tb1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xj1p t1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi2n tb2 trim2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi2p tb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xj2n t2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xj2p t2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xi3n tb3 trim3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xi3p tb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xj3n t3 tb3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xj3p t3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* ESTIMATED WIRE LOADS
-cw_out out vss 20f
-cw_b0 b0 vss 2f
-cw_b1 b1 vss 3f
-cw_b2 b2 vss 4f
-cw_b3 b3 vss 6f
+xi0n tb0 trim0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.189 as=0.168 pd=1.74 ps=1.64
+xi0p tb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.336 as=0.336 pd=2.48 ps=2.48
+xj0n t0 tb0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.189 as=0.168 pd=1.74 ps=1.64
+xj0p t0 tb0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.336 as=0.336 pd=2.48 ps=2.48
+xi1n tb1 trim1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.189 as=0.168 pd=1.74 ps=1.64
+xi1p tb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.336 as=0.336 pd=2.48 ps=2.48
+xj1n t1 tb1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.189 as=0.168 pd=1.74 ps=1.64
+xj1p t1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.336 as=0.336 pd=2.48 ps=2.48
+xi2n tb2 trim2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.189 as=0.168 pd=1.74 ps=1.64
+xi2p tb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.336 as=0.336 pd=2.48 ps=2.48
+xj2n t2 tb2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.189 as=0.168 pd=1.74 ps=1.64
+xj2p t2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.336 as=0.336 pd=2.48 ps=2.48
+xi3n tb3 trim3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.189 as=0.168 pd=1.74 ps=1.64
+xi3p tb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.336 as=0.336 pd=2.48 ps=2.48
+xj3n t3 tb3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.189 as=0.168 pd=1.74 ps=1.64
+xj3p t3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.336 as=0.336 pd=2.48 ps=2.48
 .ends trim_bank

@@ -1,6 +1,6 @@
 # Off trim switches at -20 dBm
 
-An off trim switch has its gate and source at 0 V, and its drain couples to the output through the unit MIM. The off switch's capacitance is a few fF against the 32 fF unit, so the drain carries most of the output swing on top of its DC bias. The first cut held that bias at vdd through 286 kOhm from the bit's inverted buffer.
+An off trim switch has its gate and source at 0 V, and its drain couples to the output through the unit MIM. The off switch's capacitance is a few fF against the 32 fF unit, so the drain carries most of the output swing on top of its DC bias. The first cut held that bias at vdd through 46 kOhm from the bit's inverted buffer.
 
 `make large-signal` runs the swing bench at tt and ff_hot. It finds the trimmed code, drives -20 dBm from the 100 ohm port (89 mV differential EMF peak at 2.44 GHz), and reports the largest voltage between any two terminals of each off trim switch, the mute switch and both fast-charge switches over the last 10 ns of a 15 ns record.
 
