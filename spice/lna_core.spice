@@ -2,14 +2,15 @@
 
 * INPUT DC BLOCKS
 * 4 pF, 16 ohm at 2.44 GHz, absorbed into Lg
-xcin_p1 inp gp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcin_p2 inp gp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcin_p3 inp gp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcin_p4 inp gp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcin_n1 inn gn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcin_n2 inn gn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcin_n3 inn gn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcin_n4 inn gn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* top plate on the gate, so that the met3 plate's capacitance to the substrate loads the input pad
+xcin_p1 gp inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_p2 gp inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_p3 gp inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_p4 gp inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_n1 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_n2 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_n3 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcin_n4 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * GATE FEEDS
 * 10 kOhm keeps the feed's noise under 0.1 dB
@@ -22,10 +23,11 @@ xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3
 xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=88 m=88
 
 * EXPLICIT GATE-SOURCE CAPACITANCE
-* about 0.35 pF beside the pair's 0.13 pF, so that wT*Ls with Ls = 1 nH matches the port
-* at every corner; a larger MIM lowers wT and costs noise figure at ss_hot
-xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* about 0.35 pF with the drawn core's 50 fF of gate-source wiring, beside the pair's 0.13 pF,
+* so that wT*Ls with Ls = 1 nH matches the port at every corner; a larger MIM lowers wT and
+* costs noise figure at ss_hot
+xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * CASCODES
 * 64 fingers, two thirds of the input pair, to keep the drain node light
@@ -57,14 +59,4 @@ xmui1n muteb mute vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 a
 xmui1p muteb mute vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmute outp muteb outn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* ESTIMATED WIRE LOADS
-cw_gp gp vss 15f
-cw_gn gn vss 15f
-cw_dp dp vss 20f
-cw_dn dn vss 20f
-cw_sp sp vss 20f
-cw_sn sn vss 20f
-cw_outp outp vss 25f
-cw_outn outn vss 25f
-cw_cg cg vss 10f
 .ends lna_core

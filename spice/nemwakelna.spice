@@ -9,9 +9,13 @@ xlsp sp vss coil l=1n
 xlsn sn vss coil l=1n
 
 * INPUT PAIR GATE RESISTANCE
-* Rsh Wf / (12 L nf) for 88 fingers of 3 um at L 0.15 um, contacted at both ends
-xrgp lgp inp sky130_fd_pr__res_generic_po w=158.4 l=3
-xrgn lgn inn sky130_fd_pr__res_generic_po w=158.4 l=3
+* 2.15 ohm from the drawn core at typical sheet and contact resistance, held here because the
+* extraction carries no resistance: 0.91 ohm in the poly of 88 fingers of 3 um contacted at both
+* ends (Rsh W / (12 L nf)), 0.55 ohm in 264 poly contacts of 145 ohm, and about 0.7 ohm in the
+* bars' mcons, the four met2 and met3 gate buses, their vias and the met4 strap. The contact
+* and metal shares are folded into the poly's length, so they follow the poly at the corners.
+xrgp lgp inp sky130_fd_pr__res_generic_po w=67 l=3
+xrgn lgn inn sky130_fd_pr__res_generic_po w=67 l=3
 
 * LOAD COILS
 xllp vdd rfout_p coil l=3n
