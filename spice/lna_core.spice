@@ -18,7 +18,7 @@ xrb_p vb gp vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 xrb_n vb gn vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 
 * INPUT PAIR
-* 88 fingers of 3 um, 44 times the reference diode, 2.5 mA near an inversion coefficient of 2.5
+* 88 fingers of 3 um at 52.8 times iref, 2.6 mA near an inversion coefficient of 2.5
 xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=88 m=88
 xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=88 m=88
 
