@@ -4,7 +4,7 @@ import klayout.db as db
 
 # FIXED TANK CAPACITOR
 # Re-centred after extraction so that the slow and fast corners keep equal headroom in the bank.
-XC0_SIZE = 19.6
+XC0_SIZE = 19.2
 
 # BANK ARRAY
 UNIT = 3.85
