@@ -9,12 +9,12 @@ DRAWN := lna_core trim_bank
 
 .PHONY: all packages sequencer layout snapshots test unit signoff corners crossings large-signal clean
 CORNERS := tt ss_cold ss_hot ff_hot
-BENCHES := rf wake pd iip3
+BENCHES := rf wake pd iip3 stability
 
 all: packages sequencer layout
 	signoff sim $(MAIN) wake --corner tt --samples 0 | tee build/main.log
 	signoff sim $(MAIN) rf --corner tt --samples 0 | tee -a build/main.log
-	@echo; echo "| Bench | Figure | tt (schematic) |"; echo "|---|---|---|"
+	@echo; echo "| Bench | Figure | tt (lna_core and trim_bank extracted) |"; echo "|---|---|---|"
 	@awk '/^(wake|rf) tt: / { bench = $$1; sub(/^[a-z]+ tt: /, ""); count = split($$0, pairs, /, /); \
 	    for (i = 1; i <= count; i++) { split(pairs[i], item, "="); printf "| %s | %s | %s |\n", bench, item[1], item[2] } }' build/main.log
 
@@ -54,12 +54,12 @@ test: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# every bench at every corner, beyond the corners that the rows judge
+# every bench at every corner, beyond the corners that the rows judge, four runs at a time
 corners: packages sequencer layout
-	@for bench in $(BENCHES); do for corner in $(CORNERS); do \
-	    signoff sim $(MAIN) $$bench --corner $$corner --samples 0 --out build/signoff/corners_$${bench}_$$corner \
-	        | grep "^$$bench $$corner:"; \
-	done; done
+	@mkdir -p build/signoff; for bench in $(BENCHES); do for corner in $(CORNERS); do echo "$$bench $$corner"; done; done \
+	    | xargs -P 4 -L 1 sh -c 'signoff sim $(MAIN) $$0 --corner $$1 --samples 0 --out build/signoff/corners_$$0_$$1 \
+	        > build/signoff/corners_$$0_$$1.log 2>&1; grep "^$$0 $$1:" build/signoff/corners_$$0_$$1.log \
+	        || { echo "$$0 $$1: no figures, see build/signoff/corners_$$0_$$1.log"; exit 255; }'
 
 # the shortest benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc
