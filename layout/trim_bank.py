@@ -3,8 +3,9 @@ import sys
 import klayout.db as db
 
 # FIXED TANK CAPACITOR
-# Re-centred after extraction so that the slow and fast corners keep equal headroom in the bank.
-XC0_SIZE = 19.2
+# Re-centred with both blocks extracted, mid-way in the span where the slow corners pick code 3
+# and ff_hot code 13. The schematic's xc0 has the same size.
+XC0_SIZE = 19.15
 
 # BANK ARRAY
 UNIT = 3.85
@@ -26,19 +27,18 @@ PLATES = {
 }
 
 # SWITCHES
-# One 4 um finger a unit, each with a drain of its own so that every unit sees the same
-# junction. Pairs share their source. Groups sit under the plate or line of their bit.
+# Two 4 um fingers a unit on both sides of a drain of its own, so that every unit sees the
+# same junction. Neighbouring units share a source. Groups sit under the plate or line of their bit.
 SWITCH_Y = 16.1
 SWITCH_W = 4.0
 DRAIN = 0.4
 GATE_L = 0.15
-PAIR = 3 * DRAIN + 2 * GATE_L + 0.4     # two fingers and the gap to the next pair
-GROUPS = [            # bit, left edge, fingers
-    (3, 2.925, 4),
-    (1, 8.15, 2),
-    (2, 12.75, 4),
-    (0, 19.8, 1),
-    (3, 22.575, 4),
+GROUPS = [            # bit, left edge, units
+    (3, 2.2, 4),
+    (1, 7.65, 2),
+    (2, 10.9, 4),
+    (0, 19.25, 1),
+    (3, 21.8, 4),
 ]
 
 # ROUTING LEVELS
@@ -221,35 +221,32 @@ box("met3", column_x(0), TIE_Y, column_x(3) + UNIT, TIE_Y + 0.4)
 
 # SWITCHES
 pitch = DRAIN + GATE_L
-for bit, left, fingers in GROUPS:
+for bit, left, units in GROUPS:
+    regions = 2 * units + 1
+    end = left + regions * DRAIN + (regions - 1) * GATE_L
+    box("diff", left, SWITCH_Y, end, SWITCH_Y + SWITCH_W)
     drains = []
-    for pair in range(0, fingers, 2):
-        x = left + pair // 2 * PAIR
-        single = fingers - pair == 1
-        end = x + (2 * DRAIN + GATE_L if single else 3 * DRAIN + 2 * GATE_L)
-        box("diff", x, SWITCH_Y, end, SWITCH_Y + SWITCH_W)
-        regions = 2 if single else 3
-        for region in range(regions):
-            rx = x + region * pitch
-            cuts("licon", rx + 0.115, SWITCH_Y + 0.1, rx + 0.285, SWITCH_Y + SWITCH_W - 0.1, 0.17, 0.34)
-            box("li", rx + 0.115, SWITCH_Y + 0.135, rx + 0.285, SWITCH_Y + SWITCH_W - 0.135)
-            cuts("mcon", rx + 0.115, SWITCH_Y + 0.2, rx + 0.285, SWITCH_Y + SWITCH_W - 0.2, 0.17, 0.36)
-            if region == 1:
-                box("met1", rx + 0.055, SWITCH_Y + 0.1, rx + 0.345, VSS_BUS_Y + 0.5)
-            else:
-                box("met1", rx + 0.055, SWITCH_Y + 0.1, rx + 0.345, SWITCH_Y + 3.95)
-                via1(rx + 0.2, SWITCH_Y + 3.7)
-                drains.append(rx + 0.2)
-        for gate in range(regions - 1):
-            gx = x + DRAIN + gate * pitch
-            centre = gx + GATE_L / 2
-            box("poly", gx, SWITCH_Y - 0.23, gx + GATE_L, SWITCH_Y + SWITCH_W + 0.13)
-            poly_contact(centre, SWITCH_Y - 0.365)
-            bus = GATE_BUS_Y[bit]
-            box("li", centre - 0.085, bus, centre + 0.085, SWITCH_Y - 0.3)
-            box("mcon", centre - 0.085, bus + 0.065, centre + 0.085, bus + 0.235)
+    for region in range(regions):
+        rx = left + region * pitch
+        cuts("licon", rx + 0.115, SWITCH_Y + 0.1, rx + 0.285, SWITCH_Y + SWITCH_W - 0.1, 0.17, 0.34)
+        box("li", rx + 0.115, SWITCH_Y + 0.135, rx + 0.285, SWITCH_Y + SWITCH_W - 0.135)
+        cuts("mcon", rx + 0.115, SWITCH_Y + 0.2, rx + 0.285, SWITCH_Y + SWITCH_W - 0.2, 0.17, 0.36)
+        if region % 2 == 0:
+            box("met1", rx + 0.055, SWITCH_Y + 0.1, rx + 0.345, VSS_BUS_Y + 0.5)
+        else:
+            box("met1", rx + 0.055, SWITCH_Y + 0.1, rx + 0.345, SWITCH_Y + 3.95)
+            via1(rx + 0.2, SWITCH_Y + 3.7)
+            drains.append(rx + 0.2)
+    for gate in range(regions - 1):
+        gx = left + DRAIN + gate * pitch
+        centre = gx + GATE_L / 2
+        box("poly", gx, SWITCH_Y - 0.23, gx + GATE_L, SWITCH_Y + SWITCH_W + 0.13)
+        poly_contact(centre, SWITCH_Y - 0.365)
+        bus = GATE_BUS_Y[bit]
+        box("li", centre - 0.085, bus, centre + 0.085, SWITCH_Y - 0.3)
+        box("mcon", centre - 0.085, bus + 0.065, centre + 0.085, bus + 0.235)
     box("nsdm", left - 0.125, SWITCH_Y - 0.125, end + 0.125, SWITCH_Y + SWITCH_W + 0.125)
-    box("npc", left + DRAIN - 0.11, SWITCH_Y - 0.55, x + (regions - 1) * pitch + 0.11, SWITCH_Y - 0.18)
+    box("npc", left + DRAIN - 0.11, SWITCH_Y - 0.55, left + (regions - 1) * pitch + 0.11, SWITCH_Y - 0.18)
     box("met2", min(drains) - 0.2, DRAIN_BAR_Y, max(drains) + 0.2, DRAIN_BAR_Y + 0.5)
     if bit == 3:
         for x in drains:
@@ -270,8 +267,8 @@ via1(0.45, VSS_BUS_Y + 0.25)
 
 # GATE BUSES
 for bit, y in GATE_BUS_Y.items():
-    gates = [left + DRAIN + GATE_L / 2 + finger // 2 * PAIR + finger % 2 * pitch
-             for b, left, fingers in GROUPS if b == bit for finger in range(fingers)]
+    gates = [left + DRAIN + GATE_L / 2 + gate * pitch
+             for b, left, units in GROUPS if b == bit for gate in range(2 * units)]
     slice_x = LOGIC_X + SLICE_BITS.index(bit) * SLICE + 3.225
     box("met1", min(gates + [slice_x]) - 0.2, y, max(gates + [slice_x]) + 0.2, y + 0.3)
 

@@ -3,7 +3,7 @@
 * FIXED TANK CAPACITANCE
 * Sets the resonance at 2.44 GHz near code 7 with the stage and mixer loads. The bottom
 * plate (second terminal) is on vss, which takes its capacitance to substrate.
-xc0 out vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xc0 out vss sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
 
 * UNIT CAPACITORS
 * 32 fF units, each about 1 % of the tank's frequency. The top plate is on out and the
@@ -25,23 +25,24 @@ xu3g out b3 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 xu3h out b3 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
 
 * SWITCHES
-* One 4 um finger per unit, about 100 ohm against the unit's 2 kOhm. Each finger has a
-* drain of its own, so every unit sees the same junction; pairs share their source.
-xs0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-xs1a b1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs1b b1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs2a b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs2b b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs2c b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs2d b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs3a b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs3b b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs3c b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs3d b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs3e b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs3f b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs3g b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
-xs3h b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
+* Two 4 um fingers per unit, about 50 ohm against the unit's 2 kOhm. With one finger the
+* on switches' loss favoured lower codes in the trim search. Both fingers share a drain of
+* their own, so every unit sees the same junction, and neighbouring units share a source.
+xs0 b0 t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=3.2 pd=8.8 ps=17.6
+xs1a b1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=2.4 pd=8.8 ps=13.2
+xs1b b1 t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=2.4 pd=8.8 ps=13.2
+xs2a b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=2.4 pd=8.8 ps=13.2
+xs2b b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+xs2c b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+xs2d b2 t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=2.4 pd=8.8 ps=13.2
+xs3a b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=2.4 pd=8.8 ps=13.2
+xs3b b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+xs3c b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+xs3d b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=2.4 pd=8.8 ps=13.2
+xs3e b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=2.4 pd=8.8 ps=13.2
+xs3f b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+xs3g b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+xs3h b3 t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.6 as=2.4 pd=8.8 ps=13.2
 
 * OFF-STATE DRAIN BIAS
 * An off switch's drain is held at vb, not vdd, because its MIM carries most of the

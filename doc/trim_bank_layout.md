@@ -1,6 +1,6 @@
 # Trim bank layout
 
-layout/trim_bank.py draws one side's bank, which the parent places twice. The cell is 48.4 um by 43.6 um. The top holds the 4 x 4 array of 3.85 um unit MIMs beside the fixed MIM xc0. Below it, in order, are the tie of bit 3, the substrate tap and vss bus, the fifteen switches, the four gate buses, the bias resistors, and the row of bit buffers with their bias switches.
+layout/trim_bank.py draws one side's bank, which the parent places twice. The cell is 47.9 um by 43.6 um. The top holds the 4 x 4 array of 3.85 um unit MIMs beside the fixed MIM xc0. Below it, in order, are the tie of bit 3, the substrate tap and vss bus, the fifteen unit switches, the four gate buses, the bias resistors, and the row of bit buffers with their bias switches.
 
 ## Array
 
@@ -15,38 +15,37 @@ Units of one bit that touch share one met3 bottom plate, so most of each bK node
 
 Every MIM has its top plate (capm, met4) on out. A unit's bottom plate (met3) is on its bK, where its capacitance to substrate is switched with the unit, and xc0's bottom plate is on vss. The schematic lists out first on each MIM to match. Out runs on met4 only, as strips over the upper part of each unit to xc0's top plate, clear of the tabs that bring bits 1 and 0 down their channels.
 
-Each unit has its own 4 um switch finger, and each finger has a drain of its own, so every unit sees the same junction and overlap. A bit's switches sit directly under its plate or its channel line. The two halves of bit 3 are tied by one met3 strip under the array. Each 50 um res_high_po is drawn as two 25 um halves joined by li at the far end, so that both heads sit under the bit's switches, and bit 0's resistor is the nearest to its switch.
+Each unit's switch is two 4 um fingers on both sides of a drain of its own, so every unit sees the same junction, and neighbouring units of a bit share a source. The drain is 0.4 um wide, as it was under the one-finger switch, so the drain junction on bK did not grow with the width. A bit's switches sit directly under its plate or its channel line. The two halves of bit 3 are tied by one met3 strip under the array. Each 50 um res_high_po is drawn as two 25 um halves joined by li at the far end, so that both heads sit under the bit's switches, and bit 0's resistor is the nearest to its switch.
 
-xc0 is the named value XC0_SIZE at the top of the script. With the bank extracted and the core still schematic, we moved it from 19.95 um to 19.6 um (about one code step), after which the rf search picks the schematic's codes again (below). A trial at 19.75 um gave codes 2, 7 and 12 at ss_hot, tt and ff_hot, but ss_hot's trimmed peak moved to 2.4836 GHz, over the 2.48 GHz limit, so we kept 19.6 um. The headroom is then 3 codes at ss_hot and 2 at ff_hot. The final re-centre waits for the extracted core.
+xc0 is the named value XC0_SIZE at the top of the script, and the schematic's xc0 has the same w and l. With the bank extracted and the core still schematic it was 19.6 um, and with both blocks extracted and the one-finger switches it was 19.2 um. With the 8 um switches and both blocks extracted, the search picks code 3 at both slow corners and code 13 at ff_hot for xc0 from 19.0 um to 19.32 um (0.1 um steps, finer near the code changes). We set xc0 to 19.15 um, the middle of that span. The codes are then 3, 7 and 13 at the slow corners, tt and ff_hot, which leaves 3 codes of headroom at the slow corners and 2 at ff_hot. No size in the sweep gives equal headroom at both ends, and the other split (codes 2 and 12) holds only near 19.5 um. The note on the trim switch width has the sweep.
 
 ## Results
 
-DRC (KLayout and Magic) and LVS pass, from `signoff run signoff/trim_bank.toml` of 2026-12-24, which ends SIGNOFF PASS. The extracted netlist has 64 devices: 16 MIM units (the dummy among them), xc0, 15 switches, 16 small nfets, 8 pfets and 8 resistor halves. The block row's bench (benches/bank_step.sp) holds out at vdd, drives each of the 16 codes through 1 kOhm, and reads Im(Y)/w at 2.44 GHz.
+DRC (KLayout and Magic) and LVS pass, from `signoff run signoff/trim_bank.toml` of 2026-12-24 with xc0 at 19.15 um, which ends SIGNOFF PASS. The extracted netlist has 79 devices: 16 MIM units (the dummy among them), xc0, 30 switch fingers, 16 small nfets, 8 pfets and 8 resistor halves. LVS merges each unit's two fingers into the schematic's w=8 nf=2 switch. The block row's bench (benches/bank_step.sp) holds out at vdd, drives each of the 16 codes through 1 kOhm, and reads Im(Y)/w at 2.44 GHz.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| C at code 0 (fF) | extracted | 895.7 | 998.5 | 999.4 | 798.1 |
-| C at code 0 (fF) | schematic | 827.2 | 930.5 | 931.3 | 729.9 |
-| step_ff (fF) | extracted | 28.47 | 33.36 | 32.69 | 24.10 |
-| step_ff (fF) | schematic | 28.55 | 33.43 | 32.86 | 24.13 |
-| dnl_lsb | extracted | 0.210 | 0.196 | 0.198 | 0.232 |
-| dnl_lsb | schematic | 0.079 | 0.102 | 0.098 | 0.078 |
-| Q at code 15 | extracted | 26.8 | 22.7 | 16.2 | 31.7 |
+| C at code 0 (fF) | extracted | 876.7 | 976.0 | 976.8 | 782.0 |
+| C at code 0 (fF) | schematic | 806.2 | 905.8 | 906.3 | 712.3 |
+| step_ff (fF) | extracted | 27.59 | 32.56 | 32.34 | 23.18 |
+| step_ff (fF) | schematic | 27.83 | 32.81 | 32.63 | 23.37 |
+| dnl_lsb | extracted | 0.222 | 0.202 | 0.195 | 0.250 |
+| dnl_lsb | schematic | 0.105 | 0.120 | 0.107 | 0.114 |
+| Q at code 15 | extracted | 51.8 | 43.8 | 31.0 | 61.3 |
+| Q at code 15 | schematic | 54.8 | 46.0 | 32.6 | 65.6 |
 
-The schematic rows come from `signoff sim signoff/trim_bank.toml bank --schematic` at each corner, on the same date. The worst step in every case is from code 7 to code 8. Mismatch was not simulated. The kit gives a unit MIM a sigma of about 0.7 %, or 0.2 fF, which is small against the 0.5 LSB limit.
+The schematic rows come from `signoff sim signoff/trim_bank.toml bank --schematic` at each corner, on the same date. The bank_step limit is 22 to 40 fF, so ff_hot's 23.18 fF keeps 1.2 fF. The worst step in every case is from code 7 to code 8. Mismatch was not simulated. The kit gives a unit MIM a sigma of about 0.7 %, or 0.2 fF, which is small against the 0.5 LSB limit.
 
-The whole-circuit rf bench ran on a scratch copy of signoff/nemwakelna.toml with the bank's layout key added, so the bank is extracted and every other block is schematic (`signoff sim ... rf --samples 0`, 2026-12-24).
+The whole-circuit rf bench ran with both drawn blocks extracted and the other blocks schematic (`signoff sim signoff/nemwakelna.toml rf --corner CORNER --samples 0`, 2026-12-24, xc0 at 19.15 um).
 
-| Corner | Netlist of the bank | Code | Gain (dB) | NF (dB) | S11 (dB) | Peak (GHz) |
+| Corner | Code | Gain (dB) | NF (dB) | S11 (dB) | Peak (GHz) | Offset (MHz) |
 |---|---|---|---|---|---|---|
-| tt | extracted, xc0 19.6 um | 7 | 18.35 | 2.86 | -24.2 | 2.4749 |
-| tt | schematic | 7 | 18.49 | 2.81 | -26.0 | 2.472 |
-| ss_hot | extracted, xc0 19.6 um | 3 | 17.04 | 3.86 | -26.4 | 2.4672 |
-| ss_hot | schematic | 3 | 17.15 | 3.79 | -22.3 | 2.467 |
-| ff_hot | extracted, xc0 19.6 um | 13 | 18.55 | 3.01 | -18.1 | 2.4586 |
-| ff_hot | schematic | 13 | 18.74 | 2.95 | -19.3 | 2.458 |
+| tt | 7 | 19.17 | 2.97 | -24.6 | 2.4687 | 28.7 |
+| ss_cold | 3 | 18.84 | 2.71 | -19.7 | 2.4617 | 21.7 |
+| ss_hot | 3 | 17.89 | 4.00 | -17.6 | 2.4594 | 19.4 |
+| ff_hot | 13 | 19.49 | 3.09 | -28.7 | 2.4546 | 14.6 |
 
-The swing bench at -20 dBm on the same scratch configuration gives at most 1.004 V across an off trim switch at ff_hot (code 13), against 1.035 V on the schematic. It was not run at tt.
+The swing bench at -20 dBm on the same netlists gives at most 1.039 V across an off trim switch at ff_hot (code 13, `signoff sim signoff/nemwakelna.toml swing --corner ff_hot --samples 0`). It was not run at the other corners.
 
 ## Failure and fix
 
