@@ -7,11 +7,11 @@ vsup vdd 0 {vdd}
 
 * TWO TONES
 * ngspice 45 reads am(vo vmo vma fm fc), so vmo = 0 leaves exactly two tones of vma/2 at
-* fc -/+ fm, rising from zero. Each tone is 22.47 mV of EMF, -32 dBm available from the
-* 100 ohm port, in the first run and twice that, -26 dBm, in the second. Lower levels
+* fc -/+ fm, rising from zero. Each tone is 15.9 mV of EMF, -35 dBm available from the
+* 100 ohm port, in the first run and twice that, -29 dBm, in the second. Lower levels
 * read a product near -86 dBc from the off mute pfet at Vds = 0, which grows more slowly
-* than the cube of the input and flattens the slope.
-.param tone_vma = 44.94m
+* than the cube of the input and flattens the slope, and higher ones steepen it.
+.param tone_vma = 31.81m
 vemf emf_p emf_n am(0 0 {tone_vma} 5meg 2.44g)
 
 * REFERENCE CURRENT
@@ -59,7 +59,7 @@ tran 10p 230n 0 10p
 let vod = v(rfout_p) - v(rfout_n)
 wrdata two_tone_low.txt vod
 
-alterparam tone_vma = 89.66m
+alterparam tone_vma = 63.47m
 reset
 tran 10p 230n 0 10p
 let vod = v(rfout_p) - v(rfout_n)

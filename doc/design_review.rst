@@ -87,16 +87,18 @@ shows it. The last row comes from a second reading of the plan.
      - Fingers of 3 um contacted at both ends, and an explicit 0.91 ohm
        resistor in series with each Lg in the parent, from
        Rsh W / (12 L nf).
-     - rf bench, ``nf_db`` with the resistor in place. The match of the
-       drawn finger count to the resistor comes with the layout.
+     - rf bench, ``nf_db`` with the resistor in place. The resistor is now
+       2.15 ohm, computed from the drawn fingers, their poly contacts and
+       the gate buses of lna_core's layout.
    * - 10
      - An off trim switch's drain receives most of the output swing through
        its MIM and can exceed 1.98 V at -20 dBm input.
      - low
-     - The off-state drain bias is chosen so that no terminal pair exceeds
-       1.98 V.
-     - Not run yet. The large-signal run at -20 dBm is later work and is
-       listed in signoff/pending.
+     - With the drain held at vdd the run at -20 dBm gave 2.32 V across an
+       off switch at ff_hot. The off drains are now held at vb (about
+       0.6 V) through two nfets a bit, and the worst pair is near 1.1 V.
+     - ``make large-signal`` (the swing bench at tt and ff_hot), recorded in
+       doc/large_signal.md
    * - 11
      - The time by which iref must be valid after enable was not defined. A
        reference that settles 300 ns after en leaves vb discharging after
@@ -110,3 +112,60 @@ shows it. The last row comes from a second reading of the plan.
        and ramps it to 50 uA at en + 60 ns through a 10 MOhm source
        impedance.
      - wake bench, ``wake_ns`` and ``gain_db`` of both enable cases
+   * - 12
+     - The trimmed code's gain peak lies above 2.44 GHz, because the search
+       keeps the code with the highest gain there and the coils have a fixed
+       series loss. At tt the first cut peaked at 2.4738 GHz, 6 MHz inside
+       the 2.48 GHz limit. Switch loss biases the search toward lower codes,
+       so at some tuning phases at ss_hot the peak reached 2.492 GHz.
+     - high
+     - The bound is worked out in doc/peak_offset.md. Each unit's switch
+       went from 4 to 8 um to cut the bias, and the fixed tank MIM was
+       re-centred on the extracted blocks.
+     - rf bench, ``peak_ghz``, ``peak_offset_mhz`` and ``step_mhz`` at every
+       corner, the peak_mismatch row, and a sweep of the fixed MIM over one
+       code step in doc/trim_switch_width.md
+   * - 13
+     - IM3 grew by 10.3 dB for 6 dB of input between -35 and -29 dBm, so the
+       intercept read at -35 dBm was not an intercept.
+     - medium
+     - The floor comes from the off mute pfet at Vds = 0 in the kit's
+       model. The two-tone run is made at -32 and -26 dBm and the intercept
+       read where the slope is near 3 (doc/iip3_slope.md).
+     - iip3 bench, ``im3_slope`` and the iip3_slope row at tt
+   * - 14
+     - The rf bench read M1's gm, Id and Cgs by device probes. The extracted
+       core renumbers its devices, so the bench would stop and every rf row
+       would fail once lna_core is drawn.
+     - high
+     - No bench of a drawn block probes a device. The pair's gm is measured
+       by AC in lna_core's own bench, and the schematic's device figures
+       stay in doc/corners.md.
+     - rf bench on the extracted core at every corner, and lna_core's
+       pair_gm row
+   * - 15
+     - The extracted core holds one device a finger, several times the first
+       cut's instances, so every transient slows and CI could pass 30
+       minutes.
+     - medium
+     - One extracted wake run at ss_cold was timed before the benches were
+       keyed to the layouts: 2 minutes for the trim search and both
+       transients. No bench needed splitting.
+     - CI wall time, recorded with each landing
+   * - 16
+     - Both planned circuit faults sat in the parent, and the Cgs-to-ground
+       slip in lna_core would be caught by LVS rather than by S11 once the
+       core is drawn.
+     - medium
+     - The S11 fault is a slip in the parent (Ls given Lg's 6.2 nH). The
+       layout fault drops one input-pair drain in layout/lna_core.py. A
+       fault that moves a figure of the model comes with the model.
+     - faults ``ls_given_lg`` (spec:s11) in signoff/nemwakelna.toml and the
+       dropped drain (lvs) in signoff/lna_core.toml
+   * - 17
+     - The first cut drew 0.957 uA at ff_hot in power-down with the clock
+       running, almost all of it in off pfets of 0.15 um in static drivers,
+       leaving little of the 2 uA for the sequencer's cells.
+     - high
+     - Every static driver pfet is 0.35 um long (doc/leakage.md).
+     - pd bench, ``idd_ua`` at ff_hot

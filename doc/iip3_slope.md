@@ -48,10 +48,24 @@ We found no gm3 null near the bias. Without the mute pfet the IIP3 read at each 
 
 ## Fix
 
-- The deck runs two transients, one after the other with `alterparam` and `reset`: tones of -32 dBm and then -26 dBm (22.47 and 44.83 mV of EMF a tone). There the stage's own IM3 stands 15 dB or more above the floor.
-- tools/iip3meas.py prints the IM3 slope of the worse product between the two records (`im3_slope`) and the tone's slope (`tone_slope`) beside iip3_dbm, which it takes at -32 dBm. The project row `iip3_slope` holds the slope to 2.7 to 3.3 dB/dB at tt.
+- The deck runs two transients, one after the other with `alterparam` and `reset`. On the schematic we chose tones of -32 dBm and then -26 dBm, where the stage's own IM3 stands 15 dB or more above the floor. The extracted core moved the pair to -35 and -29 dBm (below).
+- tools/iip3meas.py prints the IM3 slope of the worse product between the two records (`im3_slope`) and the tone's slope (`tone_slope`) beside iip3_dbm, which it takes at the lower level. The project row `iip3_slope` holds the slope to 2.7 to 3.3 dB/dB at tt.
 - The step went from 5 to 10 ps and the settling from 50 to 30 ns, so both levels together take 27 s, what the single level took before.
 
 On commit cbccc42 with the new deck (`signoff sim signoff/nemwakelna.toml iip3 --corner tt`, 2026-12-24, schematic), the run gives iip3_dbm = 3.273 at -32 dBm, 3.176 at -26 dBm, and im3_slope = 3.03.
 
 The window in which the slope holds is narrow. Above -26 dBm higher orders take over, and below -32 dBm the floor does. If extraction moves either, the levels must move with it, and the `iip3_slope` row shows when they do.
+
+## On the extracted core
+
+With lna_core and trim_bank extracted, the mirror ratio at 52.8 and the 8 um trim switches, the pair at -32 and -26 dBm read a slope of 3.279, only 0.02 dB/dB inside the iip3_slope row (`signoff run signoff/nemwakelna.toml`, 2026-12-24). Copies of that run's iip3 deck at tt with other level pairs gave:
+
+| Levels (dBm a tone) | IM3 at the lower level (dBc) | IIP3 (dBm) | Slope (dB/dB) |
+|---|---|---|---|
+| -41 and -35 | -85.7 | 1.8 | 2.53 |
+| -39 and -33 | -83.2 | 2.6 | 2.76 |
+| -35 and -29 | -76.4 | 3.21 | 3.00 |
+| -34 and -28 | -74.5 | 3.27 | 3.07 |
+| -32 and -26 | -70.7 | 3.33 | 3.28 |
+
+The deck now runs -35 and -29 dBm, where the slope on the extracted core is 3.00, in the middle of the row's band.
