@@ -63,13 +63,12 @@ corners: packages sequencer layout
 
 # the shortest benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc
-crossings: packages sequencer
-	@mkdir -p build/signoff; status=0; for corner in $(CROSSINGS); do for bench in rf wake pd; do \
-	    log=build/signoff/crossings_$${bench}_$$corner.log; \
-	    signoff sim crossings/nemwakelna.toml $$bench --corner $$corner --samples 0 \
-	        --out build/signoff/crossings_$${bench}_$$corner > $$log 2>&1 || status=1; \
-	    grep "^$$bench $$corner:" $$log || { echo "$$bench $$corner: no figures, see $$log"; status=1; }; \
-	done; done; exit $$status
+crossings: packages sequencer layout
+	@mkdir -p build/signoff; for corner in $(CROSSINGS); do for bench in rf wake pd; do echo "$$bench $$corner"; done; done \
+	    | xargs -P 4 -L 1 sh -c 'signoff sim crossings/nemwakelna.toml $$0 --corner $$1 --samples 0 \
+	        --out build/signoff/crossings_$$0_$$1 > build/signoff/crossings_$$0_$$1.log 2>&1; \
+	        grep "^$$0 $$1:" build/signoff/crossings_$$0_$$1.log \
+	        || { echo "$$0 $$1: no figures, see build/signoff/crossings_$$0_$$1.log"; exit 255; }'
 
 # -20 dBm at the trimmed code: the largest voltage across each off switch
 large-signal: packages sequencer layout

@@ -1,6 +1,6 @@
 # nemwakelna
 
-nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro in SKY130 for the receiver of a low-power radio SoC. Each side is an inductively degenerated nfet_01v8 cascode with an explicit MIM gate-source capacitor, so that Ls = 1 nH and Lg = 6.2 nH match 50 ohm. A tail mirror fed by the SoC's 50 uA reference sets the current, a 4-bit binary MIM bank on each load tank is the production trim, and a source-follower peak detector with a transmission-gate mux lets a tester read the output level. A small sequencer wakes the stage within 250 ns of enable.
+nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro in SKY130 for the receiver of a low-power radio SoC. Each side is an inductively degenerated nfet_01v8 cascode with an explicit MIM gate-source capacitor, so that Ls = 1 nH and Lg = 6.2 nH match 50 ohm. A tail mirror fed by the SoC's 50 uA reference sets 2.6 mA a side, a 4-bit binary MIM bank on each load tank is the production trim, and a source-follower peak detector with a transmission-gate mux lets a tester read the output level. A small sequencer wakes the stage within 250 ns of enable. The differential core (lna_core) and the trim bank (trim_bank) are drawn by klayout.db scripts in layout/, and every bench simulates them as extracted from their layouts.
 
 ```
  rfin_p -- Lg -- Rg -+                                +-- LL -- vdd
@@ -18,36 +18,54 @@ nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro
 
 ## Results
 
-Figures of the schematic (no block is drawn yet), from `signoff run signoff/nemwakelna.toml` and, for the corners that no row judges, `make corners`, both run on 2026-12-23. Gain is from the differential source EMF at the 100 ohm port to the differential output, at the code that the trim search picks.
+Figures with lna_core and trim_bank extracted from their layouts (capacitance only) and the other blocks as schematic, from `make test` of 2026-12-24, which runs `signoff run` on every configuration. The iip3 and stability figures and the corners that no row judges come from `make corners` of the same day, whose whole output is in doc/corners.md. Gain is from the differential source EMF at the 100 ohm port to the differential output, at the code that the trim search picks.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Trimmed code | | 7 | 3 | 3 | 13 |
-| Gain at 2.44 GHz (dB) | at least 10 | 18.48 | 18.14 | 17.15 | 18.74 |
-| Noise figure (dB) | at most 4.5 | 2.81 | 2.56 | 3.79 | 2.95 |
-| S11 (dB) | at most -7 | -26.0 | -26.8 | -22.3 | -19.3 |
-| Gain peak, trimmed code (GHz) | 2.40 to 2.48 | 2.474 | 2.468 | 2.467 | 2.458 |
-| Gain peak, code 7 (GHz) | reported | 2.474 | 2.353 | 2.353 | 2.603 |
-| Wake, en to within 1 dB (ns) | at most 250 | 157.8 | 157.8 | 157.8 | 157.8 |
-| Gain after wake, transient (dB) | at least 10 | 18.52 | 18.17 | 17.17 | 18.70 |
-| Enabled power (mW) | at most 12 at tt | 8.37 | 6.12 | 6.73 | 11.07 |
-| Power-down current (uA) | at most 2 at ff_hot | 0.005 | 0.0003 | 0.013 | 0.957 |
-| IIP3, -35 dBm a tone (dBm) | at least -12 at tt (stretch) | 3.3 | | | |
+| Trimmed code | 1 to 14 (own row) | 7 | 3 | 3 | 13 |
+| Gain at 2.44 GHz (dB) | at least 10 | 19.17 | 18.84 | 17.89 | 19.49 |
+| Noise figure (dB) | at most 4.5 | 2.97 | 2.71 | 4.00 | 3.09 |
+| S11 (dB) | at most -7 | -24.6 | -19.7 | -17.6 | -28.7 |
+| Gain peak, trimmed code (GHz) | 2.40 to 2.48 | 2.4687 | 2.4617 | 2.4594 | 2.4546 |
+| Gain peak, code 7 (GHz) | reported | 2.4687 | 2.353 | 2.351 | 2.592 |
+| Wake, en to within 1 dB (ns) | at most 250 | 158.2 | 158.6 | 158.2 | 158.2 |
+| Gain after wake, transient (dB) | at least 10 | 19.20 | 18.82 | 17.87 | 19.45 |
+| Enabled power (mW) | at most 12 at tt | 10.00 | 7.47 | 8.11 | 13.21 |
+| Power-down current (uA) | at most 2 at ff_hot | 0.0004 | 0.0003 | 0.0008 | 0.0039 |
+| IIP3, -35 and -29 dBm a tone (dBm) | at least -12 at tt (stretch) | 3.21 | | | |
+| IM3 slope (dB/dB) | 2.7 to 3.3 at tt (own row) | 3.00 | | | |
+| Least mu, 0.1 to 10 GHz | above 1 (own row) | 1.0013 | 1.0008 | 1.0006 | 1.0020 |
 
-The iip3 deck holds trim code 7, the trimmed code of tt, so only its tt figure is at the trimmed code. doc/corners.md keeps the whole output of `make corners`.
+In the ten mismatch samples at tt every sample picked code 7, with 18.84 to 19.61 dB of gain and a peak at 2.4685 to 2.4688 GHz. The iip3 deck holds trim code 7, the trimmed code of tt, so only its tt figure is at the trimmed code. Enabled power at ff_hot (1.98 V) is 13.2 mW, over 12 mW, which the specification sets at tt alone.
 
-Every row of the specification that is measured so far is met on the schematic. The specification judges gain, noise figure, S11 and IIP3 on the extracted core, which is not drawn yet. The power-down current holds the analog part only, because the sequencer runs in d_cosim there. What is still open is listed in signoff/pending.
+Every row of the specification that is built is met. The tightest are the noise figure at ss_hot (0.5 dB of margin) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot can reach 2.4814 GHz in a narrow sliver (doc/peak_offset.md), and this stands in signoff/pending. The power-down current holds the analog part only, because the sequencer runs in d_cosim there. The model, the tester program, the sequencer's bench and flow and the datasheet are not built yet, and signoff/pending lists them.
+
+The same sources simulated as schematic (`signoff sim ... --schematic`, 2026-12-24, no wire loads and no layout parasitics) pick codes 11 at tt, 6 at the slow corners and 15 at ff_hot, because the fixed tank MIM is centred for the extracted blocks. The first cut's schematic (2026-12-23, estimated wire loads, mirror ratio 44, one 4 um finger a trim switch) gave 17.15 to 18.74 dB of gain, 2.56 to 3.79 dB of noise figure and 8.37 mW at tt.
+
+The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, signoff/lna_core.toml and signoff/trim_bank.toml, which both end SIGNOFF PASS.
+
+| Block | Size (um) | Own row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| lna_core | 144.0 x 61.0 | input pair gm, at least 21 mS | 32.86 | 30.44 | 26.14 | 34.64 |
+| trim_bank | 47.9 x 43.6 | code step, 22 to 40 fF | 27.59 | 32.56 | 32.34 | 23.18 |
+| trim_bank | | step deviation, at most 0.5 LSB | 0.222 | 0.202 | 0.195 | 0.250 |
+
+![lna_core](doc/lna_core_layout.png)
+
+![trim_bank](doc/trim_bank_layout.png)
 
 ## Set-up and use
 
-The project needs ngspice 45, Icarus Verilog 13, GNU make, Python 3 with NumPy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the workplace's sign-off command. On a fresh machine:
+The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, or the klayout package from PyPI), GNU make, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the workplace's sign-off command. On a fresh machine two commands do everything, each installing the Python packages (NumPy, pytest) and building the sequencer and the GDS first:
 
 ```
-python3 -m pip install numpy pytest
-make sequencer
+make          # the main job: the whole-circuit wake bench and the rf bench at tt, as a table
+make test     # the unit tests, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-Then `make` runs the main job (the whole-circuit wake bench and the rf bench at tt) and prints their figures as a table, and `make test` runs the unit tests and `signoff run` on every configuration in signoff/, then prints signoff/pending. `make corners` runs every bench at every corner. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This project ends SIGNOFF OPEN for now, with every open item in signoff/pending.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. signoff/nemwakelna.toml ends SIGNOFF OPEN for now, with every open item in signoff/pending, and the two drawn blocks end SIGNOFF PASS.
+
+Longer runs are make targets outside CI, whose results are recorded in doc/: `make corners` (every bench at every corner, doc/corners.md), `make crossings` (the shortest benches at the crossings of the ranges, doc/crossings.md), `make large-signal` (the switches at -20 dBm, doc/large_signal.md) and `make snapshots` (the layout pictures).
 
 ## Ports
 
@@ -68,16 +86,18 @@ The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_de
 
 ## Wake sequence
 
-En asserts bias, boost, fast-charge and mute at once. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, fed about 0.5 mA from vdd, holds vb at its final value, so the 9.6 pF of gate nodes charge in a few ns. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is under 3.5 mV at every corner (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
+En asserts bias, boost, fast-charge and mute at once. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, ten times the reference and fed about 0.5 mA from vdd, holds vb at its final value, so the 9.6 pF of gate nodes charge in a few ns. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is at most 6.3 mV (ss_cold, early enable) against the 10 mV that the sequence allows (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file, hand-written |
+| layout/ | one klayout.db script for each drawn block, and the picture writer |
 | rtl/ | the wake sequencer |
-| benches/ | ngspice decks and the command benches (rf, wake) |
-| tools/ | gain, peak, code pick, reflection, noise figure, wake and IIP3 measurements |
-| tests/ | unit tests, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review findings and notes on design failures |
+| benches/ | ngspice decks and the command benches (rf, wake, stability, swing) and the blocks' own decks |
+| tools/ | gain, peak, code pick, reflection, noise figure, wake, IIP3, stability, bank step and switch voltage measurements |
+| tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings runs, which is not a signoff configuration |
+| doc/ | design review findings, run records and notes on design failures |

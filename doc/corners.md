@@ -1,22 +1,37 @@
 # Every bench at every corner
 
-`make corners` runs each bench with `signoff sim` at every corner, including the corners that no row of the bench judges. These lines are its output of 2026-12-23, run on the schematic (no block is drawn yet) with no mismatch. The iip3 deck fixes trim code 7, the trimmed code of tt, so its figures at the other corners are off tune and serve only as a check that the deck runs there.
+`make corners` runs each bench with `signoff sim` at every corner, including the corners that no row of the bench judges. These lines are its output of 2026-12-24, with lna_core and trim_bank extracted from their layouts and the other blocks as schematic, and no mismatch. The iip3 deck holds trim code 7, the trimmed code of tt, so its figures at the other corners are off tune and only show that the deck runs there. The IM3 slope at ss_hot (3.84) lies outside the iip3_slope row's band, which the row judges at tt alone.
 
 ```
-rf tt: trim_code=7, gain_db=18.478, nf_db=2.806, s11_db=-25.965, peak_ghz=2.4738, mid_peak_ghz=2.4738, m1_gm_ms=33.198, m1_gm_over_id=14.52, m1_id_ma=2.287, m1_cgs_ff=125.4, m1_cgg_ff=183.6
-rf ss_cold: trim_code=3, gain_db=18.143, nf_db=2.563, s11_db=-26.808, peak_ghz=2.4675, mid_peak_ghz=2.3531, m1_gm_ms=30.915, m1_gm_over_id=16.68, m1_id_ma=1.853, m1_cgs_ff=136.8, m1_cgg_ff=192.1
-rf ss_hot: trim_code=3, gain_db=17.153, nf_db=3.793, s11_db=-22.325, peak_ghz=2.467, mid_peak_ghz=2.3532, m1_gm_ms=26.779, m1_gm_over_id=13.13, m1_id_ma=2.04, m1_cgs_ff=128.1, m1_cgg_ff=183.3
-rf ff_hot: trim_code=13, gain_db=18.735, nf_db=2.948, s11_db=-19.307, peak_ghz=2.4575, mid_peak_ghz=2.6028, m1_gm_ms=34.861, m1_gm_over_id=12.66, m1_id_ma=2.754, m1_cgs_ff=117.8, m1_cgg_ff=178.9
-wake tt: wake_early_ns=128.28, gate_error_early_mv=2.032, wake_late_ns=157.79, gate_error_late_mv=0.296, trim_code=7, wake_ns=157.79, gain_db=18.521, power_mw=8.373
-wake ss_cold: wake_early_ns=128.28, gate_error_early_mv=3.256, wake_late_ns=157.79, gate_error_late_mv=1.839, trim_code=3, wake_ns=157.79, gain_db=18.167, power_mw=6.122
-wake ss_hot: wake_early_ns=128.28, gate_error_early_mv=2.174, wake_late_ns=157.79, gate_error_late_mv=0.873, trim_code=3, wake_ns=157.79, gain_db=17.17, power_mw=6.731
-wake ff_hot: wake_early_ns=128.28, gate_error_early_mv=2.065, wake_late_ns=157.79, gate_error_late_mv=0.163, trim_code=13, wake_ns=157.79, gain_db=18.702, power_mw=11.073
-pd tt: idd_mean=-5.0048e-09, vref_mean=6.9281e-07, idd_ua=0.0050048, iref_na=6.9281e-05
-pd ss_cold: idd_mean=-2.9848e-10, vref_mean=3.2347e-09, idd_ua=0.00029848, iref_na=3.2347e-07
-pd ss_hot: idd_mean=-1.3021e-08, vref_mean=2.1812e-06, idd_ua=0.013021, iref_na=0.00021812
-pd ff_hot: idd_mean=-9.5655e-07, vref_mean=0.00024836, idd_ua=0.95655, iref_na=0.024836
-iip3 tt: iip3_dbm=3.337, im3_dbc=-76.675
-iip3 ss_cold: iip3_dbm=8.181, im3_dbc=-86.362
-iip3 ss_hot: iip3_dbm=4.334, im3_dbc=-78.669
-iip3 ff_hot: iip3_dbm=0.655, im3_dbc=-71.311
+rf tt: trim_code=7, gain_db=19.172, nf_db=2.971, s11_db=-24.55, peak_ghz=2.4687, mid_peak_ghz=2.4687, peak_offset_mhz=28.7, step_mhz=26.6
+rf ss_cold: trim_code=3, gain_db=18.84, nf_db=2.705, s11_db=-19.704, peak_ghz=2.4617, mid_peak_ghz=2.353, peak_offset_mhz=21.7, step_mhz=30
+rf ss_hot: trim_code=3, gain_db=17.888, nf_db=4.003, s11_db=-17.649, peak_ghz=2.4594, mid_peak_ghz=2.3512, peak_offset_mhz=19.4, step_mhz=29.8
+rf ff_hot: trim_code=13, gain_db=19.488, nf_db=3.092, s11_db=-28.668, peak_ghz=2.4546, mid_peak_ghz=2.5919, peak_offset_mhz=14.6, step_mhz=19.6
+wake tt: wake_early_ns=128.69, gate_error_early_mv=2.393, wake_late_ns=158.2, gate_error_late_mv=0.943, trim_code=7, wake_ns=158.2, gain_db=19.201, power_mw=10.002
+wake ss_cold: wake_early_ns=129.1, gate_error_early_mv=6.272, wake_late_ns=158.61, gate_error_late_mv=4.756, trim_code=3, wake_ns=158.61, gain_db=18.824, power_mw=7.472
+wake ss_hot: wake_early_ns=129.1, gate_error_early_mv=4.733, wake_late_ns=158.2, gate_error_late_mv=2.595, trim_code=3, wake_ns=158.2, gain_db=17.866, power_mw=8.105
+wake ff_hot: wake_early_ns=128.69, gate_error_early_mv=1.949, wake_late_ns=158.2, gate_error_late_mv=0.413, trim_code=13, wake_ns=158.2, gain_db=19.447, power_mw=13.213
+pd tt: idd_mean=-3.5089e-10, vref_mean=4.0272e-09, idd_ua=0.00035089, iref_na=4.0272e-07
+pd ss_cold: idd_mean=-2.7057e-10, vref_mean=2.9437e-09, idd_ua=0.00027057, iref_na=2.9437e-07
+pd ss_hot: idd_mean=-7.6091e-10, vref_mean=5.5544e-09, idd_ua=0.00076091, iref_na=5.5544e-07
+pd ff_hot: idd_mean=-3.9037e-09, vref_mean=7.5609e-09, idd_ua=0.0039037, iref_na=7.5609e-07
+iip3 tt: iip3_dbm=3.206, im3_dbc=-76.412, iip3_high_dbm=3.19, im3_high_dbc=-64.381, im3_slope=3.004, tone_slope=0.998
+iip3 ss_cold: iip3_dbm=5.097, im3_dbc=-80.194, iip3_high_dbm=4.172, im3_high_dbc=-66.343, im3_slope=3.308, tone_slope=0.999
+iip3 ss_hot: iip3_dbm=5.518, im3_dbc=-81.036, iip3_high_dbm=2.982, im3_high_dbc=-63.965, im3_slope=3.844, tone_slope=0.999
+iip3 ff_hot: iip3_dbm=1.779, im3_dbc=-73.559, iip3_high_dbm=1.255, im3_high_dbc=-60.511, im3_slope=3.173, tone_slope=0.998
+stability tt: mu_min=1.0013, mu_min_ghz=10, mu_min_code=0
+stability ss_cold: mu_min=1.0008, mu_min_ghz=10, mu_min_code=0
+stability ss_hot: mu_min=1.0006, mu_min_ghz=10, mu_min_code=0
+stability ff_hot: mu_min=1.002, mu_min_ghz=10, mu_min_code=0
 ```
+
+The first cut's M1 device figures on the schematic, read by device probes that the rf bench no longer has (extracted devices are renumbered), were these (`make corners` of 2026-12-23, mirror ratio 44):
+
+| Corner | gm (mS) | gm/Id (1/V) | Id (mA) | Cgs (fF) | Cgg (fF) |
+|---|---|---|---|---|---|
+| tt | 33.20 | 14.52 | 2.287 | 125.4 | 183.6 |
+| ss_cold | 30.92 | 16.68 | 1.853 | 136.8 | 192.1 |
+| ss_hot | 26.78 | 13.13 | 2.040 | 128.1 | 183.3 |
+| ff_hot | 34.86 | 12.66 | 2.754 | 117.8 | 178.9 |
+
+The drawn core's input-pair gm is now measured by AC in lna_core's own bench (the pair_gm row of signoff/lna_core.toml).

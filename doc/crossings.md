@@ -55,3 +55,41 @@ rf ff_cold_high_rc: trim_code=3, gain_db=20.069, nf_db=2.111, s11_db=-27.68, pea
 wake ff_cold_high_rc: wake_early_ns=128.69, gate_error_early_mv=2.028, wake_late_ns=157.79, gate_error_late_mv=0.643, trim_code=3, wake_ns=157.79, gain_db=20.117, power_mw=10.605
 pd ff_cold_high_rc: idd_mean=-3.5268e-10, vref_mean=4.5921e-09, idd_ua=0.00035268, iref_na=4.5921e-07
 ```
+
+
+## Extracted blocks
+
+We ran `make crossings` again on 2026-12-24 with lna_core and trim_bank extracted from their layouts (the configuration now gives both their layout keys), after the mirror ratio went to 52.8 and the trim switches to 8 um. The other blocks are schematic, and no mismatch was applied.
+
+| Figure | ss_cold_low_rc | ff_hot_low_vdd | ss_hot_low_rc | ff_cold_high_rc |
+|---|---|---|---|---|
+| Trimmed code | 13 | 13 | 13 | 4 |
+| Gain at 2.44 GHz (dB) | 19.15 | 18.54 | 18.06 | 20.39 |
+| Noise figure (dB) | 2.48 | 3.36 | 3.67 | 2.26 |
+| S11 (dB) | -25.0 | -22.7 | -22.0 | -23.0 |
+| Gain peak, trimmed code (GHz) | 2.4500 | 2.4537 | 2.4483 | 2.4410 |
+| Wake, en to within 1 dB (ns) | 158.2 | 158.2 | 158.2 | 158.2 |
+| Gain after wake, transient (dB) | 19.09 | 18.49 | 17.99 | 20.28 |
+| Enabled power (mW) | 7.50 | 8.92 | 8.12 | 12.63 |
+| Power-down current (uA) | 0.0003 | 0.0036 | 0.0008 | 0.0004 |
+
+Every row of the specification that these benches measure is met at every crossing, and every trimmed code lies between 1 and 14. The closest margins are these:
+
+- The noise figure reaches 3.67 dB at ss_hot_low_rc, 0.83 dB under the 4.5 dB limit.
+- Three crossings pick code 13, with two codes to spare, because low passives need less bank and the fixed tank MIM is centred for the signoff corners.
+- Enabled power reaches 12.63 mW at ff_cold_high_rc (1.98 V), over 12 mW, which the specification sets at tt alone, so it is reported only.
+
+```
+rf ss_cold_low_rc: trim_code=13, gain_db=19.152, nf_db=2.479, s11_db=-25.041, peak_ghz=2.45, mid_peak_ghz=2.5836, peak_offset_mhz=10, step_mhz=19.1
+rf ff_hot_low_vdd: trim_code=13, gain_db=18.54, nf_db=3.356, s11_db=-22.717, peak_ghz=2.4537, mid_peak_ghz=2.5906, peak_offset_mhz=13.7, step_mhz=19.6
+pd ss_cold_low_rc: idd_mean=-2.7058e-10, vref_mean=2.9437e-09, idd_ua=0.00027058, iref_na=2.9437e-07
+rf ss_hot_low_rc: trim_code=13, gain_db=18.059, nf_db=3.667, s11_db=-22.031, peak_ghz=2.4483, mid_peak_ghz=2.581, peak_offset_mhz=8.3, step_mhz=19
+pd ff_hot_low_vdd: idd_mean=-3.5502e-09, vref_mean=4.3751e-09, idd_ua=0.0035502, iref_na=4.3751e-07
+pd ss_hot_low_rc: idd_mean=-7.6092e-10, vref_mean=5.5544e-09, idd_ua=0.00076092, iref_na=5.5544e-07
+rf ff_cold_high_rc: trim_code=4, gain_db=20.391, nf_db=2.26, s11_db=-23.045, peak_ghz=2.441, mid_peak_ghz=2.3615, peak_offset_mhz=1, step_mhz=29.4
+wake ss_cold_low_rc: wake_early_ns=129.1, gate_error_early_mv=3.517, wake_late_ns=158.2, gate_error_late_mv=1.915, trim_code=13, wake_ns=158.2, gain_db=19.086, power_mw=7.498
+wake ff_hot_low_vdd: wake_early_ns=128.69, gate_error_early_mv=2.083, wake_late_ns=158.2, gate_error_late_mv=0.635, trim_code=13, wake_ns=158.2, gain_db=18.494, power_mw=8.921
+pd ff_cold_high_rc: idd_mean=-3.5465e-10, vref_mean=4.592e-09, idd_ua=0.00035465, iref_na=4.592e-07
+wake ss_hot_low_rc: wake_early_ns=128.69, gate_error_early_mv=2.738, wake_late_ns=158.2, gate_error_late_mv=1.288, trim_code=13, wake_ns=158.2, gain_db=17.986, power_mw=8.119
+wake ff_cold_high_rc: wake_early_ns=128.69, gate_error_early_mv=2.166, wake_late_ns=158.2, gate_error_late_mv=0.644, trim_code=4, wake_ns=158.2, gain_db=20.281, power_mw=12.632
+```

@@ -15,4 +15,13 @@ We now take the off drain bias from vb, about 0.6 V. Two minimum nfets for each 
 | tt | 7 | 1.102 | 0.752 | 0.797 |
 | ff_hot | 13 | 1.035 | 0.768 | 0.742 |
 
-These are schematic figures from `make large-signal` of 2026-12-23. The larger junction capacitance at 0.6 V of reverse bias moved the tt peak at the trimmed code from 2.4738 to 2.4719 GHz and left the trimmed codes unchanged at tt and ff_hot. The run has not been repeated on the extracted blocks yet.
+These are schematic figures from `make large-signal` of 2026-12-23. The larger junction capacitance at 0.6 V of reverse bias moved the tt peak at the trimmed code from 2.4738 to 2.4719 GHz and left the trimmed codes unchanged at tt and ff_hot. The run on the extracted blocks follows.
+
+## Extracted blocks
+
+`make large-signal` of 2026-12-24 with lna_core and trim_bank extracted (8 um trim switches, mirror ratio 52.8, the other blocks schematic):
+
+| Corner | Code | Off trim switch (V) | Mute switch (V) | Fast-charge switch (V) |
+|---|---|---|---|---|
+| tt | 7 | 1.107 | 0.813 | 0.809 |
+| ff_hot | 13 | 1.039 | 0.834 | 0.756 |
