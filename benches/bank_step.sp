@@ -13,9 +13,9 @@ vout_dc out_dc 0 {vdd}
 vout_ac out out_dc dc 0 ac 1
 
 * BIAS NODE
-* 50 uA into a reference diode of two 3 um fingers, as in the stage's mirror
+* 50 uA into a reference diode of two 2.5 um fingers, as in the stage's mirror
 ivb 0 vb dc 50u
-xref vb vb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=2 m=2
+xref vb vb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 mult=2 m=2
 
 * TRIM PINS
 vctl_trim0 ctl_trim0 0 dc 0

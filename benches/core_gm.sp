@@ -7,9 +7,9 @@ xdut inp inn outp outn 0 0 vb bias_on fc mute vdd 0 lna_core
 vsup vdd 0 {vdd}
 
 * BIAS
-* the reference diode of lna_bias, two fingers of the pair's 3 um, fed 50 uA, with its decoupling
+* the reference diode of lna_bias, two fingers of 2.5 um, fed 50 uA, with its decoupling
 iiref vdd vb 50u
-xmref vb vb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=2 m=2
+xmref vb vb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 mult=2 m=2
 xcvb vb 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * CONTROLS

@@ -42,13 +42,13 @@ Every row of the specification that is built is met. The tightest are the noise 
 
 The same sources simulated as schematic (`signoff sim ... --schematic`, 2026-12-24, no wire loads and no layout parasitics) pick codes 11 at tt, 6 at the slow corners and 15 at ff_hot, because the fixed tank MIM is centred for the extracted blocks. The first cut's schematic (2026-12-23, estimated wire loads, mirror ratio 44, one 4 um finger a trim switch) gave 17.15 to 18.74 dB of gain, 2.56 to 3.79 dB of noise figure and 8.37 mW at tt.
 
-The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, signoff/lna_core.toml and signoff/trim_bank.toml, which both end SIGNOFF PASS.
+The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, signoff/lna_core.toml and signoff/trim_bank.toml, which both end SIGNOFF PASS. Their own rows below are extracted, from `signoff run` on each of 2026-12-24.
 
 | Block | Size (um) | Own row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| lna_core | 144.0 x 61.0 | input pair gm, at least 21 mS | 32.86 | 30.44 | 26.14 | 34.64 |
-| trim_bank | 47.9 x 43.6 | code step, 22 to 40 fF | 27.59 | 32.56 | 32.34 | 23.18 |
-| trim_bank | | step deviation, at most 0.5 LSB | 0.222 | 0.202 | 0.195 | 0.250 |
+| lna_core | 144.0 x 61.0 | input pair gm, at least 21 mS | 37.68 | 35.71 | 30.33 | 39.89 |
+| trim_bank | 47.9 x 43.6 | code step, 22 to 40 fF | 27.59 | 32.57 | 32.35 | 23.19 |
+| trim_bank | | step deviation, at most 0.5 LSB | 0.223 | 0.202 | 0.195 | 0.251 |
 
 ![lna_core](doc/lna_core_layout.png)
 

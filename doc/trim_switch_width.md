@@ -59,3 +59,11 @@ The same scratch sweeps give the offset of the trimmed code's peak over the tuni
 | 8 um | tt | 3.6 to 39.5 | 39.9 at 18.995 um (2.4799 GHz) |
 
 The wider switch lowers the extracted offset by about 15 MHz at ss_hot. At the chosen 19.15 um every corner's trimmed peak lies inside 2.40 to 2.48 GHz. Over the tuning phase, ss_hot still passes 2.48 GHz by up to 1.4 MHz in a sliver of about 0.02 um of xc0 just above the change from code 4 to code 3, so a die whose tank falls there by process would miss the limit. The largest offsets come right after a carry (code 4 to 3 at ss_hot, 8 to 7 at tt), because those steps are larger than the mean in the extracted bank (35.5 fF from code 3 to 4 and 38.7 fF from code 7 to 8 at ss_hot, against a mean of 32.3 fF, and 33.7 fF from code 7 to 8 at tt against 27.6 fF). The top of a code's span lies about half the step to the next code above the centre, plus what remains of the loss bias.
+
+## Bias resistor length
+
+An off unit sits in series with its switch's drain capacitance, which the bias resistor loads, so the off units add loss too, more of it at low codes. If that loss were large, a longer or shorter resistor would move the search's bias. A schematic sweep of xc0 from 18.90 to 19.60 um in 0.05 um steps at ss_hot, with 8 um switches and each bias resistor at 2 x 12.5, 2 x 25 (the design) and 2 x 50 um (scratch copies, `signoff sim ... rf --schematic --samples 0`, 2026-12-24), gave the same offsets to within 0.1 MHz at every point, between 6.9 and 37.8 MHz. The off units' loss is too small to matter, and the resistor stays at 2 x 25 um.
+
+## What is left
+
+The largest offset on the extracted blocks is 41.4 MHz at ss_hot against the 40 MHz that the specification allows, in a sliver of tuning phase just after the carry from code 4 to code 3. The attempts recorded here are the 8 um switch (from 53.5 to 41.4 MHz) and the bias resistor length (no change), after the first cut's 4 um switch. A 12 um switch would cut the loss term by about a third again, but by the trend from 4 to 8 um (24.10 to 23.18 fF) it would leave the ff_hot step near 22.3 fF against the bank_step row's 22 fF, and it would narrow the bank's range at the fast corner, so we did not take it. The carry steps (0.1 to 0.2 LSB above the mean in the extracted bank) are the other lever, and they come from each bit's fixed wiring and resistor capacitance on its bottom-plate node, which a small bit carries alone.
