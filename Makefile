@@ -54,21 +54,21 @@ test: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# every bench at every corner, beyond the corners that the rows judge, four runs at a time
+# runs "BENCH CORNER" pairs from stdin four at a time: $(call in_parallel,CONFIG,OUTPUT PREFIX)
+in_parallel = xargs -P 4 -L 1 sh -c 'signoff sim $(1) $$0 --corner $$1 --samples 0 --out build/signoff/$(2)_$$0_$$1 \
+    > build/signoff/$(2)_$$0_$$1.log 2>&1; grep "^$$0 $$1:" build/signoff/$(2)_$$0_$$1.log \
+    || { echo "$$0 $$1: no figures, see build/signoff/$(2)_$$0_$$1.log"; exit 255; }'
+
+# every bench at every corner, beyond the corners that the rows judge
 corners: packages sequencer layout
 	@mkdir -p build/signoff; for bench in $(BENCHES); do for corner in $(CORNERS); do echo "$$bench $$corner"; done; done \
-	    | xargs -P 4 -L 1 sh -c 'signoff sim $(MAIN) $$0 --corner $$1 --samples 0 --out build/signoff/corners_$$0_$$1 \
-	        > build/signoff/corners_$$0_$$1.log 2>&1; grep "^$$0 $$1:" build/signoff/corners_$$0_$$1.log \
-	        || { echo "$$0 $$1: no figures, see build/signoff/corners_$$0_$$1.log"; exit 255; }'
+	    | $(call in_parallel,$(MAIN),corners)
 
 # the shortest benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc
 crossings: packages sequencer layout
 	@mkdir -p build/signoff; for corner in $(CROSSINGS); do for bench in rf wake pd; do echo "$$bench $$corner"; done; done \
-	    | xargs -P 4 -L 1 sh -c 'signoff sim crossings/nemwakelna.toml $$0 --corner $$1 --samples 0 \
-	        --out build/signoff/crossings_$$0_$$1 > build/signoff/crossings_$$0_$$1.log 2>&1; \
-	        grep "^$$0 $$1:" build/signoff/crossings_$$0_$$1.log \
-	        || { echo "$$0 $$1: no figures, see build/signoff/crossings_$$0_$$1.log"; exit 255; }'
+	    | $(call in_parallel,crossings/nemwakelna.toml,crossings)
 
 # -20 dBm at the trimmed code: the largest voltage across each off switch
 large-signal: packages sequencer layout

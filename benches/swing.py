@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-from common import (CONTROL, F0, bits, environment, reference_lines, run, run_ngspice, static_controls, deck_head,
+from common import (CONTROL, F0, bits, deck_head, environment, reference_lines, run, run_ngspice, static_controls,
                     trim_search)
 from tools.swingmeas import largest_terminal_voltage
 
@@ -13,6 +13,10 @@ ABSOLUTE_MAX = 1.98
 def emf_peak(dbm):
     """Differential EMF peak that makes dbm available from the port."""
     return (8 * PORT_OHMS * 1e-3 * 10 ** (dbm / 10)) ** 0.5
+
+
+def vector_name(node):
+    return node.replace(".", "_")
 
 
 def switches(code):
@@ -33,7 +37,7 @@ def main():
     code, _, _ = trim_search(env)
     devices = switches(code)
     nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
-    names = [node.replace(".", "_") for node in nodes]
+    names = [vector_name(node) for node in nodes]
 
     lines = deck_head(f"* {INPUT_DBM} dBm at the trimmed code", env)
     lines += ["* SOURCE", f"vemf emf_p emf_n dc 0 sin(0 {emf_peak(INPUT_DBM):g} {F0:g})", ""]
@@ -48,7 +52,7 @@ def main():
     deck.write_text("\n".join(lines))
     run_ngspice(deck, env["dir"] / "swing.log")
 
-    renamed = {device: [node.replace(".", "_") for node in terminals] for device, terminals in devices.items()}
+    renamed = {device: [vector_name(node) for node in terminals] for device, terminals in devices.items()}
     results = largest_terminal_voltage(env["dir"] / "swing.txt", renamed, start=SETTLED)
     for device, (volts, when, first, second) in sorted(results.items()):
         print(f"{device}: {volts:.3f} V from {first} to {second} at {when * 1e9:.3f} ns")
@@ -56,8 +60,10 @@ def main():
               "mute": ["mute"], "fc": ["fc_p", "fc_n"]}
     print(f"trim_code = {code}")
     for group, members in groups.items():
-        worst = max((results[name][0] for name in members), default=0.0)
-        print(f"{group}_max_v = {worst:.3f}")
+        if members:
+            print(f"{group}_max_v = {max(results[name][0] for name in members):.3f}")
+        else:
+            print(f"no {group} switch is off at code {code}")
     worst = max(volts for volts, _, _, _ in results.values())
     print(f"switch_max_v = {worst:.3f}")
     print(f"over_absolute_max = {int(worst > ABSOLUTE_MAX)}")
