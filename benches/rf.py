@@ -10,7 +10,7 @@ def noise_figure(env, code):
     work = env["dir"]
     lines = small_signal_head("* noise figure at the trimmed code", env, code)
     lines += CONTROL
-    lines += ["noise v(rfout_p, rfout_n) vemf lin 3 2.43g 2.45g",
+    lines += ["noise v(rfout_p, rfout_n) vemf lin 21 2.04g 2.84g",
               "setplot noise1",
               "wrdata noise.txt inoise_spectrum onoise_spectrum",
               ".endc", ".end", ""]
