@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank
 
-.PHONY: all packages sequencer layout snapshots test unit signoff corners crossings large-signal clean
+.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal model datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3 stability
 
@@ -34,6 +34,21 @@ build/wake_seq.vvp: rtl/wake_seq.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s wake_seq -o $@ $<
 
+# the stock OpenROAD flow on the sequencer, and its routed netlist as kit cells for the pd bench
+FLOW_DIR := build/flow
+FLOW_NETLIST := $(FLOW_DIR)/results/sky130hd/wake_seq/base/6_final_cells.v
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: build/wake_seq_cells.spice
+
+$(FLOW_NETLIST): rtl/wake_seq.sv flow/run.sh flow/config.mk flow/wake_seq.sdc flow/post_cts.tcl flow/final.tcl
+	rm -rf $(FLOW_DIR)
+	mkdir -p build
+	flow/run.sh $(FLOW_DIR) > build/flow.log 2>&1 || { tail -40 build/flow.log; exit 1; }
+
+build/wake_seq_cells.spice: $(FLOW_NETLIST) flow/cell_netlist.py flow/sequencer_cells.toml
+	$(PYTHON) flow/cell_netlist.py $< $(KIT_SPICE) flow/sequencer_cells.toml $@
+
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py
@@ -47,7 +62,7 @@ snapshots: layout
 unit: packages sequencer
 	$(PYTHON) -m pytest -q tests
 
-signoff: packages sequencer layout
+signoff: packages sequencer flow layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit
@@ -60,13 +75,13 @@ in_parallel = xargs -P 4 -L 1 sh -c 'signoff sim $(1) $$0 --corner $$1 --samples
     || { echo "$$0 $$1: no figures, see build/signoff/$(2)_$$0_$$1.log"; exit 255; }'
 
 # every bench at every corner, beyond the corners that the rows judge
-corners: packages sequencer layout
+corners: packages sequencer flow layout
 	@mkdir -p build/signoff; for bench in $(BENCHES); do for corner in $(CORNERS); do echo "$$bench $$corner"; done; done \
 	    | $(call in_parallel,$(MAIN),corners)
 
 # the shortest benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc
-crossings: packages sequencer layout
+crossings: packages sequencer flow layout
 	@mkdir -p build/signoff; for corner in $(CROSSINGS); do for bench in rf wake pd; do echo "$$bench $$corner"; done; done \
 	    | $(call in_parallel,crossings/nemwakelna.toml,crossings)
 
@@ -76,6 +91,41 @@ large-signal: packages sequencer layout
 	    signoff sim $(MAIN) swing --corner $$corner --samples 0 --out build/signoff/swing_$$corner \
 	        | grep "^swing $$corner:"; \
 	done
+
+# the model bench at every corner, its per-code table in each run's command.log
+model: packages layout
+	@mkdir -p build/signoff; for corner in $(CORNERS); do echo "model $$corner"; done \
+	    | $(call in_parallel,$(MAIN),model)
+
+# DATASHEET
+# the rows and curves of doc/datasheet.md from runs of its own, outside CI
+DATASHEET_JOBS ?= 4
+PLOT_PACKAGES := build/plot_packages.stamp
+DATASHEET_RUNS := $(foreach bench,rf wake pd stability gm bank,$(foreach corner,$(CORNERS),$(bench)_$(corner))) iip3_tt
+
+# matplotlib is imported by tools/plots.py alone, so CI's packages leave it out
+$(PLOT_PACKAGES): $(PACKAGES)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-script-location matplotlib
+	touch $@
+
+# the run record names the commit and any uncommitted change that the runs saw
+datasheet: packages sequencer flow layout $(PLOT_PACKAGES)
+	@mkdir -p build/signoff; git diff HEAD | md5sum > build/signoff/datasheet_tree.md5
+	@for run in $(DATASHEET_RUNS); do bench=$${run%%_*}; \
+	    echo "$$(case $$bench in gm) echo signoff/lna_core.toml;; bank) echo signoff/trim_bank.toml;; *) echo $(MAIN);; esac) $$bench $${run#*_}"; \
+	done | xargs -P $(DATASHEET_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 --out build/signoff/datasheet_$$1_$$2 \
+	    > build/signoff/datasheet_$$1_$$2.log 2>&1; grep "^$$1 $$2:" build/signoff/datasheet_$$1_$$2.log \
+	    || { echo "$$1 $$2: no figures, see build/signoff/datasheet_$$1_$$2.log"; exit 255; }'
+	signoff sim $(MAIN) rf --corner tt --samples 10 -j $(DATASHEET_JOBS) --out build/signoff/datasheet_rf_mismatch \
+	    > build/signoff/datasheet_rf_mismatch.log 2>&1 || { echo "rf mismatch: see build/signoff/datasheet_rf_mismatch.log"; exit 1; }
+	@changed=$$(git diff --name-only HEAD | tr '\n' ' ' | sed 's/ *$$//'); \
+	    moved=$$(git diff HEAD | md5sum | cmp -s - build/signoff/datasheet_tree.md5 || echo ", which changed while the runs went on"); \
+	    echo "\`make datasheet\` on commit $$(git rev-parse --short HEAD) of $$(date -u +%F)$${changed:+, with uncommitted changes in $$changed$$moved}" \
+	    > build/signoff/datasheet_run.txt
+	$(PYTHON) tools/datasheet_table.py --config $(MAIN) --config signoff/lna_core.toml --config signoff/trim_bank.toml \
+	    --pending signoff/pending --record build/signoff/datasheet_run.txt --doc doc/datasheet.md \
+	    $(DATASHEET_RUNS:%=build/signoff/datasheet_%) build/signoff/datasheet_rf_mismatch
+	$(PYTHON) tools/plots.py build/signoff/datasheet doc
 
 clean:
 	rm -rf build

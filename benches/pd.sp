@@ -1,20 +1,39 @@
-Power-down current with en low and the clock running
+Power-down current with en low, the clock running and the routed sequencer as transistors
 
 .include $ROOT/spice/nemwakelna.spice
-.include $ROOT/benches/fixture.spice
-.model wake_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_seq.vvp"] delay=100p
-.include $ROOT/benches/wake_seq.spice
+.include $ROOT/build/wake_seq_cells.spice
 
-* SUPPLY
+* SUPPLIES
+* the sequencer has its own source, so its share is read apart from the analog part's
 vsup vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+
+* DEVICE UNDER TEST
+* The sequencer's layout joins bias_on to en and mute to fc, so the macro's pins take
+* those nets here in place of the fixture's separate control nodes.
+xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
++ en boost fc fc sel_det sel_vb nemwakelna
+xseq vdd_logic 0 clk en tsel1 tsel0 boost fc sel_det sel_vb ready wake_seq_cells
+
+* RF PORT
+rsrc_p emf_p rfin_p 50 temp=16.85
+rsrc_n emf_n rfin_n 50 temp=16.85
+rdc_p emf_p 0 1g
+rdc_n emf_n 0 1g
+vemf emf_p emf_n 0
+
+* LOADS
+* mixer on rfout, tester on atest, one SoC input on ready
+cmix_p rfout_p 0 150f
+cmix_n rfout_n 0 150f
+cpad atest 0 2p
+rpad atest 0 1meg
+cready ready 0 5f
 
 * REFERENCE OFF
 * the 10 MOhm shunt stands for the reference's own source impedance
 iiref 0 iref 0
 rref iref 0 10meg
-
-* RF SOURCE AT ZERO
-vemf emf_p emf_n 0
 
 * CONTROLS
 * trim code 7 is tied to vdd, so any current into the trim pins counts in idd
@@ -31,10 +50,6 @@ ren en_source en 1k
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
 rclk clk_source clk 50
 
-* The sequencer runs in d_cosim and draws no supply current, so the logic's share
-* of the power-down current is not in this figure until the synthesised sequencer
-* replaces it.
-
 .control
 set num_threads=1
 
@@ -42,24 +57,34 @@ set num_threads=1
 * A failed meas keeps the value set before it, so impossible values are set
 * first and checked afterwards.
 tran 100p 700n
-let idd_mean = 1
+let analog_mean = 1
+let logic_mean = 1
 let vref_mean = 1e3
-meas tran idd_mean avg i(vsup) from=200n to=700n
+meas tran analog_mean avg i(vsup) from=200n to=700n
+meas tran logic_mean avg i(vlogic) from=200n to=700n
 meas tran vref_mean avg v(iref) from=200n to=700n
 if time[length(time)-1] < 700n
   echo "Error: the transient ends before its averaging window"
 end
-if idd_mean >= 0
-  echo "Error: no supply current was measured"
+if analog_mean >= 0
+  echo "Error: no analog supply current was measured"
+end
+if logic_mean >= 0
+  echo "Error: no logic supply current was measured"
 end
 if vref_mean > 10
   echo "Error: no reference pin voltage was measured"
 end
 
 * FIGURES
+* idd_ua is the macro's whole supply current, analog and logic
 * iref_na is the current that leaves the reference pin into its 10 MOhm shunt
-let idd_ua = -idd_mean*1e6
+let analog_ua = -analog_mean*1e6
+let logic_ua = -logic_mean*1e6
+let idd_ua = analog_ua + logic_ua
 let iref_na = vref_mean/10e6*1e9
+print analog_ua
+print logic_ua
 print idd_ua
 print iref_na
 .endc

@@ -46,10 +46,13 @@ shows it. The last row comes from a second reading of the plan.
      - A free-running 32 MHz clock toggles the sequencer's flops in
        power-down, about 0.6 uA a flop at ff_hot.
      - high
-     - The sequencer gates clk with en through a latch clock gate.
-     - pd bench with clk running at 32 MHz (``idd_ua``). The sequencer runs in
-       d_cosim there and draws no supply current, so its share comes with the
-       synthesised sequencer as transistors.
+     - The gate is ``clk | ~en`` in one or2b_1, which holds the gated clock
+       high in power-down, so no flop or tree buffer moves. The pd bench runs
+       the routed sequencer as transistors on a supply of its own, with clk
+       at 32 MHz.
+     - pd bench, ``logic_ua`` and ``idd_ua`` at every corner
+       (``signoff sim signoff/nemwakelna.toml pd``, 2026-12-24: 0.0029 and
+       0.0068 uA at ff_hot), recorded in doc/sequencer.md
    * - 5
      - The wake bench ran at the mid code, which at the cap-high corners
        loses 2 to 3 dB at 2.44 GHz.
@@ -63,8 +66,11 @@ shows it. The last row comes from a second reading of the plan.
      - medium
      - The model takes C0 and each bit's capacitance from block runs at the
        corner and models the coil as L with its series R.
-     - Not built yet. The model bench (``model_gain``, ``tester_pick``) is
-       later work and is listed in signoff/pending.
+     - model bench (``signoff sim ... model``, 2026-12-24, doc/model.md):
+       C0 of 781.77 to 976.58 fF and each bit from the bank's own run at
+       each corner, ``gain_err_db`` 0.070 to 0.132 over all 16 codes,
+       ``pick_err_steps`` 0 at every corner, model and transistor peaks
+       per code side by side within 4.6 MHz
    * - 7
      - A 27 fF trim unit runs out of range at cap low, where ff_hot needs
        code 15.
@@ -77,8 +83,10 @@ shows it. The last row comes from a second reading of the plan.
      - medium
      - The tester checks vb through the mux against a window and requires a
        minimum spread of the detector readings.
-     - Not built yet. The tester program and its tests are later work and are
-       listed in signoff/pending.
+     - tests/test_trim_tester.py on the model in Icarus: no reference
+       current fails on vb (``vb_low``), a flat detector fails on its
+       spread (``flat_detector``); fault ``det_gate_on_supply`` fails
+       tester_pick at ss_cold, ss_hot and ff_hot
    * - 9
      - No bench saw the input pair's gate resistance, because the kit's
        nfet_01v8 has no gate resistance model and the extraction is
@@ -158,10 +166,16 @@ shows it. The last row comes from a second reading of the plan.
        core is drawn.
      - medium
      - The S11 fault is a slip in the parent (Ls given Lg's 6.2 nH). The
-       layout fault drops one input-pair drain in layout/lna_core.py. A
-       fault that moves a figure of the model comes with the model.
-     - faults ``ls_given_lg`` (spec:s11) in signoff/nemwakelna.toml and the
-       dropped drain (lvs) in signoff/lna_core.toml
+       layout fault drops one input-pair drain in layout/lna_core.py. The
+       fault that moves a figure of the model ties the detector's follower
+       gates to vdd in peak_det, which the model reads from its own block
+       run, so the tester fails the part on a flat detector.
+     - faults in signoff/nemwakelna.toml: ``ls_given_lg`` (spec:s11),
+       ``det_gate_on_supply`` (spec:tester_pick, pick_err_steps 16 at
+       ss_cold, ss_hot and ff_hot), ``bank_bits_reversed``
+       (spec:model_gain, 2.7 to 5.3 dB) and ``counter_short``
+       (spec:seq_bench, 67 failures); the dropped drain (lvs) in
+       signoff/lna_core.toml
    * - 17
      - The first cut drew 0.957 uA at ff_hot in power-down with the clock
        running, almost all of it in off pfets of 0.15 um in static drivers,
@@ -169,3 +183,30 @@ shows it. The last row comes from a second reading of the plan.
      - high
      - Every static driver pfet is 0.35 um long (doc/leakage.md).
      - pd bench, ``idd_ua`` at ff_hot
+   * - 18
+     - The model's tank held only C0, the bank and the 150 fF mixer load.
+       The output node's own capacitance (cascode drains, mute switch,
+       detector gates, wiring) is about 150 fF, five code steps, so the
+       model would resonate four to five codes high at every corner.
+     - high
+     - The model bench takes the output node's admittance from a run of the
+       biased core with its input network, detector and mux and no bank,
+       load coils or mixer load (153 to 159 fF and 144 to 275 uS over the
+       corners).
+     - model bench (2026-12-24, doc/model.md): ``gain_err_db`` and
+       ``pick_err_steps`` (model_gain, tester_pick), and the model and
+       transistor peak of each code printed side by side
+   * - 19
+     - A latch clock gate's clock pin draws about 0.5 uA at 32 MHz at ff
+       100 C 1.95 V, and a clock-tree or port buffer ahead of the gate 0.3 to
+       3.6 uA. The kit's cell SPICE has no junction areas, so a bench built on
+       it would read low.
+     - high
+     - The gate was chosen from a Liberty budget before synthesis
+       (doc/sequencer.md): 0.94 uA for the logic with a latch gate, 0.11 uA
+       with the OR. The flow places no port buffer and builds its tree on
+       the gated clock alone. The pd bench takes the kit's cells extracted
+       from their layouts, with junction areas.
+     - flow bench, which fails unless the gate's A pin is the only load on
+       clk (``signoff sim signoff/nemwakelna.toml flow``, 2026-12-24), and
+       the pd bench at ff_hot as in row 4

@@ -20,19 +20,21 @@ module wake_seq (
     localparam logic [1:0] COUNT_BOOST   = 2'b11;
     localparam logic [1:0] COUNT_RELEASE = 2'b10;
 
-    logic       enable_latched;
     logic       gated_clk;
     logic       reset_n;
     logic [1:0] sync;
     logic [1:0] count;
 
     // CLOCK GATE
-    always_latch begin
-        if (!clk)
-            enable_latched = en;
-    end
-
-    assign gated_clk = clk & enable_latched;
+    // clk OR not en holds the gated clock high in power-down, so clk moves one input of
+    // one cell and no internal clock node. En rising gives at most a falling edge, so the
+    // first counted edge is the first clk edge after en, as with a latch gate. The kit
+    // cell is placed by name, because a mapped nand2b would put clk on its inverter.
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__or2b_1 clock_gate (.A(clk), .B_N(en), .X(gated_clk));
+`else
+    assign gated_clk = clk | ~en;
+`endif
 
     // RESET
     // always_comb runs once at time zero, after the flops wait on their reset, so

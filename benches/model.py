@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+
+from common import (CONTROL, F0, IREF, ROOT, SWEEP, BenchError, environment, held_pins, reference_lines, run,
+                    run_ngspice, static_controls, trim_search)
+from tools.acmeas import CODES, peak, pick_code
+from tools.modelfit import (BANK_CODES, bank_bits, detector_file, detector_line, diode_threshold, largest_difference,
+                            level_file, noise_file, resonance_file, run_model, series_file, shunt_file, worse)
+from tools.spicedata import MeasureError, expect_scale, read_wrdata, vector
+
+DROPPED = ("xbankp", "xbankn", "xllp", "xlln")
+DETECTOR_AMPLITUDES = (0.03, 0.06, 0.09)
+DETECTOR_STOP = 200e-9
+DETECTOR_WINDOW = 25e-9
+DETECTOR_DRIFT = 0.5e-3
+MIXER_LOAD = 150e-15
+TONE_EMF = 15.905e-3  # V, -35 dBm available from the 100 ohm port
+VB_LOW_REFERENCE = IREF / 4
+
+
+def block_head(title, env, *includes):
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {each}" for each in includes]
+    return lines + ["", "* SUPPLY", "vsup vdd 0 {vdd}", ""]
+
+
+# PARENT WITHOUT TANK
+def core_block(parent_text):
+    """The parent with its banks and load coils dropped, as subcircuit nemwakelna_core."""
+    statements = []
+    for line in parent_text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+    kept, found = [], set()
+    for statement in statements:
+        first = statement[0].split()
+        name = first[0].lower() if first else ""
+        if name in DROPPED:
+            found.add(name)
+            continue
+        kept.extend(statement)
+    missing = [name for name in DROPPED if name not in found]
+    if missing:
+        raise BenchError(f"spice/nemwakelna.spice has no instance {', '.join(missing)} to drop")
+    text = "\n".join(kept) + "\n"
+    text, count = re.subn(r"^\.subckt\s+nemwakelna\b", ".subckt nemwakelna_core", text, flags=re.M | re.I)
+    if count != 1:
+        raise BenchError("spice/nemwakelna.spice has no single .subckt nemwakelna line")
+    return re.sub(r"^\.ends\s+nemwakelna\b", ".ends nemwakelna_core", text, flags=re.M | re.I)
+
+
+def coil_value(parent_text, name):
+    for line in parent_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == name:
+            for field in fields[1:]:
+                if field.lower().startswith("l="):
+                    return field[2:]
+    raise BenchError(f"spice/nemwakelna.spice has no inductance for {name}")
+
+
+# BLOCK DECKS
+def bank_deck(env):
+    lines = block_head("* trim bank alone, admittance of codes 0, 1, 2, 4 and 8", env)
+    lines += ["* DEVICE UNDER TEST", "xdut out trim0 trim1 trim2 trim3 vb vdd 0 trim_bank", "",
+              "* OUT HELD AT VDD",
+              "vout_dc out_dc 0 {vdd}",
+              "vout_ac out out_dc dc 0 ac 1", "",
+              "* BIAS",
+              f"iiref 0 vb dc {IREF:g}",
+              "rref vb 0 10meg",
+              "xbias vb det bias_on boost vdd 0 lna_bias",
+              "* the detector leg draws from vdd",
+              "vdet det vdd 0",
+              *held_pins(env, {"bias_on": 1, "boost": 0}), "",
+              "* TRIM PINS",
+              *held_pins(env, {f"trim{bit}": 0 for bit in range(4)}), "",
+              *CONTROL]
+    for code in BANK_CODES:
+        lines += [f"alter vctl_trim{bit} dc = {((code >> bit) & 1) * env['vdd']:g}" for bit in range(4)]
+        lines += [SWEEP, "let y = -i(vout_ac)", f"wrdata bank_code{code}.txt y"]
+    return lines + [".endc", ".end", ""]
+
+
+def coil_deck(env, inductance):
+    lines = block_head("* load coil alone, impedance", env)
+    lines += ["* DEVICE UNDER TEST", f"xdut a 0 coil l={inductance}", "vac a 0 dc 0 ac 1", "",
+              *CONTROL, SWEEP, "let z = -1 / i(vac)", "wrdata coil.txt z", ".endc", ".end", ""]
+    return lines
+
+
+def core_deck(env):
+    lines = block_head("* core with its input network, detector and mux, no bank, load coils or mixer load",
+                       env, env["dir"] / "core_block.spice")
+    lines += [
+        "* DEVICE UNDER TEST",
+        "xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest",
+        "+ bias_on boost fc mute sel_det sel_vb nemwakelna_core", "",
+        "* RF PORT",
+        "* 50 ohm a side at 290 K, as in the whole-circuit fixture",
+        "vemf emf_p emf_n dc 0 ac 1",
+        "rsrc_p emf_p rfin_p 50 temp=16.85",
+        "rsrc_n emf_n rfin_n 50 temp=16.85",
+        "rdc_p emf_p 0 1g",
+        "rdc_n emf_n 0 1g", "",
+        "* TESTER PAD",
+        "cpad atest 0 2p",
+        "rpad atest 0 1meg", "",
+        *reference_lines(),
+        *static_controls(env, 0),
+        "* OUTPUTS HELD AT VDD",
+        "vout_p rfout_p vdd dc 0 ac 0",
+        "vout_n rfout_n vdd dc 0 ac 0",
+        "* the sensed voltage is the difference of the two output currents",
+        "hsense_p sense mid vout_p 1",
+        "hsense_n mid 0 vout_n -1", "",
+        *CONTROL,
+        "* noise first, because plots are numbered across analyses",
+        "noise v(sense) vemf lin 11 2.39g 2.49g",
+        "setplot noise1",
+        "wrdata core_noise.txt inoise_spectrum onoise_spectrum",
+        SWEEP,
+        "let isc_p = -i(vout_p)",
+        "let isc_n = -i(vout_n)",
+        "wrdata core_gm.txt isc_p isc_n",
+        "alter @vemf[acmag] = 0",
+        "alter @vout_p[acmag] = 0.5",
+        "alter @vout_n[acmag] = 0.5",
+        "alter @vout_n[acphase] = 180",
+        SWEEP,
+        "* mean of the two sides' admittance, (-i(vout_p) / 0.5 + i(vout_n) / 0.5) / 2",
+        "let y22 = i(vout_n) - i(vout_p)",
+        "wrdata core_y22.txt y22",
+        ".endc", ".end", ""]
+    return lines
+
+
+def detector_deck(env, inductance):
+    lines = block_head("* peak detector and test mux alone, fed by lna_bias", env)
+    copies = [(f"a{index}", amplitude, IREF, "det") for index, amplitude in enumerate(DETECTOR_AMPLITUDES)]
+    copies += [("vb", 0.0, IREF, "vb"), ("vbq", 0.0, VB_LOW_REFERENCE, "vb")]
+    # each copy's outputs sit at vdd through a load coil, with the tone in series
+    for name, amplitude, reference, select in copies:
+        lines += [
+            f"* COPY {name.upper()}",
+            f"iiref_{name} 0 vb_{name} dc {reference:g}",
+            f"rref_{name} vb_{name} 0 10meg",
+            f"xbias_{name} vb_{name} det_{name} bias_on boost vdd 0 lna_bias",
+            f"xdet_{name} outp_{name} outn_{name} det_{name} vdd 0 peak_det",
+            f"xmux_{name} det_{name} vb_{name} atest_{name} sel_det_{name} sel_vb_{name} vdd 0 test_mux",
+            f"cpad_{name} atest_{name} 0 2p",
+            f"rpad_{name} atest_{name} 0 1meg",
+            f"vtone_p_{name} tone_p_{name} 0 dc {{vdd}} sin({{vdd}} {amplitude:g} 2.44g 0 0 0)",
+            f"vtone_n_{name} tone_n_{name} 0 dc {{vdd}} sin({{vdd}} {amplitude:g} 2.44g 0 0 180)",
+            f"xll_p_{name} tone_p_{name} outp_{name} coil l={inductance}",
+            f"xll_n_{name} tone_n_{name} outn_{name} coil l={inductance}",
+            *held_pins(env, {f"sel_det_{name}": select == "det", f"sel_vb_{name}": select == "vb"}),
+            ""]
+    lines += ["* CONTROLS", *held_pins(env, {"bias_on": 1, "boost": 0}), "", *CONTROL]
+    saved = " ".join(f"v(atest_{name}) v(outp_{name}) v(outn_{name})" for name, *_ in copies)
+    lines += [f"save {saved}",
+              f"tran 10p {DETECTOR_STOP:g} 0 10p",
+              "wrdata detector.txt " + " ".join(f"v(atest_{name}) v(outp_{name})" for name, *_ in copies),
+              ".endc", ".end", ""]
+    return lines
+
+
+def block_runs(env):
+    work = env["dir"]
+    parent = (ROOT / "spice" / "nemwakelna.spice").read_text()
+    (work / "core_block.spice").write_text(core_block(parent))
+    load_coil = coil_value(parent, "xllp")
+    decks = {
+        "bank": bank_deck(env),
+        "coil": coil_deck(env, load_coil),
+        "core": core_deck(env),
+        "detector": detector_deck(env, load_coil),
+    }
+    for name, lines in decks.items():
+        deck = work / f"{name}.sp"
+        deck.write_text("\n".join(lines))
+        run_ngspice(deck, work / f"{name}.log")
+
+
+# PARAMETERS FROM THE BLOCK RUNS
+def parameters(env):
+    work = env["dir"]
+    result = {"C_MIXER": MIXER_LOAD, "IREF_NOMINAL": IREF}
+    try:
+        result["TEMP_K"] = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP is not set to a temperature, run the bench through signoff") from None
+
+    # bank, coil and core
+    admittances = {}
+    for code in BANK_CODES:
+        capacitance, conductance = shunt_file(work / f"bank_code{code}.txt", "y", F0)
+        admittances[code] = complex(conductance, 2 * math.pi * F0 * capacitance)
+    result.update(bank_bits(admittances, F0))
+    result["COIL_L"], result["COIL_R"] = series_file(work / "coil.txt", "z", F0)
+    result["GM0"], result["F_IN"], result["Q_IN"], misfit = resonance_file(work / "core_gm.txt", "isc_p")
+    result["C_NODE"], result["G_NODE"] = shunt_file(work / "core_y22.txt", "y22", F0)
+    result["CORE_NOISE_FACTOR"] = noise_file(work / "core_noise.txt", F0)
+
+    # detector and bias
+    path = work / "detector.txt"
+    pairs = [(f"v(atest_a{index})", f"v(outp_a{index})") for index in range(len(DETECTOR_AMPLITUDES))]
+    detector = detector_file(path, pairs, F0, DETECTOR_WINDOW, DETECTOR_DRIFT)
+    result["DET_OFFSET"], result["DET_SLOPE"] = detector_line(*zip(*detector))
+    result["VB_NOMINAL"] = level_file(path, "v(atest_vb)", DETECTOR_WINDOW)
+    result["VB_THRESHOLD"] = diode_threshold(result["VB_NOMINAL"], level_file(path, "v(atest_vbq)", DETECTOR_WINDOW))
+    return result, misfit, detector
+
+
+def transistor_peaks(files):
+    peaks = {}
+    for code, path in files.items():
+        scale_name, freq, data = read_wrdata(path)
+        expect_scale(path, scale_name, "frequency")
+        try:
+            peaks[code], _ = peak(freq, vector(data, "vout"))
+        except MeasureError:
+            peaks[code] = None
+    return peaks
+
+
+def ghz(value):
+    return "outside the sweep" if value is None else f"{value / 1e9:.4f}"
+
+
+def fixed(value, digits):
+    """value with digits decimals, and no sign on a zero"""
+    text = f"{value:.{digits}f}"
+    return text.lstrip("-") if float(text) == 0 else text
+
+
+def main():
+    env = environment()
+    block_runs(env)
+    values, misfit, detector = parameters(env)
+    report = run_model(env["dir"], values, {"IREF": IREF, "TONE_EMF": TONE_EMF})
+    _, gains, files = trim_search(env)
+    transistor_code = pick_code(gains)
+    peaks = transistor_peaks(files)
+
+    # BLOCK PARAMETERS
+    print(f"block runs: C0 {values['C_FIXED'] * 1e15:.2f} fF, bits "
+          + ", ".join(f"{values[f'C_BIT{bit}'] * 1e15:.2f}" for bit in range(4)) + " fF, bank loss "
+          + ", ".join(f"{values[name] * 1e6:.1f}" for name in ("G_FIXED", "G_BIT0", "G_BIT1", "G_BIT2", "G_BIT3"))
+          + " uS")
+    print(f"block runs: coil {values['COIL_L'] * 1e9:.4f} nH and {values['COIL_R']:.3f} ohm, output node "
+          f"{values['C_NODE'] * 1e15:.2f} fF and {values['G_NODE'] * 1e6:.1f} uS")
+    print(f"block runs: Gm0 {values['GM0'] * 1e3:.3f} mS, F_IN {values['F_IN'] / 1e9:.4f} GHz, Q_IN "
+          f"{values['Q_IN']:.3f} (fit within {misfit:.3f} dB), core noise factor {values['CORE_NOISE_FACTOR']:.4f}")
+    print("block runs: detector " + ", ".join(f"{reading:.5f} V at {amplitude * 1e3:.2f} mV" for amplitude, reading
+                                              in detector)
+          + f", line {values['DET_OFFSET']:.5f} V + {values['DET_SLOPE']:.4f} x amplitude; vb "
+          f"{values['VB_NOMINAL']:.4f} V, threshold {values['VB_THRESHOLD']:.4f} V")
+
+    # CODES SIDE BY SIDE
+    print("code  model dB  transistor dB  model peak GHz  transistor peak GHz")
+    for code in CODES:
+        print(f"{code:4d}  {report['gain'][code]:8.3f}  {gains[code]:13.3f}  {ghz(report['peak'][code]):>14}  "
+              f"{ghz(peaks[code]):>19}")
+
+    # FIGURES
+    gain_err, worst_code = largest_difference(report["gain"], gains)
+    tester = report["tester"]
+    if tester["pass"]:
+        pick_err = abs(tester["code"] - transistor_code)
+        print(f"tester picks code {tester['code']}, detector spread {tester['spread_mv']:.3f} mV; "
+              f"transistor highest-gain code {transistor_code}")
+        print(f"tester_code = {tester['code']}")
+    else:
+        pick_err = len(CODES)
+        print(f"tester fails the part: {tester['fault']} (detector spread {tester['spread_mv']:.3f} mV); "
+              f"transistor highest-gain code {transistor_code}")
+    early, late = (report["wake"][name]["wake_ns"] for name in ("early", "late"))
+    _, wake = worse({"early": early, "late": late})
+    print(f"transistor_code = {transistor_code}")
+    print(f"model_best_code = {report['best']}")
+    print(f"gain_err_db = {gain_err:.3f}")
+    print(f"gain_err_code = {worst_code}")
+    print(f"pick_err_steps = {pick_err}")
+    print(f"wake_early_ns = {early:.2f}")
+    print(f"wake_late_ns = {late:.2f}")
+    print(f"wake_ns = {wake:.2f}")
+    print(f"nf_db = {report['nf']['nf_db']:.3f}")
+    print(f"det_mv_per_0p1db = {fixed(report['detector']['mv_per_0p1db'], 4)}")
+    return 0
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,20 @@
+module wake_seq (clk,
+    en,
+    ready);
+ input clk;
+ input en;
+ output ready;
+
+ wire gated_clk;
+ wire clk_buffered;
+
+ sky130_fd_sc_hd__clkbuf_2 input1 (.A(clk),
+    .X(clk_buffered));
+ sky130_fd_sc_hd__or2b_1 clock_gate (.A(clk_buffered),
+    .B_N(en),
+    .X(gated_clk));
+ sky130_fd_sc_hd__dfrtp_1 \sync[0]$_DFF_PN0_  (.D(en),
+    .Q(ready),
+    .RESET_B(en),
+    .CLK(gated_clk));
+endmodule

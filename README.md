@@ -38,7 +38,7 @@ Figures with lna_core and trim_bank extracted from their layouts (capacitance on
 
 In the ten mismatch samples at tt every sample picked code 7, with 18.84 to 19.61 dB of gain and a peak at 2.4685 to 2.4688 GHz. The iip3 deck holds trim code 7, the trimmed code of tt, so only its tt figure is at the trimmed code. Enabled power at ff_hot (1.98 V) is 13.2 mW, over 12 mW, which the specification sets at tt alone.
 
-Every row of the specification that is built is met. The tightest are the noise figure at ss_hot (0.5 dB of margin) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot can reach 2.4814 GHz in a narrow sliver (doc/peak_offset.md), and this stands in signoff/pending. The power-down current holds the analog part only, because the sequencer runs in d_cosim there. The model, the tester program, the sequencer's bench and flow and the datasheet are not built yet, and signoff/pending lists them.
+Every row of the specification that is built is met. The tightest are the noise figure at ss_hot (0.5 dB of margin) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot can reach 2.4814 GHz in a narrow sliver (doc/peak_offset.md), and this stands in signoff/pending. The power-down row above holds the analog part only. With the routed sequencer as transistors on a supply of its own, `signoff sim ... pd` of 2026-12-24 gives 0.0068 uA in all at ff_hot, 0.0029 uA of it in the logic (doc/sequencer.md). The model, the tester program and the datasheet are not built yet, and signoff/pending lists them.
 
 The same sources simulated as schematic (`signoff sim ... --schematic`, 2026-12-24, no wire loads and no layout parasitics) pick codes 11 at tt, 6 at the slow corners and 15 at ff_hot, because the fixed tank MIM is centred for the extracted blocks. The first cut's schematic (2026-12-23, estimated wire loads, mirror ratio 44, one 4 um finger a trim switch) gave 17.15 to 18.74 dB of gain, 2.56 to 3.79 dB of noise figure and 8.37 mW at tt.
 
@@ -56,7 +56,7 @@ The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configuration
 
 ## Set-up and use
 
-The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, or the klayout package from PyPI), GNU make, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the workplace's sign-off command. On a fresh machine two commands do everything, each installing the Python packages (NumPy, pytest) and building the sequencer and the GDS first:
+The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, or the klayout package from PyPI), Yosys, OpenROAD and its flow scripts under `$FLOW_HOME`, GNU make, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the workplace's sign-off command. On a fresh machine two commands do everything, each installing the Python packages (NumPy, pytest) and building the sequencer and the GDS first:
 
 ```
 make          # the main job: the whole-circuit wake bench and the rf bench at tt, as a table
@@ -95,6 +95,8 @@ En asserts bias, boost, fast-charge and mute at once. During fast-charge each ga
 | spice/ | one subcircuit a file, hand-written |
 | layout/ | one klayout.db script for each drawn block, and the picture writer |
 | rtl/ | the wake sequencer |
+| tb/ | the sequencer's testbench around the model, and its reset test |
+| flow/ | the stock OpenROAD flow's script, configuration and SDC, its report reader and the writer of the routed sequencer's cell netlist |
 | benches/ | ngspice decks and the command benches (rf, wake, stability, swing) and the blocks' own decks |
 | tools/ | gain, peak, code pick, reflection, noise figure, wake, IIP3, stability, bank step and switch voltage measurements |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -1,0 +1,126 @@
+# Real-number model and trim program
+
+The model (model/nemwakelna_model.sv) is SystemVerilog with real arithmetic. It has the macro's pins, with the RF side reduced to amplitudes: the tone's differential EMF and frequency go in, and the differential output amplitude and the test pad voltage come out. It instantiates rtl/wake_seq.sv, so bias, mute, the mux selects and ready are the logic's own. The model bench takes every parameter from block runs at the corner and compares the model with a transistor sweep of all 16 codes.
+
+## Equations
+
+We write Gm for one side's short-circuit output current over the differential EMF. The two sides carry Gm x emf in opposite phase, each into its own tank impedance Z, so the differential output is twice one side's:
+
+    vout = 2 |Gm(f)| |Z(code, f)| emf
+
+The input network and core form a series resonance, and the drain current follows the gate voltage, which is the input current over jw Cgs:
+
+    |Gm(f)| = GM0 sqrt(iref / IREF_NOMINAL) (F_IN / f) / |1 + j Q_IN (f / F_IN - F_IN / f)|
+
+Without the factor F_IN / f the same three parameters miss the core's transconductance by 0.12 dB over 2.0 to 2.9 GHz at tt. With it the fit is within 0.012 dB at every corner.
+
+One side's tank is the load coil as L with its series R, beside every capacitance and loss on the output node:
+
+    1 / Z = 1 / (COIL_R + jw COIL_L) + G_FIXED + sum of G_BITk + G_NODE + jw (C_FIXED + sum of C_BITk + C_MIXER + C_NODE)
+
+The sums run over the bits that are set in the code. C_NODE and G_NODE are the output node's own admittance (cascode drains, mute switch, detector gates, wiring), taken with the two outputs driven in opposite phase, so every element between the outputs is folded into one side. The conductances are held at their 2.44 GHz values. This is exact at 2.44 GHz, where gain_err_db is judged, and moves the peaks by a few MHz.
+
+The noise factor adds the tank's loss to the core's own noise factor with its output shorted. Each side's coil and bank loss G makes 4kTG of current noise into the same impedance as the signal current, so referred to the 100 ohm port at 290 K:
+
+    F = CORE_NOISE_FACTOR + TEMP_K (Re(1 / (COIL_R + jw COIL_L)) + G_FIXED + sum of G_BITk) / (2 x 290 x 100 x |Gm|^2)
+
+G_NODE belongs to the core, and its noise is in the core's noise factor already.
+
+The mute holds vout at 0. After the sequencer releases it, the output approaches its settled value as 1 - exp(-t / tau), with tau = 2C / G of the loaded tank (C and G being the sums above, the coil's conductance included), so 1 dB is reached 2.2187 tau after release. The model's wake time is release minus enable plus 2.2187 tau.
+
+The detector reads offset plus slope times one side's amplitude (vout / 2) at the pad with tsel = 01. With tsel = 10 the pad reads vb, which follows the reference diode above its threshold:
+
+    vb = VB_THRESHOLD + (VB_NOMINAL - VB_THRESHOLD) sqrt(iref / IREF_NOMINAL), and 0 with iref = 0
+
+Both reads are 0 while en is low, because the sequencer's selects are. With no reference current the stage has no gain, so the detector reading is flat at its offset. The detector's offset and slope are not scaled with iref.
+
+## Parameters
+
+The defaults are the plan's first-cut values at tt where the plan gives them, so that a testbench with no corner can use the model as it stands. The model bench overrides every one of them.
+
+| Parameter | Block run in the model bench | Default | From |
+|---|---|---|---|
+| C_FIXED, G_FIXED | trim bank alone at code 0, out held at vdd with AC 1 | 0.894 pF, 0 | 1.42 pF at code 7 less the bank, mixer and node |
+| C_BITk, G_BITk | codes 1, 2, 4 and 8 less code 0 | 32 fF x 2^k, 0 | plan's unit |
+| COIL_L, COIL_R | load coil alone, inductance of the parent's xllp | 3 nH, 5.749 ohm | Q of 8 at 2.44 GHz |
+| GM0, F_IN, Q_IN | core block: short-circuit output current, 2.0 to 2.9 GHz | 12.25 mS, 2.44 GHz, 1.0 | 24.5 mS per side's EMF, (Lg + Ls) w0 / 2Rs |
+| C_NODE, G_NODE | core block: output admittance, outputs driven in opposite phase | 150 fF, 0.422 mS | about 150 fF; 320 ohm tank against the coil's 370 ohm |
+| CORE_NOISE_FACTOR | core block: .noise of the difference of the shorted output currents | 1.9 | 3.0 dB target at tt less the tank's share |
+| DET_OFFSET, DET_SLOPE | detector alone: line through 30, 60 and 90 mV a side | 0.9155 V, 0.2433 | tt block run (the plan gives none) |
+| VB_NOMINAL, VB_THRESHOLD | vb at the pad at 50 and 12.5 uA | 0.7638 V, 0.5958 V | tt block run |
+| C_MIXER | the specification's 150 fF | 150 fF | specification |
+| IREF_NOMINAL, TEMP_K | 50 uA, the corner's temperature | 50 uA, 300.15 K | |
+
+The core block is spice/nemwakelna.spice with xbankp, xbankn, xllp and xlln dropped by name (the bench fails if one is missing), so it follows the parent, with the detector, mux and the tester pad attached and the controls held as in the rf bench. The detector block is peak_det with lna_bias feeding its leg and test_mux with sel_det high into the pad's 2 pF and 1 MOhm. Each output sits at vdd through a load coil with the tone in series, and the reading is the mean over the last 25 ns of 200 ns. The bench fails if that mean moved by more than 0.5 mV over the 25 ns before. The model is never fitted to the whole-circuit sweep.
+
+Block values of the runs below (lna_core and trim_bank extracted, capacitance only):
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| C_FIXED (fF) | 876.44 | 975.85 | 976.58 | 781.77 |
+| C_BIT0 to C_BIT3 (fF) | 26.34, 55.26, 111.94, 225.09 | 31.15, 65.15, 131.93, 265.19 | 30.94, 64.77, 131.10, 263.29 | 22.06, 46.45, 94.20, 189.62 |
+| G_FIXED, G_BIT0 to G_BIT3 (uS) | 87.8, 12.6, 33.9, 79.0, 173.3 | 88.2, 20.4, 51.7, 115.3, 244.6 | 80.9, 35.2, 80.8, 175.0, 363.4 | 92.9, 5.3, 19.3, 50.3, 117.1 |
+| C_NODE (fF), G_NODE (uS) | 154.15, 207.4 | 157.52, 162.5 | 159.26, 143.7 | 153.01, 274.6 |
+| GM0 (mS), F_IN (GHz), Q_IN | 13.782, 2.5007, 0.950 | 13.211, 2.4225, 0.935 | 12.016, 2.4002, 0.972 | 14.375, 2.5792, 0.964 |
+| CORE_NOISE_FACTOR | 1.9083 | 1.7991 | 2.3881 | 1.9601 |
+| DET_OFFSET (V), DET_SLOPE | 0.91552, 0.2433 | 0.68227, 0.1833 | 0.73774, 0.2012 | 1.14759, 0.2306 |
+| VB_NOMINAL, VB_THRESHOLD (V) | 0.7638, 0.5958 | 0.7290, 0.7014 | 0.7595, 0.5858 | 0.7125, 0.5230 |
+
+At ss_cold the reference diode sits near moderate inversion, so the square-law threshold comes out close to vb. Only vb at 50 uA and at 0 matters to the trim program.
+
+## Trim program
+
+The trim program (model/trim_tester.sv) is a synthesisable state machine on the tester's clock. It reads a 16-bit DC meter on atest, 0 to 2 V full scale, which the testbench makes from the model's atest by truncation.
+
+1. On start it raises en with tsel = 10 and waits WAKE_CYCLES.
+2. It reads vb and fails the part (vb_low, vb_high) outside VB_LOW to VB_HIGH.
+3. It turns on the tone, 2.44 GHz at -35 dBm available from the 100 ohm port (15.905 mV of differential EMF), sets tsel = 01 and writes codes 0 to 15, reading the detector SETTLE_CYCLES after each write.
+4. It keeps the code with the highest reading (a tie keeps the lower code). If the readings spread by less than SPREAD_MIN it fails the part (flat_detector), otherwise it writes the kept code, reports it with pass high, and drops en.
+
+| Parameter | Value | Reason |
+|---|---|---|
+| WAKE_CYCLES | 16 | 1.6 us at the testbench's 10 MHz tester clock, against 158 ns of wake |
+| SETTLE_CYCLES | 8 | |
+| VB_LOW, VB_HIGH | 0.5 V, 1.0 V | vb is 0.71 to 0.76 V over the corners |
+| SPREAD_MIN | 1 mV | normal parts spread 5.4 to 7.5 mV over the 16 codes |
+
+tests/test_trim_tester.py runs it in Icarus on the model. A normal part gets the model's highest-gain code, a part with its fixed capacitance three or four units off gets the shifted code, a detector of negative slope gets the lowest-gain code, and parts with no reference current (vb_low), a flat detector (DET_SLOPE = 0, flat_detector) or a high vb (vb_high) fail. The same tests check the model's gain, noise figure, peak and wake time against its equations written out again in Python.
+
+## Model bench
+
+`signoff sim signoff/nemwakelna.toml model --corner X --samples 0` makes the four block runs, writes the parameters into a one-part wrapper (tools/modelfit.py), compiles model/model_tb.sv in Icarus (any compiler output or any warning in the run fails), and runs the trim program and the model's own sweeps. It then sweeps the 16 codes of the whole circuit on transistors (the rf bench's trim search) and prints each code's gain at 2.44 GHz and peak for both side by side. When the trim program fails the part, the bench prints the reason and pick_err_steps = 16 and still exits 0.
+
+| Figure | Meaning |
+|---|---|
+| gain_err_db | largest model-to-transistor gain difference at 2.44 GHz over the 16 codes (row model_gain, at most 1 dB) |
+| pick_err_steps | distance of the trim program's pick on the model from the transistors' highest-gain code (row tester_pick, at most 1 code at ss_cold, ss_hot and ff_hot) |
+| wake_ns | model, en to within 1 dB, the worse of en 1 ns before and 1 ns after a rising clock edge |
+| nf_db | model, at the pick |
+| det_mv_per_0p1db | model, change of the pad reading for 0.1 dB more output at the tone level, at the pick |
+
+## Results
+
+From `signoff sim signoff/nemwakelna.toml model --corner X --samples 0 --out build/signoff/model_model_X` on 2026-12-24, lna_core and trim_bank extracted, the other blocks as schematic. The transistor noise figures are the rf bench's, from the README's results table (tt rerun on the same day: 2.971 dB).
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gain_err_db (worst code) | 0.132 (15) | 0.120 (15) | 0.122 (15) | 0.070 (15) |
+| Trim program's pick on the model | 7 | 3 | 3 | 13 |
+| Transistors' highest-gain code | 7 | 3 | 3 | 13 |
+| pick_err_steps | 0 | 0 | 0 | 0 |
+| Largest peak difference, model to transistors (MHz) | 3.2 | 3.6 | 4.6 | 2.7 |
+| nf_db, model (transistors) | 2.974 (2.97) | 2.708 (2.71) | 4.006 (4.00) | 3.095 (3.09) |
+| wake_ns, model (early case) | 157.22 (127.97) | 157.29 (128.04) | 157.28 (128.03) | 157.17 (127.92) |
+| Detector spread over 16 codes (mV) | 5.43 | 7.05 | 6.96 | 7.45 |
+| det_mv_per_0p1db | 0.203 | 0.147 | 0.145 | 0.199 |
+
+The model's wake is about 1 ns shorter than the transistors' 158.2 ns. It holds only the release and the tank's envelope, with no term for the stage's own settling. A 0.1 dB step of the output moves the pad by 0.15 to 0.20 mV, five to seven counts of the 16-bit meter, so the detector resolves the 0.1 dB between neighbouring codes near the best one with little to spare against meter noise, which the testbench does not model.
+
+## Planted faults
+
+| Fault | Patch | Caught by | Runs |
+|---|---|---|---|
+| Follower gates of peak_det on vdd | tests/faults/det_gate_on_supply.patch | tester_pick: flat_detector, pick_err_steps = 16 | ss_cold, ss_hot, ff_hot, each 16 |
+| Trim bank bits in reverse order in the parent | tests/faults/bank_bits_reversed.patch | model_gain | tt 2.698 dB, ss_cold 5.202 dB, ss_hot 5.300 dB, ff_hot 3.493 dB |
+
+Both were checked by running the model bench at each of those corners in a patched copy of the tree, on 2026-12-24.
