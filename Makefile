@@ -101,7 +101,7 @@ model: packages layout
 # the rows and curves of doc/datasheet.md from runs of its own, outside CI
 DATASHEET_JOBS ?= 4
 PLOT_PACKAGES := build/plot_packages.stamp
-DATASHEET_RUNS := $(foreach bench,rf wake pd stability gm bank,$(foreach corner,$(CORNERS),$(bench)_$(corner))) iip3_tt
+DATASHEET_RUNS := $(foreach bench,rf wake pd stability gm bank model,$(foreach corner,$(CORNERS),$(bench)_$(corner))) iip3_tt seq_tt flow_tt
 
 # matplotlib is imported by tools/plots.py alone, so CI's packages leave it out
 $(PLOT_PACKAGES): $(PACKAGES)
