@@ -28,13 +28,13 @@ module nemwakelna_model #(
     parameter real G_NODE  = 0.422e-3,
 
     // DETECTOR, READ AT THE PAD
-    parameter real DET_OFFSET = 0.9155,           // V
-    parameter real DET_SLOPE  = 0.2433,           // V at the pad per V of one side's amplitude
+    parameter real DET_OFFSET = 0.9248,           // V
+    parameter real DET_SLOPE  = 0.2523,           // V at the pad per V of one side's amplitude
 
     // BIAS
     parameter real IREF_NOMINAL = 50e-6,
-    parameter real VB_NOMINAL   = 0.7638,
-    parameter real VB_THRESHOLD = 0.5958,
+    parameter real VB_NOMINAL   = 0.7663,
+    parameter real VB_THRESHOLD = 0.5962,
 
     parameter real TEMP_K = 300.15                // temperature of the tank's loss
 ) (

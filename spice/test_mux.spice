@@ -12,11 +12,12 @@ xvi2n sv svb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1
 xvi2p sv svb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * TRANSMISSION GATES
-* a few kOhm is plenty into the tester's 2 pF and 1 MOhm
-xtdn det sd atest vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtdp det sdb atest vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtvn vb sv atest vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtvp vb svb atest vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Near mid-rail at ss_cold and 1.62 V both devices sit close to threshold, and a 1/2 um gate
+* lost 102 mV of vb into the tester's 1 MOhm. At 8/16 um the loss is 16 mV there.
+xtdn det sd atest vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtdp det sdb atest vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xtvn vb sv atest vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtvp vb svb atest vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * ESTIMATED WIRE LOADS
 cw_atest atest vss 50f

@@ -80,18 +80,18 @@ Min and max are taken over the four corners, or over the mismatch samples where 
 | function | dB | at least 10 | 17.866 (ss_hot) | 19.201 | 19.447 (ff_hot) | lna_core, trim_bank extracted |
 | wake_time | ns | at most 250 | 158.2 (ff_hot) | 158.2 | 158.61 (ss_cold) | lna_core, trim_bank extracted |
 | power | mW | at most 12, tt | 7.472 (ss_cold) | 10.002 | 13.213 (ff_hot) | lna_core, trim_bank extracted |
-| pd_current | uA | at most 2, ff_hot | 0.00027057 (ss_cold) | 0.00035089 | 0.0039037 (ff_hot) | lna_core, trim_bank extracted |
+| pd_current | uA | at most 2, ff_hot | 0.0005388 (ss_cold) | 0.00071263 | 0.0068399 (ff_hot) | lna_core, sky130_fd_sc_hd__a21boi_2, sky130_fd_sc_hd__a21o_1, sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__and3_1, sky130_fd_sc_hd__and3b_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__clkdlybuf4s50_1, sky130_fd_sc_hd__conb_1, sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__nor2b_1, sky130_fd_sc_hd__or2b_1, sky130_fd_sc_hd__tapvpwrvgnd_1, trim_bank extracted |
 | iip3 | dBm | at least -12, tt (stretch) | 3.206 (tt) | 3.206 | 3.206 (tt) | lna_core, trim_bank extracted |
 | nf_typical | dB | at most 3.5, tt (stretch) | 2.705 (ss_cold) | 2.971 | 4.003 (ss_hot) | lna_core, trim_bank extracted |
-| model_gain | dB | at most 1 |  |  |  | not run yet, awaits the model bench |
-| tester_pick | codes | at most 1, ss_cold, ss_hot, ff_hot |  |  |  | not run yet, awaits the model bench |
-| seq_bench | checks | at most 0, tt |  |  |  | not run yet, awaits the seq bench (signoff/pending) |
-| seq_reset | outputs | at most 0, tt |  |  |  | not run yet, awaits the seq bench (signoff/pending) |
-| seq_routed | violations | at most 0, tt |  |  |  | not run yet, awaits the flow bench (signoff/pending) |
-| seq_setup | ns | at least 0, tt |  |  |  | not run yet, awaits the flow bench (signoff/pending) |
-| seq_hold | ns | at least 0, tt |  |  |  | not run yet, awaits the flow bench (signoff/pending) |
+| model_gain | dB | at most 1 | 0.07 (ff_hot) | 0.132 | 0.132 (tt) | model |
+| tester_pick | codes | at most 1, ss_cold, ss_hot, ff_hot | 0 (ff_hot) | 0 | 0 (tt) | model |
+| seq_bench | checks | at most 0, tt | 0 (tt) | 0 | 0 (tt) | logic, Icarus |
+| seq_reset | outputs | at most 0, tt | 0 (tt) | 0 | 0 (tt) | logic, Icarus |
+| seq_routed | violations | at most 0, tt | 0 (tt) | 0 | 0 (tt) | logic, stock flow |
+| seq_setup | ns | at least 0, tt | 13.373 (tt) | 13.373 | 13.373 (tt) | logic, stock flow |
+| seq_hold | ns | at least 0, tt | 0.1046 (tt) | 0.1046 | 0.1046 (tt) | logic, stock flow |
 
-Generated from `make datasheet` on commit 4f53c4f of 2026-12-24, with uncommitted changes in Makefile and rtl/wake_seq.sv (a clock gate change that left every wake figure as in doc/corners.md), and the four pd runs repeated from a clean export of that commit because benches/pd.sp changed while the runs went on.
+Generated from `make datasheet` on commit 6b6e081 of 2026-12-24.
 <!-- end of table specification -->
 
 The power-down current is that of the analog part alone, because the pd bench runs the sequencer in d_cosim, which draws no supply current. The logic's share comes with the synthesised sequencer as transistors (signoff/pending, pd_logic_share). The iip3 deck holds code 7, the trimmed code of tt, so it runs at tt alone.
@@ -109,7 +109,7 @@ The project's own rows, including those of the drawn blocks, are these.
 | bank_step | fF | 22 to 40 | 23.186 (ff_hot) | 27.594 | 32.574 (ss_cold) | trim_bank extracted |
 | bank_dnl | LSB | at most 0.5 | 0.195 (ss_hot) | 0.223 | 0.251 (ff_hot) | trim_bank extracted |
 
-Generated from `make datasheet` on commit 4f53c4f of 2026-12-24, with uncommitted changes in Makefile and rtl/wake_seq.sv (a clock gate change that left every wake figure as in doc/corners.md), and the four pd runs repeated from a clean export of that commit because benches/pd.sp changed while the runs went on.
+Generated from `make datasheet` on commit 6b6e081 of 2026-12-24.
 <!-- end of table project -->
 
 ## Trim

@@ -46,8 +46,8 @@ The defaults are the plan's first-cut values at tt where the plan gives them, so
 | GM0, F_IN, Q_IN | core block: short-circuit output current, 2.0 to 2.9 GHz | 12.25 mS, 2.44 GHz, 1.0 | 24.5 mS per side's EMF, (Lg + Ls) w0 / 2Rs |
 | C_NODE, G_NODE | core block: output admittance, outputs driven in opposite phase | 150 fF, 0.422 mS | about 150 fF; 320 ohm tank against the coil's 370 ohm |
 | CORE_NOISE_FACTOR | core block: .noise of the difference of the shorted output currents | 1.9 | 3.0 dB target at tt less the tank's share |
-| DET_OFFSET, DET_SLOPE | detector alone: line through 30, 60 and 90 mV a side | 0.9155 V, 0.2433 | tt block run (the plan gives none) |
-| VB_NOMINAL, VB_THRESHOLD | vb at the pad at 50 and 12.5 uA | 0.7638 V, 0.5958 V | tt block run |
+| DET_OFFSET, DET_SLOPE | detector alone: line through 30, 60 and 90 mV a side | 0.9248 V, 0.2523 | tt block run (the plan gives none) |
+| VB_NOMINAL, VB_THRESHOLD | vb at the pad at 50 and 12.5 uA | 0.7663 V, 0.5962 V | tt block run |
 | C_MIXER | the specification's 150 fF | 150 fF | specification |
 | IREF_NOMINAL, TEMP_K | 50 uA, the corner's temperature | 50 uA, 300.15 K | |
 
@@ -63,10 +63,10 @@ Block values of the runs below (lna_core and trim_bank extracted, capacitance on
 | C_NODE (fF), G_NODE (uS) | 154.15, 207.4 | 157.52, 162.5 | 159.26, 143.7 | 153.01, 274.6 |
 | GM0 (mS), F_IN (GHz), Q_IN | 13.782, 2.5007, 0.950 | 13.211, 2.4225, 0.935 | 12.016, 2.4002, 0.972 | 14.375, 2.5792, 0.964 |
 | CORE_NOISE_FACTOR | 1.9083 | 1.7991 | 2.3881 | 1.9601 |
-| DET_OFFSET (V), DET_SLOPE | 0.91552, 0.2433 | 0.68227, 0.1833 | 0.73774, 0.2012 | 1.14759, 0.2306 |
-| VB_NOMINAL, VB_THRESHOLD (V) | 0.7638, 0.5958 | 0.7290, 0.7014 | 0.7595, 0.5858 | 0.7125, 0.5230 |
+| DET_OFFSET (V), DET_SLOPE | 0.92479, 0.2523 | 0.69442, 0.2859 | 0.74841, 0.2304 | 1.15070, 0.2312 |
+| VB_NOMINAL, VB_THRESHOLD (V) | 0.7663, 0.5962 | 0.8106, 0.6954 | 0.7731, 0.5825 | 0.7134, 0.5234 |
 
-At ss_cold the reference diode sits near moderate inversion, so the square-law threshold comes out close to vb. Only vb at 50 uA and at 0 matters to the trim program.
+The threshold is a square-law fit through two currents and is used only to scale vb with iref. Only vb at 50 uA and at 0 matters to the trim program.
 
 ## Trim program
 
@@ -81,8 +81,8 @@ The trim program (model/trim_tester.sv) is a synthesisable state machine on the 
 |---|---|---|
 | WAKE_CYCLES | 16 | 1.6 us at the testbench's 10 MHz tester clock, against 158 ns of wake |
 | SETTLE_CYCLES | 8 | |
-| VB_LOW, VB_HIGH | 0.5 V, 1.0 V | vb is 0.71 to 0.76 V over the corners |
-| SPREAD_MIN | 1 mV | normal parts spread 5.4 to 7.5 mV over the 16 codes |
+| VB_LOW, VB_HIGH | 0.5 V, 1.0 V | vb at the pad is 0.71 to 0.81 V over the corners |
+| SPREAD_MIN | 1 mV | normal parts spread 5.6 to 11.0 mV over the 16 codes |
 
 tests/test_trim_tester.py runs it in Icarus on the model. A normal part gets the model's highest-gain code, a part with its fixed capacitance three or four units off gets the shifted code, a detector of negative slope gets the lowest-gain code, and parts with no reference current (vb_low), a flat detector (DET_SLOPE = 0, flat_detector) or a high vb (vb_high) fail. The same tests check the model's gain, noise figure, peak and wake time against its equations written out again in Python.
 
@@ -111,10 +111,10 @@ From `signoff sim signoff/nemwakelna.toml model --corner X --samples 0 --out bui
 | Largest peak difference, model to transistors (MHz) | 3.2 | 3.6 | 4.6 | 2.7 |
 | nf_db, model (transistors) | 2.974 (2.97) | 2.708 (2.71) | 4.006 (4.00) | 3.095 (3.09) |
 | wake_ns, model (early case) | 157.22 (127.97) | 157.29 (128.04) | 157.28 (128.03) | 157.17 (127.92) |
-| Detector spread over 16 codes (mV) | 5.43 | 7.05 | 6.96 | 7.45 |
-| det_mv_per_0p1db | 0.203 | 0.147 | 0.145 | 0.199 |
+| Detector spread over 16 codes (mV) | 5.65 | 10.96 | 7.94 | 7.45 |
+| det_mv_per_0p1db | 0.211 | 0.230 | 0.166 | 0.200 |
 
-The model's wake is about 1 ns shorter than the transistors' 158.2 ns. It holds only the release and the tank's envelope, with no term for the stage's own settling. A 0.1 dB step of the output moves the pad by 0.15 to 0.20 mV, five to seven counts of the 16-bit meter, so the detector resolves the 0.1 dB between neighbouring codes near the best one with little to spare against meter noise, which the testbench does not model.
+The model's wake is about 1 ns shorter than the transistors' 158.2 ns. It holds only the release and the tank's envelope, with no term for the stage's own settling. A 0.1 dB step of the output moves the pad by 0.17 to 0.23 mV, five to seven counts of the 16-bit meter, so the detector resolves the 0.1 dB between neighbouring codes near the best one with little to spare against meter noise, which the testbench does not model.
 
 ## Planted faults
 
