@@ -140,6 +140,12 @@ def test_source_names_the_extracted_cells(tmp_path):
     schematic = make_run(tmp_path / "schematic", [("gain", "tt", 1.0)], netlists=("coil.schematic.spice",))
     assert source(schematic, "rf") == "schematic"
     assert source(schematic, "model") == "model"
+
+
+def test_source_groups_the_sequencer_cells(tmp_path):
+    run = make_run(tmp_path / "run", [("pd_current", "ff_hot", 1.0)],
+                   netlists=("sky130_fd_sc_hd__or2b_1.spice", "lna_core.spice", "sky130_fd_sc_hd__dfrtp_1.spice"))
+    assert source(run, "pd") == "lna_core, the sequencer's kit cells extracted"
     bare = make_run(tmp_path / "bare", [("gain", "tt", 1.0)], netlists=())
     with pytest.raises(TableError, match="no netlists"):
         source(bare, "rf")

@@ -13,6 +13,7 @@ CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # benches whose figures come from no transistor netlist of their own run
 NON_NETLIST_SOURCES = {"model": "model", "seq": "logic, Icarus", "flow": "logic, stock flow"}
+KIT_CELL_PREFIX = "sky130_fd_sc_hd__"
 
 
 class TableError(RuntimeError):
@@ -85,7 +86,11 @@ def source(run, bench):
     if not netlists:
         raise TableError(f"{folder}: no netlists, so the run's source is unknown")
     extracted = [name[:-len(".spice")] for name in netlists if ".schematic." not in name]
-    return f"{', '.join(extracted)} extracted" if extracted else "schematic"
+    # the routed sequencer's kit cells, named as one group
+    blocks = [name for name in extracted if not name.startswith(KIT_CELL_PREFIX)]
+    if len(blocks) < len(extracted):
+        blocks.append("the sequencer's kit cells")
+    return f"{', '.join(blocks)} extracted" if blocks else "schematic"
 
 
 def collect(runs, rows):

@@ -94,7 +94,7 @@ Min and max are taken over the four corners, or over the mismatch samples where 
 Generated from `make datasheet` on commit 6b6e081 of 2026-12-24.
 <!-- end of table specification -->
 
-The power-down current is that of the analog part alone, because the pd bench runs the sequencer in d_cosim, which draws no supply current. The logic's share comes with the synthesised sequencer as transistors (signoff/pending, pd_logic_share). The iip3 deck holds code 7, the trimmed code of tt, so it runs at tt alone.
+The power-down current is the whole macro's, with the analog blocks on vdd and the routed sequencer, as the kit's cells extracted from their layouts, on a supply of its own, and clk running at 32 MHz. At ff_hot it splits into 0.0045 uA for the analog part and 0.0029 uA for the logic (run datasheet_pd_ff_hot). The model_gain and tester_pick rows come from the real-number model, whose parameters the model bench takes from block runs at each corner with lna_core and trim_bank extracted, against a transistor sweep of the 16 codes in the same run. The iip3 deck holds code 7, the trimmed code of tt, so it runs at tt alone.
 
 The project's own rows, including those of the drawn blocks, are these.
 
@@ -124,15 +124,25 @@ The tester program runs these steps:
 4. Write each of the 16 codes in turn, and read the detector on atest after each.
 5. Keep the code with the highest reading. A part whose readings spread by less than the set minimum over the 16 codes fails.
 
-The vb window, the tone level and the minimum spread are those of the tester program, and they are filled here with the model bench's figures once it runs. For reference, vb is 0.768 V at tt, 0.835 V at ss_cold, 0.776 V at ss_hot and 0.715 V at ff_hot in lna_core's own bench (runs datasheet_gm_CORNER).
+The tester program (model/trim_tester.sv) uses these settings.
 
-The transistor trim search of the rf bench keeps the code with the highest gain at 2.44 GHz, which is the quantity that the tester reads through the detector. It picks code 7 at tt, 3 at both slow corners and 13 at ff_hot, and code 7 in each of the ten mismatch samples at tt (runs datasheet_rf_CORNER and datasheet_rf_mismatch). Near the best code, neighbouring codes differ by only 0.06 to 0.19 dB at 2.44 GHz (19.01, 19.17 and 19.08 dB for codes 6, 7 and 8 at tt), so the detector must resolve that much at the tester's tone level. The model bench judges the tester program's pick against the transistor sweep (tester_pick above).
+| Setting | Value |
+|---|---|
+| vb window at atest | 0.5 to 1.0 V (0.713 to 0.811 V over the corners in the model bench's block runs) |
+| Tone | 2.44 GHz, -35 dBm available from the 100 ohm port (15.9 mV peak differential EMF) |
+| Meter | 16 bits over 0 to 2 V |
+| Minimum spread of the 16 detector readings | 1 mV (5.6 to 11.0 mV in the model bench) |
+| Wait after en, after each code | 16 and 8 tester clock cycles |
+
+A tie between two readings keeps the lower code. On the model, at every corner, the program picks the transistor sweep's highest-gain code (runs datasheet_model_CORNER, pick_err_steps 0). A part with no reference current fails on its vb, and a part with a flat detector fails on its spread (tests/test_trim_tester.py, and the planted fault that ties the detector's follower gates to vdd).
+
+The transistor trim search of the rf bench keeps the code with the highest gain at 2.44 GHz, which is the quantity that the tester reads through the detector. It picks code 7 at tt, 3 at both slow corners and 13 at ff_hot, and code 7 in each of the ten mismatch samples at tt (runs datasheet_rf_CORNER and datasheet_rf_mismatch). Near the best code, neighbouring codes differ by only 0.06 to 0.19 dB at 2.44 GHz (19.01, 19.17 and 19.08 dB for codes 6, 7 and 8 at tt), so the detector must resolve that much at the tester's tone level. At -35 dBm, 0.1 dB more output moves the pad by 0.17 to 0.23 mV over the corners (det_mv_per_0p1db of the model bench), five to seven counts of the meter. The tester's meter noise is not modelled, so a production program should average several readings a code.
 
 Because the coils have a fixed series loss, the code with the highest gain at 2.44 GHz resonates above 2.44 GHz, by 28.7 MHz at tt, 21.7 MHz at ss_cold, 19.4 MHz at ss_hot and 14.6 MHz at ff_hot (the same rf runs). Over the tuning phase that process can give, ss_hot reaches 2.4814 GHz in a narrow sliver, 1.4 MHz over the 2.48 GHz limit (doc/peak_offset.md). This is listed in signoff/pending. The extraction also counts met4 over each MIM's top plate as capacitance, about 37 fF on each fixed tank MIM, and the fixed MIM is centred on the extracted figure. Silicon would therefore pick about one code higher than the runs here (doc/trim_bank_layout.md).
 
 ## Power-down and wake
 
-With en low the sequencer holds bias, boost, fast-charge, mute and both mux selects off and ready low, and the clock is gated inside the sequencer so that no flop toggles. The reference may be off. The macro then draws only leakage (the power-down row above).
+With en low the sequencer holds bias, boost, fast-charge, mute and both mux selects off and ready low. Its clock gate is one or2b cell that forms clk | ~en, so the gated clock is held high and clk moves only that gate's input. No flop or clock buffer toggles (doc/sequencer.md). The reference may be off. The macro then draws only leakage (the power-down row above).
 
 When en rises, the sequencer turns on the bias and asserts fast-charge and mute at once. During fast-charge each gate feed resistor Rb is bypassed, and a boost diode of ten times the reference's width, fed about 0.5 mA from vdd, drives vb, so the 9.6 pF of gate nodes charge within a few ns. A two-flop synchroniser then starts a counter on the gated clock. The boost is removed one clock cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises. Release falls 125 to 156 ns after en at 32 MHz, and the output is within 1 dB of its settled level a few ns after release.
 
@@ -175,10 +185,8 @@ Wake at ss_cold, the corner with the largest gate error at release (run datashee
 
 ## Open items
 
-These items are open for this datasheet, and signoff/pending carries those that signoff judges:
+These items are open, and signoff/pending carries them:
 
-- The real-number model, its bench and the tester program (model_gain, tester_pick) have not run yet, so their rows above are empty and the tester's window, tone and spread are not given.
-- The sequencer's self-checking bench and its run through the stock flow (seq_bench, seq_reset, seq_routed, seq_setup, seq_hold) have not run yet.
-- The power-down current does not yet include the synthesised sequencer's share (pd_logic_share).
 - The trimmed peak can pass 2.48 GHz by up to 1.4 MHz in a sliver of tuning phase at ss_hot (peak_tuning_phase).
 - The extraction's met4-over-MIM capacitance shifts the trimmed code by about one (pex_mim_overlap).
+- The mid-code peak, a stretch row that is only reported, lies outside 2.40 to 2.48 GHz at the slow and fast corners, as a trimmed design expects (mid_peak).
