@@ -52,7 +52,7 @@ shows it. The last row comes from a second reading of the plan.
        at 32 MHz.
      - pd bench, ``logic_ua`` and ``idd_ua`` at every corner
        (``signoff sim signoff/nemwakelna.toml pd``, 2026-12-24: 0.0029 and
-       0.0068 uA at ff_hot), recorded in doc/sequencer.md
+       0.0075 uA at ff_hot), recorded in doc/sequencer.md
    * - 5
      - The wake bench ran at the mid code, which at the cap-high corners
        loses 2 to 3 dB at 2.44 GHz.

@@ -18,7 +18,7 @@ nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro
 
 ## Results
 
-Figures with lna_core and trim_bank extracted from their layouts (capacitance only) and the other blocks as schematic, from `make test` of 2026-12-24, which runs `signoff run` on every configuration. The iip3 and stability figures and the corners that no row judges come from `make corners` of the same day, whose whole output is in doc/corners.md. Gain is from the differential source EMF at the 100 ohm port to the differential output, at the code that the trim search picks.
+Figures with lna_core and trim_bank extracted from their layouts (capacitance only) and the other blocks as schematic, from `make test` of 2026-12-24, which runs `signoff run` on every configuration. The iip3 and stability figures and the corners that no row judges come from `make corners` of the same day, whose whole output is in doc/corners.md. The model rows are the real-number model's against a transistor sweep in the same run. Gain is from the differential source EMF at the 100 ohm port to the differential output, at the code that the trim search picks.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -31,14 +31,18 @@ Figures with lna_core and trim_bank extracted from their layouts (capacitance on
 | Wake, en to within 1 dB (ns) | at most 250 | 158.2 | 158.6 | 158.2 | 158.2 |
 | Gain after wake, transient (dB) | at least 10 | 19.20 | 18.82 | 17.87 | 19.45 |
 | Enabled power (mW) | at most 12 at tt | 10.00 | 7.47 | 8.11 | 13.21 |
-| Power-down current (uA) | at most 2 at ff_hot | 0.0004 | 0.0003 | 0.0008 | 0.0039 |
+| Power-down current, analog and logic (uA) | at most 2 at ff_hot | 0.0007 | 0.0005 | 0.0011 | 0.0075 |
 | IIP3, -35 and -29 dBm a tone (dBm) | at least -12 at tt (stretch) | 3.21 | | | |
 | IM3 slope (dB/dB) | 2.7 to 3.3 at tt (own row) | 3.00 | | | |
 | Least mu, 0.1 to 10 GHz | above 1 (own row) | 1.0013 | 1.0008 | 1.0006 | 1.0020 |
+| Model gain error, 16 codes (dB) | at most 1 | 0.132 | 0.120 | 0.122 | 0.070 |
+| Tester pick on the model, codes from the transistors' best | at most 1 at ss_cold, ss_hot, ff_hot | 0 | 0 | 0 | 0 |
 
 In the ten mismatch samples at tt every sample picked code 7, with 18.84 to 19.61 dB of gain and a peak at 2.4685 to 2.4688 GHz. The iip3 deck holds trim code 7, the trimmed code of tt, so only its tt figure is at the trimmed code. Enabled power at ff_hot (1.98 V) is 13.2 mW, over 12 mW, which the specification sets at tt alone.
 
-Every row of the specification that is built is met. The tightest are the noise figure at ss_hot (0.5 dB of margin) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot can reach 2.4814 GHz in a narrow sliver (doc/peak_offset.md), and this stands in signoff/pending. The power-down row above holds the analog part only. With the routed sequencer as transistors on a supply of its own, `signoff sim ... pd` of 2026-12-24 gives 0.0068 uA in all at ff_hot, 0.0029 uA of it in the logic (doc/sequencer.md). The model, the tester program and the datasheet are not built yet, and signoff/pending lists them.
+The sequencer's own rows are met: its self-checking testbench around the model and its reset test in Icarus report no failure and no unknown output, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no violation, with 13.37 ns of setup slack and 0.105 ns of hold slack at the worse of its slow and fast corners with a 5 % derate (doc/sequencer.md). The power-down current includes the routed sequencer as the kit's cells extracted from their layouts, on a supply of its own, with clk running: at ff_hot the logic draws 0.0029 uA of the 0.0075 uA. The real-number model takes its parameters from block runs at each corner, and the trim program's pick on it equals the transistors' highest-gain code at every corner (doc/model.md). doc/datasheet.md gathers the rows, the trim procedure and the main curves.
+
+Every row of the specification is met. The tightest are the noise figure at ss_hot (0.5 dB of margin) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot can reach 2.4814 GHz in a narrow sliver (doc/peak_offset.md), and this stands in signoff/pending.
 
 The same sources simulated as schematic (`signoff sim ... --schematic`, 2026-12-24, no wire loads and no layout parasitics) pick codes 11 at tt, 6 at the slow corners and 15 at ff_hot, because the fixed tank MIM is centred for the extracted blocks. The first cut's schematic (2026-12-23, estimated wire loads, mirror ratio 44, one 4 um finger a trim switch) gave 17.15 to 18.74 dB of gain, 2.56 to 3.79 dB of noise figure and 8.37 mW at tt.
 
@@ -56,7 +60,7 @@ The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configuration
 
 ## Set-up and use
 
-The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, or the klayout package from PyPI), Yosys, OpenROAD and its flow scripts under `$FLOW_HOME`, GNU make, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the workplace's sign-off command. On a fresh machine two commands do everything, each installing the Python packages (NumPy, pytest) and building the sequencer and the GDS first:
+The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, or the klayout package from PyPI), Yosys, OpenROAD and its flow scripts under `$FLOW_HOME`, GNU make, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the workplace's sign-off command. On a fresh machine two commands do everything, each installing the Python packages (NumPy, pytest) and building the sequencer, its run through the stock flow and the GDS first:
 
 ```
 make          # the main job: the whole-circuit wake bench and the rf bench at tt, as a table
@@ -65,7 +69,7 @@ make test     # the unit tests, signoff run on every configuration in signoff/, 
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. signoff/nemwakelna.toml ends SIGNOFF OPEN for now, with every open item in signoff/pending, and the two drawn blocks end SIGNOFF PASS.
 
-Longer runs are make targets outside CI, whose results are recorded in doc/: `make corners` (every bench at every corner, doc/corners.md), `make crossings` (the shortest benches at the crossings of the ranges, doc/crossings.md), `make large-signal` (the switches at -20 dBm, doc/large_signal.md) and `make snapshots` (the layout pictures).
+Longer runs are make targets outside CI, whose results are recorded in doc/: `make corners` (every bench at every corner, doc/corners.md), `make crossings` (the shortest benches at the crossings of the ranges, doc/crossings.md), `make large-signal` (the switches at -20 dBm, doc/large_signal.md), `make model` (the model bench at every corner, doc/model.md), `make datasheet` (the runs, tables and curves of doc/datasheet.md, which installs matplotlib for itself) and `make snapshots` (the layout pictures).
 
 ## Ports
 
@@ -86,7 +90,7 @@ The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_de
 
 ## Wake sequence
 
-En asserts bias, boost, fast-charge and mute at once. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, ten times the reference and fed about 0.5 mA from vdd, holds vb at its final value, so the 9.6 pF of gate nodes charge in a few ns. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is at most 6.3 mV (ss_cold, early enable) against the 10 mV that the sequence allows (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
+En asserts bias, boost, fast-charge and mute at once. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, ten times the reference and fed about 0.5 mA from vdd, holds vb near its final value, so the 9.6 pF of gate nodes charge in a few ns. The gates sit 17 to 40 mV below their final level during fast-charge and settle through Rb in the cycle between the boost's removal and the release. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is at most 6.3 mV (ss_cold, early enable) against the 10 mV that the sequence allows (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
 
 ## Layout of the repository
 
@@ -95,10 +99,11 @@ En asserts bias, boost, fast-charge and mute at once. During fast-charge each ga
 | spice/ | one subcircuit a file, hand-written |
 | layout/ | one klayout.db script for each drawn block, and the picture writer |
 | rtl/ | the wake sequencer |
+| model/ | the real-number model, the trim tester program and the model bench's testbench |
 | tb/ | the sequencer's testbench around the model, and its reset test |
 | flow/ | the stock OpenROAD flow's script, configuration and SDC, its report reader and the writer of the routed sequencer's cell netlist |
-| benches/ | ngspice decks and the command benches (rf, wake, stability, swing) and the blocks' own decks |
-| tools/ | gain, peak, code pick, reflection, noise figure, wake, IIP3, stability, bank step and switch voltage measurements |
+| benches/ | ngspice decks and the command benches (rf, wake, stability, swing, model, seq) and the blocks' own decks |
+| tools/ | gain, peak, code pick, reflection, noise figure, wake, IIP3, stability, bank step and switch voltage measurements, the model's parameter fits, and the datasheet's table and plot writers |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings runs, which is not a signoff configuration |

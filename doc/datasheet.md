@@ -80,8 +80,8 @@ Min and max are taken over the four corners, or over the mismatch samples where 
 | function | dB | at least 10 | 17.866 (ss_hot) | 19.201 | 19.447 (ff_hot) | lna_core, trim_bank extracted |
 | wake_time | ns | at most 250 | 158.2 (ff_hot) | 158.2 | 158.61 (ss_cold) | lna_core, trim_bank extracted |
 | power | mW | at most 12, tt | 7.472 (ss_cold) | 10.002 | 13.213 (ff_hot) | lna_core, trim_bank extracted |
-| pd_current | uA | at most 2, ff_hot | 0.0005388 (ss_cold) | 0.00071263 | 0.0068399 (ff_hot) | lna_core, sky130_fd_sc_hd__a21boi_2, sky130_fd_sc_hd__a21o_1, sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__and3_1, sky130_fd_sc_hd__and3b_1, sky130_fd_sc_hd__clkbuf_2, sky130_fd_sc_hd__clkdlybuf4s50_1, sky130_fd_sc_hd__conb_1, sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__nor2b_1, sky130_fd_sc_hd__or2b_1, sky130_fd_sc_hd__tapvpwrvgnd_1, trim_bank extracted |
-| iip3 | dBm | at least -12, tt (stretch) | 3.206 (tt) | 3.206 | 3.206 (tt) | lna_core, trim_bank extracted |
+| pd_current | uA | at most 2, ff_hot | 0.00053953 (ss_cold) | 0.00071884 | 0.0074848 (ff_hot) | lna_core, trim_bank, the sequencer's kit cells extracted |
+| iip3 | dBm | at least -12, tt (stretch) | 3.204 (tt) | 3.204 | 3.204 (tt) | lna_core, trim_bank extracted |
 | nf_typical | dB | at most 3.5, tt (stretch) | 2.705 (ss_cold) | 2.971 | 4.003 (ss_hot) | lna_core, trim_bank extracted |
 | model_gain | dB | at most 1 | 0.07 (ff_hot) | 0.132 | 0.132 (tt) | model |
 | tester_pick | codes | at most 1, ss_cold, ss_hot, ff_hot | 0 (ff_hot) | 0 | 0 (tt) | model |
@@ -91,7 +91,7 @@ Min and max are taken over the four corners, or over the mismatch samples where 
 | seq_setup | ns | at least 0, tt | 13.373 (tt) | 13.373 | 13.373 (tt) | logic, stock flow |
 | seq_hold | ns | at least 0, tt | 0.1046 (tt) | 0.1046 | 0.1046 (tt) | logic, stock flow |
 
-Generated from `make datasheet` on commit 6b6e081 of 2026-12-24.
+Generated from `make datasheet` on commit b8662cc of 2026-12-24, with uncommitted changes in README.md doc/corners.md doc/design_review.rst doc/leakage.md doc/sequencer.md signoff/pending, which changed while the runs went on.
 <!-- end of table specification -->
 
 The power-down current is the whole macro's, with the analog blocks on vdd and the routed sequencer, as the kit's cells extracted from their layouts, on a supply of its own, and clk running at 32 MHz. At ff_hot it splits into 0.0045 uA for the analog part and 0.0029 uA for the logic (run datasheet_pd_ff_hot). The model_gain and tester_pick rows come from the real-number model, whose parameters the model bench takes from block runs at each corner with lna_core and trim_bank extracted, against a transistor sweep of the 16 codes in the same run. The iip3 deck holds code 7, the trimmed code of tt, so it runs at tt alone.
@@ -109,7 +109,7 @@ The project's own rows, including those of the drawn blocks, are these.
 | bank_step | fF | 22 to 40 | 23.186 (ff_hot) | 27.594 | 32.574 (ss_cold) | trim_bank extracted |
 | bank_dnl | LSB | at most 0.5 | 0.195 (ss_hot) | 0.223 | 0.251 (ff_hot) | trim_bank extracted |
 
-Generated from `make datasheet` on commit 6b6e081 of 2026-12-24.
+Generated from `make datasheet` on commit b8662cc of 2026-12-24, with uncommitted changes in README.md doc/corners.md doc/design_review.rst doc/leakage.md doc/sequencer.md signoff/pending, which changed while the runs went on.
 <!-- end of table project -->
 
 ## Trim

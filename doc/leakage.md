@@ -26,5 +26,6 @@ The copy of the deck with device probes gave 1.19 uA in total before the change,
 | first cut | 0.957 |
 | driver pfets at 0.35 um | 0.0098 |
 | and the trim bank's off-drain bias taken from vb (doc/large_signal.md) | 0.0039 |
+| and the test mux's gates at 8/16 um (doc/test_mux_loss.md), analog part | 0.0045 |
 
 The rf and wake benches at tt and ss_cold gave the same figures as before within 0.02 dB and 0.5 ns. The gate error at release at ss_cold rose from 3.3 to 4.4 mV in the early case, against the 10 mV that the wake sequence allows.

@@ -92,16 +92,16 @@ The model's envelope settles in a few ns, so the last check has a wide margin on
 
 ## Power-down with the routed sequencer
 
-The pd bench (benches/pd.sp) runs the routed sequencer as transistors, with clk at 32 MHz through 50 ohm and en low through 1 kOhm. flow/cell_netlist.py turns the flow's netlist into the subcircuit wake_seq_cells at build time (build/wake_seq_cells.spice, not committed). Each kit cell in it has a `[[cell]]` entry with `parasitics = "c"` in signoff/nemwakelna.toml, so signoff simulates it as extracted from the kit's layout, with junction areas. Taps stay in, and fill cells, which hold no device, are left out. The writer stops if the netlist holds a cell without such an entry. The sequencer's layout joins bias_on to en and mute to fc, so the deck places the macro with those nets rather than through benches/fixture.spice. Its mixer loads, tester pad, reference and trim pins are the fixture's.
+The pd bench (benches/pd.sp) runs the routed sequencer as transistors, with clk at 32 MHz through 50 ohm and en low through 1 kOhm. flow/cell_netlist.py turns the flow's netlist into the subcircuit wake_seq_cells at build time (build/wake_seq_cells.spice, not committed). Each kit cell in it has a `[[cell]]` entry with `parasitics = "c"` in flow/sequencer_cells.toml, which signoff/nemwakelna.toml and crossings/nemwakelna.toml include, so signoff simulates it as extracted from the kit's layout, with junction areas. Taps stay in, and fill cells, which hold no device, are left out. The writer stops if the netlist holds a cell without such an entry. The sequencer's layout joins bias_on to en and mute to fc, so the deck places the macro with those nets rather than through benches/fixture.spice. Its mixer loads, tester pad, reference and trim pins are the fixture's.
 
 The logic has its own supply source at {vdd}. logic_ua is its current, analog_ua that of the rest, and idd_ua their sum, averaged over 16 clock periods.
 
-| `signoff sim signoff/nemwakelna.toml pd --corner ...`, 2026-12-24 | tt | ss_cold | ss_hot | ff_hot |
+| `signoff sim signoff/nemwakelna.toml pd --corner ...`, 2026-12-24, test mux at 8/16 um | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| analog_ua | 0.00035 | 0.00027 | 0.00076 | 0.0039 |
+| analog_ua | 0.00036 | 0.00027 | 0.00081 | 0.0045 |
 | logic_ua | 0.00036 | 0.00027 | 0.00031 | 0.0029 |
-| idd_ua | 0.00071 | 0.00054 | 0.0011 | 0.0068 |
+| idd_ua | 0.00072 | 0.00054 | 0.0011 | 0.0075 |
 
-lna_core and trim_bank are extracted, the other analog blocks are schematic and the sequencer's cells are extracted from the kit's layouts. The pd_current row (2 uA at ff_hot) is met by a wide margin, and the logic draws 43 % of the total there.
+lna_core and trim_bank are extracted, the other analog blocks are schematic and the sequencer's cells are extracted from the kit's layouts. The pd_current row (2 uA at ff_hot) is met by a wide margin, and the logic draws 39 % of the total there.
 
-A one-off copy of this deck at tt with en raised at 48 ns (not kept) checked the cell netlist's wiring: ready rose 141 ns after en, boost fell 31.4 ns before it, and sel_det followed tsel = 01. The wake and rf benches still run the RTL in d_cosim. The wake bench at tt gave the same figures after the change of gate (`signoff sim signoff/nemwakelna.toml wake --corner tt`: release at 126.3 and 155.6 ns, wake 158.2 ns, 19.20 dB, 10.00 mW).
+A one-off copy of this deck at tt with en raised at 48 ns (not kept) checked the cell netlist's wiring: ready rose 141 ns after en, boost fell 31.4 ns before it, and sel_det followed tsel = 01. The wake bench still runs the RTL in d_cosim. The wake bench at tt gave the same figures after the change of gate (`signoff sim signoff/nemwakelna.toml wake --corner tt`: release at 126.3 and 155.6 ns, wake 158.2 ns, 19.20 dB, 10.00 mW).
