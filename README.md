@@ -32,7 +32,7 @@ Figures with lna_core and trim_bank extracted from their layouts (capacitance on
 | Gain after wake, transient (dB) | at least 10 | 19.20 | 18.82 | 17.87 | 19.45 |
 | Enabled power (mW) | at most 12 at tt | 10.00 | 7.47 | 8.11 | 13.21 |
 | Power-down current, analog and logic (uA) | at most 2 at ff_hot | 0.0007 | 0.0005 | 0.0011 | 0.0075 |
-| IIP3, -35 and -29 dBm a tone (dBm) | at least -12 at tt (stretch) | 3.21 | | | |
+| IIP3, -35 and -29 dBm a tone (dBm) | at least -12 at tt (stretch) | 3.20 | | | |
 | IM3 slope (dB/dB) | 2.7 to 3.3 at tt (own row) | 3.00 | | | |
 | Least mu, 0.1 to 10 GHz | above 1 (own row) | 1.0013 | 1.0008 | 1.0006 | 1.0020 |
 | Model gain error, 16 codes (dB) | at most 1 | 0.132 | 0.120 | 0.122 | 0.070 |

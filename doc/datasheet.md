@@ -91,7 +91,7 @@ Min and max are taken over the four corners, or over the mismatch samples where 
 | seq_setup | ns | at least 0, tt | 13.373 (tt) | 13.373 | 13.373 (tt) | logic, stock flow |
 | seq_hold | ns | at least 0, tt | 0.1046 (tt) | 0.1046 | 0.1046 (tt) | logic, stock flow |
 
-Generated from `make datasheet` on commit b8662cc of 2026-12-24, with uncommitted changes in README.md doc/corners.md doc/design_review.rst doc/leakage.md doc/sequencer.md signoff/pending, which changed while the runs went on.
+Generated from `make datasheet` on commit 3f33528 of 2026-12-24, with uncommitted changes in README.md doc/corners.md, which changed while the runs went on.
 <!-- end of table specification -->
 
 The power-down current is the whole macro's, with the analog blocks on vdd and the routed sequencer, as the kit's cells extracted from their layouts, on a supply of its own, and clk running at 32 MHz. At ff_hot it splits into 0.0045 uA for the analog part and 0.0029 uA for the logic (run datasheet_pd_ff_hot). The model_gain and tester_pick rows come from the real-number model, whose parameters the model bench takes from block runs at each corner with lna_core and trim_bank extracted, against a transistor sweep of the 16 codes in the same run. The iip3 deck holds code 7, the trimmed code of tt, so it runs at tt alone.
@@ -109,7 +109,7 @@ The project's own rows, including those of the drawn blocks, are these.
 | bank_step | fF | 22 to 40 | 23.186 (ff_hot) | 27.594 | 32.574 (ss_cold) | trim_bank extracted |
 | bank_dnl | LSB | at most 0.5 | 0.195 (ss_hot) | 0.223 | 0.251 (ff_hot) | trim_bank extracted |
 
-Generated from `make datasheet` on commit b8662cc of 2026-12-24, with uncommitted changes in README.md doc/corners.md doc/design_review.rst doc/leakage.md doc/sequencer.md signoff/pending, which changed while the runs went on.
+Generated from `make datasheet` on commit 3f33528 of 2026-12-24, with uncommitted changes in README.md doc/corners.md, which changed while the runs went on.
 <!-- end of table project -->
 
 ## Trim
@@ -151,8 +151,8 @@ The wake runs (datasheet_wake_CORNER) give these figures at the trimmed code, fo
 | Corner | Release, early and late (ns) | Wake, early and late (ns) | Gate error, early and late (mV) | Gain after wake (dB) | Enabled power (mW) |
 |---|---|---|---|---|---|
 | tt | 126.3, 155.6 | 128.7, 158.2 | 2.39, 0.94 | 19.20 | 10.00 |
-| ss_cold | 126.4, 155.6 | 129.1, 158.6 | 6.27, 4.76 | 18.82 | 7.47 |
-| ss_hot | 126.3, 155.6 | 129.1, 158.2 | 4.73, 2.59 | 17.87 | 8.11 |
+| ss_cold | 126.4, 155.6 | 129.1, 158.6 | 6.28, 4.76 | 18.82 | 7.47 |
+| ss_hot | 126.3, 155.6 | 129.1, 158.2 | 4.74, 2.60 | 17.87 | 8.11 |
 | ff_hot | 126.4, 155.6 | 128.7, 158.2 | 1.95, 0.41 | 19.45 | 13.21 |
 
 Enabled power at ff_hot (1.98 V) is over 12 mW, which the specification sets at tt alone.
