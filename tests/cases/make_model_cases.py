@@ -8,6 +8,9 @@ import random
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from make_cases import snapped, write  # noqa: E402
+
 SEED = 2441
 BOLTZMANN = 1.380649e-23
 
@@ -44,21 +47,6 @@ REPORT_SPREAD_MV = 5.432
 REPORT_NF_DB = 2.974
 REPORT_DETECTOR_MV = 0.2029
 REPORT_WAKE = {"early": (126.0, 127.97), "late": (155.25, 157.22)}
-
-
-def field(value):
-    return f"{value: .8e} "
-
-
-def snapped(value):
-    return float(f"{value:.8e}")
-
-
-def write(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write("".join(f" {name:<14} " for name in names) + "\n")
-        for row in rows:
-            handle.write("".join(field(value) for value in row) + "\n")
 
 
 def frequencies(rng):
