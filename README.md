@@ -67,7 +67,7 @@ make          # the main job: the whole-circuit wake bench and the rf bench at t
 make test     # the unit tests, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. signoff/nemwakelna.toml ends SIGNOFF OPEN for now, with every open item in signoff/pending, and the two drawn blocks end SIGNOFF PASS.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. All three configurations end SIGNOFF PASS, also with `--release` (2026-12-24). signoff/pending holds the project's own open items, which signoff does not judge: the tuning-phase sliver of the trimmed peak, the extraction's met4-over-MIM capacitance (a 'tool:' row) and the stretch row of the mid-code peak.
 
 Longer runs are make targets outside CI, whose results are recorded in doc/: `make corners` (every bench at every corner, doc/corners.md), `make crossings` (the shortest benches at the crossings of the ranges, doc/crossings.md), `make large-signal` (the switches at -20 dBm, doc/large_signal.md), `make model` (the model bench at every corner, doc/model.md), `make datasheet` (the runs, tables and curves of doc/datasheet.md, which installs matplotlib for itself) and `make snapshots` (the layout pictures).
 

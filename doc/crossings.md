@@ -93,3 +93,28 @@ pd ff_cold_high_rc: idd_mean=-3.5465e-10, vref_mean=4.592e-09, idd_ua=0.00035465
 wake ss_hot_low_rc: wake_early_ns=128.69, gate_error_early_mv=2.738, wake_late_ns=158.2, gate_error_late_mv=1.288, trim_code=13, wake_ns=158.2, gain_db=17.986, power_mw=8.119
 wake ff_cold_high_rc: wake_early_ns=128.69, gate_error_early_mv=2.166, wake_late_ns=158.2, gate_error_late_mv=0.644, trim_code=4, wake_ns=158.2, gain_db=20.281, power_mw=12.632
 ```
+
+## Routed sequencer in the pd bench
+
+We ran `make crossings` once more on 2026-12-24, after the pd bench took the routed sequencer as the kit's cells extracted from their layouts, on a supply of its own, and after the test mux's gates were widened to 8/16 um. lna_core and trim_bank are extracted, and no mismatch was applied. The rf and wake figures are those of the section above within 0.01 mV of gate error.
+
+| Figure | ss_cold_low_rc | ff_hot_low_vdd | ss_hot_low_rc | ff_cold_high_rc |
+|---|---|---|---|---|
+| Analog part (uA) | 0.0003 | 0.0040 | 0.0008 | 0.0004 |
+| Logic (uA) | 0.0003 | 0.0019 | 0.0003 | 0.0005 |
+| Power-down current, both (uA) | 0.0005 | 0.0059 | 0.0011 | 0.0009 |
+
+```
+rf ss_cold_low_rc: trim_code=13, gain_db=19.152, nf_db=2.479, s11_db=-25.041, peak_ghz=2.45, mid_peak_ghz=2.5836, peak_offset_mhz=10, step_mhz=19.1
+rf ff_hot_low_vdd: trim_code=13, gain_db=18.54, nf_db=3.356, s11_db=-22.717, peak_ghz=2.4537, mid_peak_ghz=2.5906, peak_offset_mhz=13.7, step_mhz=19.6
+rf ss_hot_low_rc: trim_code=13, gain_db=18.059, nf_db=3.667, s11_db=-22.031, peak_ghz=2.4483, mid_peak_ghz=2.581, peak_offset_mhz=8.3, step_mhz=19
+rf ff_cold_high_rc: trim_code=4, gain_db=20.391, nf_db=2.26, s11_db=-23.045, peak_ghz=2.441, mid_peak_ghz=2.3615, peak_offset_mhz=1, step_mhz=29.4
+wake ss_cold_low_rc: wake_early_ns=129.1, gate_error_early_mv=3.522, wake_late_ns=158.2, gate_error_late_mv=1.92, trim_code=13, wake_ns=158.2, gain_db=19.086, power_mw=7.498
+wake ff_hot_low_vdd: wake_early_ns=128.69, gate_error_early_mv=2.084, wake_late_ns=158.2, gate_error_late_mv=0.636, trim_code=13, wake_ns=158.2, gain_db=18.494, power_mw=8.921
+wake ss_hot_low_rc: wake_early_ns=128.69, gate_error_early_mv=2.742, wake_late_ns=158.2, gate_error_late_mv=1.291, trim_code=13, wake_ns=158.2, gain_db=17.986, power_mw=8.119
+wake ff_cold_high_rc: wake_early_ns=128.69, gate_error_early_mv=2.166, wake_late_ns=158.2, gate_error_late_mv=0.644, trim_code=4, wake_ns=158.2, gain_db=20.281, power_mw=12.632
+pd ss_cold_low_rc: analog_mean=-2.7127e-10, logic_mean=-2.6826e-10, vref_mean=3.1455e-09, analog_ua=0.00027127, logic_ua=0.00026826, idd_ua=0.00053954, iref_na=3.1455e-07
+pd ff_hot_low_vdd: analog_mean=-3.9904e-09, logic_mean=-1.9001e-09, vref_mean=4.2725e-09, analog_ua=0.0039904, logic_ua=0.0019001, idd_ua=0.0058906, iref_na=4.2725e-07
+pd ss_hot_low_rc: analog_mean=-8.1102e-10, logic_mean=-3.1113e-10, vref_mean=5.22e-09, analog_ua=0.00081102, logic_ua=0.00031113, idd_ua=0.0011221, iref_na=5.22e-07
+pd ff_cold_high_rc: analog_mean=-3.5392e-10, logic_mean=-5.2101e-10, vref_mean=4.5002e-09, analog_ua=0.00035392, logic_ua=0.00052101, idd_ua=0.00087493, iref_na=4.5002e-07
+```
