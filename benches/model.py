@@ -8,7 +8,7 @@ from common import (CONTROL, F0, IREF, ROOT, SWEEP, BenchError, environment, hel
 from tools.acmeas import CODES, peak, pick_code
 from tools.modelfit import (BANK_CODES, bank_bits, detector_file, detector_line, diode_threshold, largest_difference,
                             level_file, noise_file, resonance_file, run_model, series_file, shunt_file, worse)
-from tools.spicedata import MeasureError, expect_scale, read_wrdata, vector
+from tools.spicedata import MeasureError, read_sweep, vector
 
 DROPPED = ("xbankp", "xbankn", "xllp", "xlln")
 DETECTOR_AMPLITUDES = (0.03, 0.06, 0.09)
@@ -219,8 +219,7 @@ def parameters(env):
 def transistor_peaks(files):
     peaks = {}
     for code, path in files.items():
-        scale_name, freq, data = read_wrdata(path)
-        expect_scale(path, scale_name, "frequency")
+        freq, data = read_sweep(path)
         try:
             peaks[code], _ = peak(freq, vector(data, "vout"))
         except MeasureError:

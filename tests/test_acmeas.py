@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from tools.acmeas import gain_db_at, noise_figure_db, peak, pick_code, s11_db_at
-from tools.spicedata import MeasureError, read_wrdata, vector
+from tools.spicedata import MeasureError, read_sweep, read_wrdata, vector
 
 CASES = Path(__file__).resolve().parent / "cases"
 ORDERS = ("ascending", "descending")
@@ -137,6 +137,18 @@ def test_reader_missing_file_and_vector(tmp_path):
     _, _, data = read_wrdata(CASES / "generated_resonance_ascending.txt")
     with pytest.raises(MeasureError, match="no vector 'v\\(out\\)'"):
         vector(data, "v(out)")
+
+
+def test_sweep_reader_checks_its_scale():
+    freq, data = read_sweep(CASES / "generated_resonance_descending.txt")
+    assert np.all(np.diff(freq) > 0)
+    assert np.iscomplexobj(vector(data, "h"))
+    with pytest.raises(MeasureError, match="scale is 'frequency', 'time' is needed"):
+        read_sweep(CASES / "generated_resonance_ascending.txt", "time")
+    time, _ = read_sweep(CASES / "generated_wake.txt", "time")
+    assert np.all(np.diff(time) > 0)
+    with pytest.raises(MeasureError, match="'frequency' is needed"):
+        read_sweep(CASES / "generated_wake.txt")
 
 
 # COMMAND LINE

@@ -7,7 +7,7 @@ import numpy as np
 
 from tools.acmeas import noise_figure_db
 from tools.bankmeas import admittance_at
-from tools.spicedata import MeasureError, expect_scale, read_wrdata, real_vector, vector
+from tools.spicedata import MeasureError, read_sweep, real_vector, vector
 from tools.wakemeas import envelope, window_mean
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -177,36 +177,29 @@ def diode_threshold(v_nominal, v_quarter):
 
 
 # FILES OF THE BLOCK RUNS
-def _ac_file(path):
-    scale_name, freq, data = read_wrdata(path)
-    expect_scale(path, scale_name, "frequency")
-    return freq, data
-
-
 def shunt_file(path, name, f0):
-    freq, data = _ac_file(path)
+    freq, data = read_sweep(path)
     return shunt(freq, vector(data, name), f0)
 
 
 def series_file(path, name, f0):
-    freq, data = _ac_file(path)
+    freq, data = read_sweep(path)
     return series(freq, vector(data, name), f0)
 
 
 def resonance_file(path, name):
-    freq, data = _ac_file(path)
+    freq, data = read_sweep(path)
     return fit_series_resonance(freq, vector(data, name))
 
 
 def noise_file(path, f0):
-    freq, data = _ac_file(path)
+    freq, data = read_sweep(path)
     return noise_factor(freq, vector(data, "inoise_spectrum"), f0)
 
 
 def detector_file(path, pairs, f0, window, drift_limit):
     """detector_point of each (reading, side) pair of vector names in one transient file."""
-    scale_name, time, data = read_wrdata(path)
-    expect_scale(path, scale_name, "time")
+    time, data = read_sweep(path, "time")
     points = []
     for reading, side in pairs:
         try:
@@ -219,8 +212,7 @@ def detector_file(path, pairs, f0, window, drift_limit):
 
 def level_file(path, name, window):
     """Mean of a vector over the last window of a transient file."""
-    scale_name, time, data = read_wrdata(path)
-    expect_scale(path, scale_name, "time")
+    time, data = read_sweep(path, "time")
     if time[-1] - time[0] < window:
         raise MeasureError(f"{path}: the record is shorter than {window * 1e9:g} ns")
     return window_mean(time, real_vector(data, name), time[-1] - window, time[-1])

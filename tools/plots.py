@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from tools.datasheet_table import TableError, source  # noqa: E402
 from tools.acmeas import CODES, gain_db_at, noise_figure_db, s11_db_at  # noqa: E402
-from tools.spicedata import MeasureError, expect_scale, read_wrdata, vector  # noqa: E402
+from tools.spicedata import MeasureError, read_sweep, vector  # noqa: E402
 from tools.wakemeas import envelope, measure_wake, window_mean  # noqa: E402
 from wake import CASES, EMF_PEAK, FIRST_EDGE  # noqa: E402
 
@@ -74,10 +74,11 @@ def supply(folder):
     return float(found.group(1))
 
 
-def ac_sweep(path):
-    scale_name, freq, data = read_wrdata(path)
-    expect_scale(path, scale_name, "frequency")
-    return freq, data
+def gain_curve(folder, code):
+    """Frequency and gain in dB of one code's sweep of the trim search."""
+    freq, data = read_sweep(folder / f"trim_code{code}.txt")
+    vout = vector(data, "vout")
+    return freq, [gain_db_at(freq, vout, each) for each in freq]
 
 
 # FIGURE FRAME
@@ -117,9 +118,7 @@ def gain_codes(prefix, corner, out):
     figure, (axis,) = new_figure()
     mark_band(axis)
     for code in CODES:
-        freq, data = ac_sweep(folder / f"trim_code{code}.txt")
-        vout = vector(data, "vout")
-        gain = [gain_db_at(freq, vout, each) for each in freq]
+        freq, gain = gain_curve(folder, code)
         if code == trimmed:
             axis.plot(freq / 1e9, gain, color="black", linewidth=2, label=f"code {code}, trimmed", zorder=3)
         else:
@@ -143,9 +142,7 @@ def gain_trimmed(prefix, out):
     for corner in CORNERS:
         _, folder = bench_folder(prefix, "rf", corner)
         code = trimmed_code(folder)
-        freq, data = ac_sweep(folder / f"trim_code{code}.txt")
-        vout = vector(data, "vout")
-        gain = [gain_db_at(freq, vout, each) for each in freq]
+        freq, gain = gain_curve(folder, code)
         axis.plot(freq / 1e9, gain, color=CORNER_COLOURS[corner], label=f"{corner}, code {code}")
     axis.axhline(10, color="tab:red", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (GHz)")
@@ -164,8 +161,7 @@ def noise_figure(prefix, out):
         _, folder = bench_folder(prefix, "rf", corner)
         code = trimmed_code(folder)
         path = folder / "noise.txt"
-        scale_name, freq, data = read_wrdata(path)
-        expect_scale(path, scale_name, "frequency")
+        freq, data = read_sweep(path)
         inoise = vector(data, "inoise_spectrum")
         if np.iscomplexobj(inoise):
             inoise = np.abs(inoise)
@@ -188,7 +184,7 @@ def s11(prefix, out):
     for corner in CORNERS:
         _, folder = bench_folder(prefix, "rf", corner)
         code = trimmed_code(folder)
-        freq, data = ac_sweep(folder / f"trim_code{code}.txt")
+        freq, data = read_sweep(folder / f"trim_code{code}.txt")
         vin = vector(data, "vin")
         reflection = [s11_db_at(freq, vin, each) for each in freq]
         axis.plot(freq / 1e9, reflection, color=CORNER_COLOURS[corner], label=f"{corner}, code {code}")
@@ -210,7 +206,7 @@ def wake(prefix, corner, out):
         path = folder / f"wake_{name}.txt"
         t_en = FIRST_EDGE + offset
         result = measure_wake(path, t_en, EMF_PEAK, supply(folder), F0)
-        scale_name, time, data = read_wrdata(path)
+        time, data = read_sweep(path, "time")
         starts, amplitude = envelope(time, vector(data, "vod"), t_en, F0)
         after = (starts - t_en) * 1e9
         colour = styles[name]

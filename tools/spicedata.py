@@ -103,6 +103,13 @@ def expect_scale(path, scale_name, wanted):
         raise MeasureError(f"{path}: scale is '{scale_name}', '{wanted}' is needed")
 
 
+def read_sweep(path, wanted="frequency"):
+    """Scale and vectors of a wrdata file whose scale must be the one wanted."""
+    scale_name, scale, data = read_wrdata(path)
+    expect_scale(path, scale_name, wanted)
+    return scale, data
+
+
 def _is_number(text):
     try:
         float(text)
