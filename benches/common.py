@@ -13,6 +13,18 @@ MID_CODE = 7
 IREF = 50e-6
 SWEEP = "ac lin 451 2.0g 2.9g"
 STATIC_LOW = ("boost", "fc", "mute", "sel_det", "sel_vb")
+LIN_CODES = range(8)
+
+# LINEARITY MODE CODES
+# The lin_trim code that the datasheet gives for each process corner, by temperature: a
+# list of (highest temperature in C, code), coldest first. The default code is the one
+# that the SoC uses where it knows neither.
+LIN_CODE_DEFAULT = 4
+LIN_CODE_BY_PROCESS = {
+    "tt": [(125, 4)],
+    "ss": [(125, 4)],
+    "ff": [(125, 4)],
+}
 
 
 # one thread a run, because signoff runs the corners side by side
@@ -40,6 +52,8 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "dir": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
         }
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set, run the bench through signoff") from None
@@ -87,9 +101,28 @@ def trim_levels(code):
     return {f"trim{bit}": value for bit, value in enumerate(bits(code))}
 
 
-def static_controls(env, code):
-    """Control and trim pins held through 1 kOhm, stage enabled."""
-    levels = {"bias_on": 1, **{name: 0 for name in STATIC_LOW}, **trim_levels(code)}
+def lin_levels(lin_code=None):
+    """The held mode pins: the linearity mode at lin_code, or the normal mode for None."""
+    if lin_code is None:
+        return {"lin_on": 0, **{f"lin_code{bit}": 0 for bit in range(3)}}
+    if lin_code not in LIN_CODES:
+        raise BenchError(f"lin_code {lin_code} is not one of 0 to 7")
+    return {"lin_on": 1, **{f"lin_code{bit}": (lin_code >> bit) & 1 for bit in range(3)}}
+
+
+def lin_code_for(process, temp):
+    """The datasheet's lin_trim code for a process corner at a temperature."""
+    if process not in LIN_CODE_BY_PROCESS:
+        raise BenchError(f"no lin_trim code is given for process {process}")
+    for highest, code in LIN_CODE_BY_PROCESS[process]:
+        if temp <= highest:
+            return code
+    raise BenchError(f"no lin_trim code is given for process {process} at {temp:g} C")
+
+
+def static_controls(env, code, lin_code=None):
+    """Control, mode and trim pins held through 1 kOhm, stage enabled."""
+    levels = {"bias_on": 1, **{name: 0 for name in STATIC_LOW}, **lin_levels(lin_code), **trim_levels(code)}
     return ["* STATIC CONTROLS", *held_pins(env, levels), ""]
 
 
@@ -109,35 +142,37 @@ def run_ngspice(deck_path, log_path):
                          + (failed[0] if failed else f"exit {result.returncode}"))
 
 
-def small_signal_head(title, env, code):
-    """Deck up to its control section, with a 1 V AC EMF and the stage enabled at a code."""
+def small_signal_head(title, env, code, lin_code=None):
+    """Deck up to its control section, with a 1 V AC EMF and the stage enabled at a code and mode."""
     lines = deck_head(title, env)
     lines += ["* SOURCE", "vemf emf_p emf_n dc 0 ac 1", ""]
     lines += reference_lines()
-    lines += static_controls(env, code)
+    lines += static_controls(env, code, lin_code)
     return lines
 
 
-def trim_search(env):
+def trim_search(env, lin_code=None):
     """Gain of all 16 codes at 2.44 GHz in one ngspice run, and the code with the highest.
 
-    Returns the picked code, the gains by code, and the sweep file of each code.
+    Returns the picked code, the gains by code, and the sweep file of each code. With a
+    lin_code the search runs in the linearity mode, and its files carry the mode's name.
     """
     work = env["dir"]
-    lines = small_signal_head("* trim search, 16 codes", env, 0)
+    mode = "" if lin_code is None else "_lin"
+    lines = small_signal_head("* trim search, 16 codes", env, 0, lin_code)
     lines += CONTROL
     files = {}
     for code in CODES:
-        files[code] = work / f"trim_code{code}.txt"
+        files[code] = work / f"trim{mode}_code{code}.txt"
         lines += alter_code(env, code)
         lines += [SWEEP,
                   "let vout = v(rfout_p) - v(rfout_n)",
                   "let vin = v(rfin_p) - v(rfin_n)",
                   f"wrdata {files[code].name} vout vin"]
     lines += [".endc", ".end", ""]
-    deck = work / "trim_search.sp"
+    deck = work / f"trim_search{mode}.sp"
     deck.write_text("\n".join(lines))
-    run_ngspice(deck, work / "trim_search.log")
+    run_ngspice(deck, work / f"trim_search{mode}.log")
 
     gains = {}
     for code, path in files.items():

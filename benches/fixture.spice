@@ -1,6 +1,6 @@
 * DEVICE UNDER TEST
 xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
-+ bias_on boost fc mute sel_det sel_vb nemwakelna
++ bias_on boost fc mute sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna
 
 * RF PORT
 * 50 ohm a side at 290 K, so that the noise figure refers to the standard source temperature

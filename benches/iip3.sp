@@ -32,6 +32,16 @@ rctl_sel_det ctl_sel_det sel_det 1k
 vctl_sel_vb ctl_sel_vb 0 dc 0
 rctl_sel_vb ctl_sel_vb sel_vb 1k
 
+* NORMAL MODE
+vctl_lin_on ctl_lin_on 0 dc 0
+rctl_lin_on ctl_lin_on lin_on 1k
+vctl_lin_code0 ctl_lin_code0 0 dc 0
+rctl_lin_code0 ctl_lin_code0 lin_code0 1k
+vctl_lin_code1 ctl_lin_code1 0 dc 0
+rctl_lin_code1 ctl_lin_code1 lin_code1 1k
+vctl_lin_code2 ctl_lin_code2 0 dc 0
+rctl_lin_code2 ctl_lin_code2 lin_code2 1k
+
 * TRIM CODE 7
 * Code 7 is what the trim search picks at tt, the only corner of this row. Benches share
 * no results, and a search here would cost little beside the transient, but it could only

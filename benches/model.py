@@ -99,7 +99,7 @@ def core_deck(env):
     lines += [
         "* DEVICE UNDER TEST",
         "xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest",
-        "+ bias_on boost fc mute sel_det sel_vb nemwakelna_core", "",
+        "+ bias_on boost fc mute sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna_core", "",
         "* RF PORT",
         "* 50 ohm a side at 290 K, as in the whole-circuit fixture",
         "vemf emf_p emf_n dc 0 ac 1",

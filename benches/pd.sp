@@ -12,7 +12,7 @@ vlogic vdd_logic 0 {vdd}
 * The sequencer's layout joins bias_on to en and mute to fc, so the macro's pins take
 * those nets here in place of the fixture's separate control nodes.
 xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
-+ en boost fc fc sel_det sel_vb nemwakelna
++ en boost fc fc sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna
 xseq vdd_logic 0 clk en tsel1 tsel0 boost fc sel_det sel_vb ready wake_seq_cells
 
 * RF PORT
@@ -43,6 +43,10 @@ rtrim2 vdd trim2 1k
 rtrim3 trim3 0 1k
 rtsel0 tsel0 0 1k
 rtsel1 tsel1 0 1k
+rlin_on lin_on 0 1k
+rlin_code0 lin_code0 0 1k
+rlin_code1 lin_code1 0 1k
+rlin_code2 lin_code2 0 1k
 ven en_source 0 0
 ren en_source en 1k
 

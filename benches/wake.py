@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 import shutil
 
-from common import (CONTROL, F0, IREF, ROOT, deck_head, environment, held_pins, run, run_ngspice, trim_levels,
-                    trim_search)
+from common import (CONTROL, F0, IREF, ROOT, deck_head, environment, held_pins, lin_levels, run, run_ngspice,
+                    trim_levels, trim_search)
 from tools.wakemeas import measure_wake, worse
 
 CLOCK_PERIOD = 31.25e-9
@@ -35,8 +35,8 @@ def transient_deck(env, code, t_en, name):
         "vtsel0 tsel0 0 0",
         "vtsel1 tsel1 0 0",
         "",
-        "* TRIM CODE",
-        *held_pins(env, trim_levels(code)),
+        "* TRIM CODE AND NORMAL MODE",
+        *held_pins(env, {**trim_levels(code), **lin_levels()}),
         "",
         "* SEQUENCER",
         "* ngspice lowercases model parameters, so the module is copied beside the deck",

@@ -1,5 +1,5 @@
 .subckt nemwakelna vdd vss rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
-+ bias_on boost fc mute sel_det sel_vb
++ bias_on boost fc mute sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2
 
 * INPUT MATCH
 * Lg and Ls resonate the gate-source capacitance in series with Cin at 2.44 GHz
@@ -39,6 +39,10 @@ cw_fc fc vss 10f
 cw_mute mute vss 10f
 cw_sel_det sel_det vss 10f
 cw_sel_vb sel_vb vss 10f
+cw_lin_on lin_on vss 10f
+cw_lin_code0 lin_code0 vss 10f
+cw_lin_code1 lin_code1 vss 10f
+cw_lin_code2 lin_code2 vss 10f
 cw_trim0 trim0 vss 15f
 cw_trim1 trim1 vss 15f
 cw_trim2 trim2 vss 15f
