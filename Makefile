@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank
 
-.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal model datasheet clean
+.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal model g3 datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3 stability
 
@@ -96,6 +96,13 @@ large-signal: packages sequencer layout
 model: packages layout
 	@mkdir -p build/signoff; for corner in $(CORNERS); do echo "model $$corner"; done \
 	    | $(call in_parallel,$(MAIN),model)
+
+# the auxiliary pair's bias law: g3 of the input pair's finger and the candidates at each corner
+g3: packages
+	@mkdir -p build/signoff; for corner in $(CORNERS); do \
+	    signoff sim sweeps/g3.toml g3 --corner $$corner --samples 0 --out build/signoff/g3_$$corner | grep "^g3 $$corner:" \
+	        || { echo "g3 $$corner: no figures, see build/signoff/g3_$$corner"; exit 1; }; \
+	done
 
 # DATASHEET
 # the rows and curves of doc/datasheet.md from runs of its own, outside CI
