@@ -1,7 +1,7 @@
 * input pair transconductance of lna_core at 2.44 GHz, outputs held at vdd
 
 * DEVICE UNDER TEST
-xdut inp inn outp outn 0 0 vb bias_on fc mute vdd 0 lna_core
+xdut inp inn outp outn 0 0 vb 0 bias_on fc mute vdd 0 lna_core
 
 * SUPPLY
 vsup vdd 0 {vdd}

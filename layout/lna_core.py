@@ -438,7 +438,7 @@ def drivers():
 CIN = 22.2
 CIN_X = 26.14
 CIN_Y = 16.0
-CGS = 12.0
+CGS = 10.0
 CCG = 15.0
 
 
@@ -570,6 +570,172 @@ def straps():
     pin("m3", "vb", -0.5, VB_Y, 0.5, VB_Y + 0.5)
 
 
+# AUXILIARY PAIR
+# Ma sits below the input pair in the pair's own units, rows A, B, B, A of 8 fingers with
+# a dummy unit at each end. Its drain buses reach the pair's drain straps, extended down,
+# its sources a vss strap of their own, and its gate buses run in met3 to the Ca plate.
+
+AUX_UNITS = 6
+AUX_AY = -25.3
+AUX_BOTTOM = AUX_AY - GATE_GAP
+AUX_TOP = AUX_AY + (ROWS - 1) * ROW_PITCH + 3.0 + GATE_GAP
+AUX_LEFT = (-AUX_UNITS / 2) * PITCH + 0.135 - 0.81
+AUX_STRAPS = {"d": STRAPS["d"], "s": (-10.0, -8.8), "g": (-26.14, -25.14)}
+CA = 22.2
+CA_Y = -24.4
+CA_BAR = -3.6
+RF_X = -25.0
+RF_Y = -24.0
+
+
+def aux_unit_x(k):
+    return (k - AUX_UNITS / 2) * PITCH + 0.135
+
+
+def aux_row_y(row):
+    return AUX_AY + row * ROW_PITCH
+
+
+def aux_sd_buses(row):
+    y = aux_row_y(row)
+    side = ROW_SIDES[row]
+    return [("s" + side, (y, y + 0.9)), ("d" + side, (y + 1.2, y + 1.8)), ("s" + side, (y + 2.1, y + 3.0))]
+
+
+def aux_gate_buses(region):
+    lower = AUX_AY + (region - 1) * ROW_PITCH + 3.0
+    upper = lower + GATE_GAP
+    found = []
+    if region > 0:
+        found.append(("g" + ROW_SIDES[region - 1], (lower + 0.56, lower + 1.06)))
+    if region < ROWS:
+        found.append(("g" + ROW_SIDES[region], (upper - 1.06, upper - 0.56)))
+    return found
+
+
+def aux_strap_x(net):
+    x1, x2 = AUX_STRAPS[net[0]]
+    return (x1, x2) if net[1] == "A" else (-x2, -x1)
+
+
+def aux_bus(net, y1, y2):
+    x1, x2 = aux_strap_x(net)
+    if net[1] == "A":
+        x2 = aux_unit_x(AUX_UNITS - 2) + 1.2
+    else:
+        x1 = aux_unit_x(1) - 0.09
+    rect("m2", x1, y1, x2, y2)
+    rect("m3", x1, y1, x2, y2)
+    middle = snap((y1 + y2) / 2)
+    for k in range(AUX_UNITS - 1):
+        centre = aux_unit_x(k) + 1.245
+        if x1 + 0.2 < centre < x2 - 0.2:
+            rect("via2", centre - 0.1, middle - 0.1, centre + 0.1, middle + 0.1)
+    if net[0] != "g":
+        sx1, sx2 = aux_strap_x(net)
+        stack(sx1, y1, sx2, y2, "m3", "m4")
+
+
+def aux_pair():
+    for row, side in enumerate(ROW_SIDES):
+        y = aux_row_y(row)
+        up = aux_gate_buses(row + 1)[0][1]
+        down = aux_gate_buses(row)[-1][1]
+        for k in range(AUX_UNITS):
+            x = aux_unit_x(k)
+            strips = fet(x, y, 3.0, 0.15, 2, bars=("top", "bottom"), pieces=PAIR_PIECES)
+            if k in (0, AUX_UNITS - 1):
+                rect("m1", AUX_LEFT + 0.06 if k == 0 else x - 0.005, y - 0.42,
+                     x + 1.115 if k == 0 else -AUX_LEFT - 0.06, y + 3.42)
+                continue
+            source, drain = strips[0::2], strips[1]
+            for net, (y1, y2) in aux_sd_buses(row):
+                for centre in (source if net[0] == "s" else [drain]):
+                    via1(centre, (y1 + y2) / 2)
+            left, right = x + 0.23, x + 0.88
+            via_up, via_down = (up[0] + up[1]) / 2, (down[0] + down[1]) / 2
+            rect("m1", left - 0.13, y + 3.13, left + 0.13, via_up + 0.16)
+            via1(left, via_up)
+            rect("m1", right - 0.13, via_down - 0.16, right + 0.13, y - 0.13)
+            via1(right, via_down)
+
+    for row in range(ROWS):
+        for net, (y1, y2) in aux_sd_buses(row):
+            aux_bus(net, y1, y2)
+    for region in range(ROWS + 1):
+        for net, (y1, y2) in aux_gate_buses(region):
+            aux_bus(net, y1, y2)
+
+    rect("nsdm", aux_unit_x(0) - 0.125, AUX_AY - 0.125, -aux_unit_x(0) + 0.125, aux_row_y(ROWS - 1) + 3.125)
+    tap_ring(AUX_LEFT, AUX_BOTTOM, -AUX_LEFT, AUX_TOP)
+
+    # the ring joins the pair's, and each source strap joins the pair's ring through a stack
+    for x in (-4.0, 3.7):
+        rect("m1", x, AUX_TOP - 0.35, x + 0.3, PAIR_BOTTOM + 0.35)
+    for side in "AB":
+        x1, x2 = aux_strap_x("s" + side)
+        rect("m4", x1, AUX_BOTTOM + 0.5, x2, PAIR_BOTTOM + 0.41)
+        stack(x1, PAIR_BOTTOM, x2, PAIR_BOTTOM + 0.41, "m1", "m4")
+        dx1, dx2 = aux_strap_x("d" + side)
+        rect("m4", dx1, AUX_BOTTOM + 0.5, dx2, AY + ROW_PITCH + 1.8)
+
+
+def aux_gate(side):
+    """Ca with its top plate on the gate strap and its met3 plate on the aux gate bar, and
+    Rfeed from the bar down to the vaux line."""
+    sign = -1 if side == "A" else 1
+
+    def mirrored(x1, x2):
+        return (x1, x2) if side == "A" else (-x2, -x1)
+
+    def box(layer, x1, y1, x2, y2):
+        a, b = mirrored(x1, x2)
+        rect(layer, a, y1, b, y2)
+
+    # Ca, met4 only in strips over its via3 columns and one bar to the gate strap
+    x1 = -(CIN_X + CA) if side == "A" else CIN_X
+    mim(x1, CA_Y, CA, bar=CA_BAR)
+    gx1, gx2 = strap_x("g" + side)
+    inner = sign * (CIN_X + 0.2)
+    rect("m4", min(inner, gx1), CA_BAR, max(inner, gx2), CA_BAR + 1.0)
+    rect("m4", gx1, CA_BAR, gx2, 11.0)
+
+    # aux gate bar in met3, joined to the Ca plate
+    gaux = "gauxp" if side == "A" else "gauxn"
+    bx1, bx2 = aux_strap_x("g" + side)
+    rect("m3", bx1, AUX_BOTTOM + 0.3, bx2, AUX_TOP - 1.0)
+    label = layout.layer(*LABELS["m3"])
+    top.shapes(label).insert(db.Text(gaux, db.Trans(nm((bx1 + bx2) / 2), nm(CA_Y + CA / 2))))
+
+    # Rfeed, drawn as Rb
+    box("poly", RF_X, RF_Y - 2.08, RF_X + 0.35, RF_Y + RB_L + 2.08)
+    box("polyres", RF_X, RF_Y, RF_X + 0.35, RF_Y + RB_L)
+    box("rpm", RF_X - 0.46, RF_Y - 2.28, RF_X + 0.81, RF_Y + RB_L + 2.28)
+    box("psdm", RF_X - 0.46, RF_Y - 2.28, RF_X + 0.81, RF_Y + RB_L + 2.28)
+    box("npc", RF_X - 0.095, RF_Y - 2.175, RF_X + 0.445, RF_Y + RB_L + 2.175)
+    for y1 in (RF_Y - 2.0, RF_Y + RB_L):
+        box("licon", RF_X + 0.08, y1, RF_X + 0.27, y1 + 2.0)
+        box("li", RF_X, y1 - 0.04, RF_X + 0.35, y1 + 2.04)
+        a, b = mirrored(RF_X + 0.09, RF_X + 0.26)
+        for y in positions(y1 + 0.1, y1 + 1.9, 0.17, 0.19):
+            rect("mcon", a, y, b, y + 0.17)
+        box("m1", RF_X, y1 - 0.04, RF_X + 0.35, y1 + 2.04)
+
+    # top end to the gate bar, bottom end to the vaux line in met2
+    head = RF_Y + RB_L + 0.6
+    box("m1", AUX_STRAPS["g"][0], head, RF_X + 0.35, head + 0.8)
+    a, b = mirrored(AUX_STRAPS["g"][0] + 0.1, AUX_STRAPS["g"][1] - 0.1)
+    stack(a, head, b, head + 0.8, "m1", "m3")
+    box("m1", RF_X, AUX_BOTTOM - 1.4, RF_X + 0.35, RF_Y - 1.0)
+    a, b = mirrored(RF_X - 0.1, RF_X + 0.45)
+    stack(a, AUX_BOTTOM - 1.4, b, AUX_BOTTOM - 0.8, "m1", "m2")
+
+
+def aux_straps():
+    rect("m2", RF_X - 0.1, AUX_BOTTOM - 1.4, -RF_X + 0.1, AUX_BOTTOM - 0.8)
+    pin("m2", "vaux", -0.5, AUX_BOTTOM - 1.4, 0.5, AUX_BOTTOM - 0.8)
+
+
 def main(path):
     pair()
     for side in "AB":
@@ -581,6 +747,10 @@ def main(path):
     drivers()
     gate_cap()
     straps()
+    aux_pair()
+    for side in "AB":
+        aux_gate(side)
+    aux_straps()
     layout.write(path)
 
 

@@ -1,4 +1,4 @@
-.subckt lna_bias vb det bias_on boost vdd vss
+.subckt lna_bias vb det vaux bias_on boost lin_on lin_code0 lin_code1 lin_code2 vdd vss
 
 * REFERENCE DIODE
 * two fingers of 2.5 um against the input pair's 88 of 3 um, so each side runs at 52.8 times
@@ -28,8 +28,47 @@ xmboost bdrain vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.3625 as
 * one finger of 3 um, about 30 uA for the peak detector's followers
 xmdet det vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* LINEARITY MODE ENABLE
+* lin_on and bias_on, a static NAND and inverter with 0.35 um pfets
+xlen1n lin_off lin_on lin_mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlen2n lin_mid bias_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlen1p lin_off lin_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlen2p lin_off bias_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xleni1n lin_en lin_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleni1p lin_en lin_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* AUXILIARY REPLICA LEG
+* one finger of the reference's 2.5 um, so 25 uA, into a pfet mirror of four; the switch
+* sits at the drain so that the leg's gate sees vb alone
+xmrep repd vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+xrepsw pgate lin_en repd vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmpo xdiode pgate vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 mult=4 m=4
+xpoff pgate lin_en vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* OFFSET BELOW vb
+* four fingers of 2.5 um take the 100 uA at the reference's density, so xdiode sits near
+* vb, and the sinks pull vaux below it through the resistor. A step of 5 uA through 2.8 kOhm
+* is 14 mV, which moves the auxiliary device's weak-inversion current by about 1.5 times.
+xmx xdiode xdiode vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 mult=4 m=4
+xroff xdiode vaux vss sky130_fd_pr__res_high_po w=0.35 l=2.94
+
+* OFFSET SINKS
+* units of 0.5 um from vb: two always on, and one, two and four switched by lin_code0..2
+xsbase vaux vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+xsw0 vaux lin_code0 sk0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsk0 sk0 vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw1 vaux lin_code1 sk1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+xsk1 sk1 vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+xsw2 vaux lin_code2 sk2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+xsk2 sk2 vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+
+* AUXILIARY BIAS OFF
+xvpd vaux lin_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ESTIMATED WIRE LOADS
 cw_vb vb vss 30f
 cw_bfeed bfeed vss 5f
 cw_bdrain bdrain vss 10f
+cw_vaux vaux vss 30f
 .ends lna_bias

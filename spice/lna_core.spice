@@ -1,4 +1,4 @@
-.subckt lna_core inp inn outp outn sp sn vb bias_on fc mute vdd vss
+.subckt lna_core inp inn outp outn sp sn vb vaux bias_on fc mute vdd vss
 
 * INPUT DC BLOCKS
 * 4 pF, 16 ohm at 2.44 GHz, absorbed into Lg
@@ -26,8 +26,8 @@ xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3
 * about 0.35 pF with the drawn core's 50 fF of gate-source wiring, beside the pair's 0.13 pF,
 * so that wT*Ls with Ls = 1 nH matches the port at every corner; a larger MIM lowers wT and
 * costs noise figure at ss_hot
-xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CASCODES
 * 64 fingers, two thirds of the input pair, to keep the drain node light
@@ -52,6 +52,23 @@ xfci2n fcd fcb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0
 xfci2p fcd fcb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfcp vb fcd gp vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfcn vb fcd gn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* AUXILIARY PAIR
+* the source is on vss, not sp: on sp its third-order current adds nearly in quadrature
+* with the pair's and leaves IM3 where it was
+* 16 fingers of the pair's 3 um, some 0.1 mA a side in weak inversion at the default code;
+* 32 fingers took 0.8 dB more off IM3 but cost the normal mode 0.3 dB of noise figure
+xmap dp gauxp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=16 m=16
+xman dn gauxn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=16 m=16
+
+* AUXILIARY GATE COUPLING AND FEED
+* 1 pF, some twenty times Ma's gate, so the gate sees nearly all of gp; at 0.25 pF the
+* mode took only 0.9 dB off IM3 against 2.1 dB. The met3 plate is on gaux, off the matched
+* gate node. 10 kOhm with 1 pF settles in about 10 ns, so the fast-charge bypass leaves it out
+xca_p gp gauxp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca_n gn gauxn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrf_p vaux gauxp vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xrf_n vaux gauxn vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 
 * MUTE
 * a pfet because the outputs sit at vdd; 20 um gives about 60 ohm across the 640 ohm differential tank
