@@ -5,7 +5,7 @@ import klayout.db as db
 # FIXED TANK CAPACITOR
 # Re-centred with both blocks extracted, mid-way in the span where the slow corners pick code 3
 # and ff_hot code 13. The schematic's xc0 has the same size.
-XC0_SIZE = 19.15
+XC0_SIZE = 19.45
 
 # BANK ARRAY
 UNIT = 3.85
@@ -136,15 +136,22 @@ def channel_left(channel):
 
 
 # UNIT CAPACITORS
-# The top plate (capm, met4) is on out and the bottom plate (met3) on the switch side bK,
-# so the plate's capacitance to substrate sits on the switched node, not on the tank.
+# The top plate (capm) is on out and the bottom plate (met3) on the switch side bK, so the
+# plate's capacitance to substrate sits on the switched node, not on the tank. A unit's top
+# plate takes one row of via3 under the out strip below. Met4 covers no more of a plate than
+# that strip, because the extraction counts met4 over capm as met4-to-met3 capacitance.
+STRIP = 0.6         # met4 over a row or column of via3
+ROW_STRIP = 2.5     # from a unit's bottom edge
 for row in range(4):
     for column in range(4):
         x = column_x(column)
         y = row_y(row)
         box("capm", x, y, x + UNIT, y + UNIT)
-        box("met4", x + 0.1, y + 0.1, x + UNIT - 0.1, y + UNIT - 0.1)
-        cuts("via3", x + 0.6, y + 0.6, x + UNIT - 0.6, y + UNIT - 0.6, 0.2, 0.8)
+        if (row, column) == (2, 2):
+            box("met4", x + 0.1, y + 0.1, x + UNIT - 0.1, y + UNIT - 0.1)
+            cuts("via3", x + 0.6, y + 0.6, x + UNIT - 0.6, y + UNIT - 0.6, 0.2, 0.8)
+        else:
+            cuts("via3", x + 0.6, y + ROW_STRIP, x + UNIT - 0.6, y + ROW_STRIP + STRIP, 0.2, 0.8)
 
 for name, (first, last, low, high) in PLATES.items():
     box("met3", column_x(first) - 0.14, row_y(low) - 0.14, column_x(last) + UNIT + 0.14, row_y(high) + UNIT + 0.14)
@@ -187,25 +194,36 @@ box("met2", vss_line[0], VSS_BUS_Y, vss_line[1], y + 1.0)
 via1(vss_line[0] + 0.15, VSS_BUS_Y + 0.25)
 
 # OUT ON MET4
-# Rows run to xc0 over the upper part of each unit, clear of the tabs; row 2 skips the dummy.
+# Rows run to xc0's first strip over the upper part of each unit, clear of the tabs; row 2
+# skips the dummy. Columns 0 and 3 tie the rows.
 xc0_x = channel_left(4) + CHANNEL
+XC0_STRIPS = 4
+xc0_pitch = round((XC0_SIZE - 1.2 - STRIP) / (XC0_STRIPS - 1), 1)
+xc0_first = xc0_x + 0.6
 for row in range(4):
-    y = row_y(row)
+    y = row_y(row) + ROW_STRIP
     if row == 2:
-        box("met4", column_x(0) + 0.1, y + 2.4, column_x(1) + UNIT - 0.1, y + 3.4)
-        box("met4", column_x(3) + 0.1, y + 2.4, xc0_x + 0.1, y + 3.4)
+        box("met4", column_x(0) + 0.1, y, column_x(1) + UNIT - 0.1, y + STRIP)
+        box("met4", column_x(3) + 0.1, y, xc0_first + STRIP, y + STRIP)
     else:
-        box("met4", column_x(0) + 0.1, y + 2.4, xc0_x + 0.1, y + 3.4)
+        box("met4", column_x(0) + 0.1, y, xc0_first + STRIP, y + STRIP)
 for column in (0, 3):
-    box("met4", column_x(column) + 1.4, row_y(0) + 0.1, column_x(column) + 2.4, row_y(3) + UNIT - 0.1)
+    middle_x = column_x(column) + UNIT / 2
+    box("met4", middle_x - STRIP / 2, row_y(0) + ROW_STRIP, middle_x + STRIP / 2, row_y(3) + ROW_STRIP + STRIP)
 
 # FIXED CAPACITOR
 # Top plate on out, bottom plate on vss, which takes its capacitance to substrate.
 box("capm", xc0_x, ARRAY_Y, xc0_x + XC0_SIZE, ARRAY_Y + XC0_SIZE)
 box("met3", xc0_x - 0.14, ARRAY_Y - 0.8, xc0_x + XC0_SIZE + 0.14, ARRAY_Y + XC0_SIZE + 0.14)
-box("met4", xc0_x + 0.1, ARRAY_Y + 0.1, xc0_x + XC0_SIZE - 0.1, ARRAY_Y + XC0_SIZE - 0.1)
-cuts("via3", xc0_x + 0.6, ARRAY_Y + 0.6, xc0_x + XC0_SIZE - 0.6, ARRAY_Y + XC0_SIZE - 0.6, 0.2, 0.8)
+# Four columns of via3, each under a met4 strip, and a cross strip at the top that carries the pin
+for strip in range(XC0_STRIPS):
+    x = xc0_first + strip * xc0_pitch
+    box("met4", x, ARRAY_Y + 0.6, x + STRIP, ARRAY_Y + XC0_SIZE - 0.6)
+    cuts("via3", x, ARRAY_Y + 0.6, x + STRIP, ARRAY_Y + XC0_SIZE - 0.6, 0.2, 0.8)
+box("met4", xc0_first, ARRAY_Y + XC0_SIZE - 1.6, xc0_first + (XC0_STRIPS - 1) * xc0_pitch + STRIP,
+    ARRAY_Y + XC0_SIZE - 1.0)
 middle = xc0_x + XC0_SIZE / 2
+box("met4", middle - 1.0, ARRAY_Y + XC0_SIZE - 1.6, middle + 1.0, ARRAY_Y + XC0_SIZE - 0.6)
 pin("met4", "out", middle - 1.0, ARRAY_Y + XC0_SIZE - 1.6, middle + 1.0, ARRAY_Y + XC0_SIZE - 0.6)
 
 right_edge = xc0_x + XC0_SIZE + 0.14
