@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from tools.spicedata import MeasureError, read_wrdata
-from tools.stabilitymeas import least_mu, least_over_codes, mu_factor, read_two_port, s_parameters
+from tools.stabilitymeas import least_mu, least_of, least_over_codes, mu_factor, read_two_port, s_parameters
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -180,3 +180,22 @@ def test_cli_code_given_twice_fails(run_tool):
     done = run_tool("stabilitymeas.py", f"8:{first}:{second}", f"8:{first}:{second}")
     assert done.returncode == 2
     assert "code 8 is given twice" in done.stderr
+
+
+# LEAST OF SEVERAL FIGURES
+@pytest.mark.parametrize("order", (("normal_differential", "lin_common"), ("lin_common", "normal_differential")))
+def test_least_of_in_both_orders(order):
+    values = {"normal_differential": 1.0013, "lin_common": 1.0420}
+    name, mu = least_of({each: values[each] for each in order})
+    assert name == "normal_differential"
+    assert mu == 1.0013
+
+
+def test_least_of_tie_goes_to_first_name():
+    assert least_of({"normal_common": 1.5, "lin_common": 1.5}) == ("lin_common", 1.5)
+
+
+@pytest.mark.parametrize("bad", ({}, {"normal_common": float("nan")}, {"lin_common": float("inf")}))
+def test_least_of_fails_on_missing_or_garbled(bad):
+    with pytest.raises(MeasureError):
+        least_of(bad)

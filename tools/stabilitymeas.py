@@ -93,6 +93,17 @@ def least_over_codes(files, fmin=FMIN, fmax=FMAX):
     return results[code][0], results[code][1], code, results
 
 
+def least_of(named):
+    """The name and value of the least of several least mu figures. A tie goes to the first name in order."""
+    if not named:
+        raise MeasureError("no mu figure to compare")
+    for name, value in named.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"mu of {name} is not a finite number")
+    name = min(sorted(named), key=lambda each: named[each])
+    return name, named[name]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Least mu-factor of a two-port over trim codes.")
     parser.add_argument("runs", nargs="+", metavar="CODE:PORT1:PORT2",
