@@ -26,7 +26,8 @@ def switches(code):
         for bit, value in enumerate(bits(code)):
             if not value:
                 devices[f"trim_{side}{bit}"] = [f"xdut.xbank{side}.b{bit}", f"xdut.xbank{side}.t{bit}", "0"]
-    devices["mute"] = ["rfout_p", "xdut.xcore.muteb", "rfout_n", "vdd"]
+    devices["steer_p"] = ["vdd", "xdut.xcore.steer", "xdut.xcore.dp", "0"]
+    devices["steer_n"] = ["vdd", "xdut.xcore.steer", "xdut.xcore.dn", "0"]
     devices["fc_p"] = ["iref", "xdut.xcore.fcd", "xdut.xcore.gp", "0"]
     devices["fc_n"] = ["iref", "xdut.xcore.fcd", "xdut.xcore.gn", "0"]
     return devices
@@ -57,7 +58,7 @@ def main():
     for device, (volts, when, first, second) in sorted(results.items()):
         print(f"{device}: {volts:.3f} V from {first} to {second} at {when * 1e9:.3f} ns")
     groups = {"trim": [name for name in results if name.startswith("trim_")],
-              "mute": ["mute"], "fc": ["fc_p", "fc_n"]}
+              "mute": ["steer_p", "steer_n"], "fc": ["fc_p", "fc_n"]}
     print(f"trim_code = {code}")
     for group, members in groups.items():
         if members:

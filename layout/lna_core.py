@@ -385,14 +385,118 @@ def hop(x1, x2, y):
     rect("m2", min(x1, x2) - 0.13, y - 0.13, max(x1, x2) + 0.13, y + 0.13)
 
 
+def nand(x, wn, wp):
+    """cgb = not (bias_on and muteb): series nfets on vss, parallel pfets on vdd, one column
+    a gate. Returns the x of the bias_on input line, of the output line and of the muteb
+    contact, which sits under the nfets."""
+    fet(x, YN - wn, wn, 0.35, 2, bars=(), joined=("top",), reach={0: (VSS_Y + 0.1, YN - 0.1)})
+    fet(x, YP, wp, 0.35, 2, bars=(), joined=("bottom",), reach={0: (YP, VDD_Y + 0.3), 2: (YP, VDD_Y + 0.3)},
+        gap=P_GAP)
+    rect("nsdm", x - 0.125, YN - wn - 0.125, x + 1.635, YN + 0.125)
+    rect("psdm", x - 0.125, YP - 0.125, x + 1.635, YP + wp + 0.125)
+    first, second = x + 0.265, x + 0.895
+    for column in (first, second):
+        rect("poly", column, YN, column + 0.35, YP)
+
+    # bias_on in the gap, muteb below the nfets
+    gate_bar(first, first + 0.35, YP - 0.455)
+    rect("m1", x - 0.33, YP - 0.465, first + 0.32, YP - 0.175)
+    via1(x - 0.2, BAR_Y)
+    bottom = YN - wn - 0.45
+    rect("poly", second, bottom, second + 0.35, YN - wn)
+    gate_bar(second, second + 0.35, bottom)
+    unmuted = second + 0.175
+    via1(unmuted, bottom + 0.135)
+    stack(unmuted - 0.2, bottom - 0.065, unmuted + 0.2, bottom + 0.335, "m2", "m3")
+
+    # output: the nfets' drain at the right, the pfets' shared drain in the middle
+    right, middle = x + 1.385, x + 0.755
+    via1(right, YN - wn / 2)
+    via1(middle, YP + wp / 2)
+    rect("m2", right - 0.13, YN - wn / 2, right + 0.13, BAR_Y)
+    hop(middle, right, BAR_Y)
+    rect("m2", middle - 0.13, BAR_Y, middle + 0.13, YP + wp / 2)
+    return x - 0.2, right, unmuted
+
+
+# STEERING CASCODES
+# One row above the vdd tap: drains on vdd at the even strips, dp at the odd strips of the
+# left ten fingers and dn at those of the right ten. dp and dn come from the cascode drain
+# straps in met4 under the output straps' lower ends and rise between them, because met3
+# must keep 1.34 um from the gate MIM.
+
+STEER_X = -5.55
+STEER_Y = VDD_Y + 1.05
+STEER_W = 6.0
+STEER_FINGERS = 20
+STEER_SPAN = 0.25 + 0.43 * STEER_FINGERS
+STEER_DP = (-1.7, -1.1)
+STEER_DN = (1.1, 1.7)
+OUT_CAP_W = 1.4
+OUT_CAP_L = 7.15
+
+
+def steering(steer):
+    drains = {index: (VDD_Y + 0.1, STEER_Y + 1.0) for index in range(0, STEER_FINGERS + 1, 2)}
+    strips = fet(STEER_X, STEER_Y, STEER_W, 0.15, STEER_FINGERS, bars=("top",), reach=drains)
+    rect("nsdm", STEER_X - 0.125, STEER_Y - 0.125, STEER_X + STEER_SPAN + 0.125, STEER_Y + STEER_W + 0.125)
+
+    # source buses
+    y1, y2 = STEER_Y + 2.7, STEER_Y + 3.3
+    half = STEER_FINGERS // 2
+    for sources, (x1, x2) in ((strips[1:half:2], STEER_DP), (strips[half + 1::2], STEER_DN)):
+        for centre in sources:
+            via1(centre, (y1 + y2) / 2)
+        left, right = min(sources[0] - 0.13, x1), max(sources[-1] + 0.13, x2)
+        rect("m2", left, y1, right, y2)
+        stack(x1, y1, x2, y2, "m2", "m4")
+
+    # dp and dn from the cascode drain straps
+    for side, (x1, x2) in (("A", STEER_DP), ("B", STEER_DN)):
+        sx1, sx2 = strap_x("d" + side)
+        rect("m4", min(sx1, x1), CY + 0.1, max(sx2, x2), CY + 1.3)
+        rect("m4", x1, CY + 0.1, x2, y2)
+
+    # gate bar to the steer driver in met3
+    bar = STEER_Y + STEER_W + BAR_GAP
+    via1(steer, bar + 0.135)
+    stack(steer - 0.2, bar - 0.065, steer + 0.2, bar + 0.335, "m2", "m3")
+    rect("m2", steer - 0.13, YP + 0.42, steer + 0.13, VDD_Y + 2.2)
+    stack(steer - 0.2, VDD_Y + 1.8, steer + 0.2, VDD_Y + 2.2, "m2", "m3")
+    rect("m3", steer - 0.15, VDD_Y + 1.8, steer + 0.15, bar + 0.335)
+
+    # substrate tap above the row, down to the vss tap beside the row
+    tap_y = bar + BAR + 0.4
+    tap_strip(STEER_X - 0.1, tap_y, 4.0, tap_y + 0.41)
+    rect("m1", 3.6, VSS_Y + 0.06, 3.9, tap_y + 0.35)
+
+    # output MIMs under the output straps, plates on vdd
+    for x1 in (-3.1, 1.7):
+        capm_low, capm_high = CY + 7.89, CY + 7.89 + OUT_CAP_L
+        rect("capm", x1, capm_low, x1 + OUT_CAP_W, capm_high)
+        rect("m3", x1 - 0.14, capm_low - 0.14, x1 + OUT_CAP_W + 0.14, VDD_Y + 0.41)
+        cuts("via3", x1 + 0.3, capm_low + 0.3, x1 + OUT_CAP_W - 0.3, capm_high - 0.3, space=0.8)
+        # the contact's met1 takes in whole drain strips of the steering row
+        contact = (-2.975, -1.855) if x1 < 0 else (1.9, 2.6)
+        stack(contact[0], VDD_Y, contact[1], VDD_Y + 0.41, "m1", "m3")
+
+
 def drivers():
     fc_in, fcb = inverter(-15.5, 0.42, 0.84, 1)
     fcb_in, fcd = inverter(-13.2, 0.42, 0.84, 1)
-    bias_in, cgb = inverter(-10.9, 0.42, 0.84, 1)
+    bias_in, cgb, unmuted = nand(-10.9, 0.84, 0.84)
     cgb_in, cg = inverter(-8.6, 1.0, 2.0, 2)
     mute_in, muteb = inverter(-6.3, 0.42, 0.84, 1)
+    steer_in, steer = inverter(-4.0, 0.42, 0.84, 1)
     hop(fcb, fcb_in, BAR_Y)
     hop(cgb, cgb_in, BAR_Y)
+    hop(muteb, steer_in, BAR_Y)
+
+    # muteb to the second nand input, under the row in met3
+    low = YN - 1.115
+    rect("m2", muteb - 0.13, low, muteb + 0.13, YN - 0.21)
+    stack(muteb - 0.2, low - 0.2, muteb + 0.2, low + 0.2, "m2", "m3")
+    rect("m3", unmuted - 0.2, low - 0.15, muteb + 0.2, low + 0.15)
 
     # ports and outputs
     for name, x in (("fc", fc_in), ("bias_on", bias_in), ("mute", mute_in)):
@@ -402,26 +506,12 @@ def drivers():
     rect("m2", fcd - 0.13, YP + 0.42, fcd + 0.13, FCD_Y + 0.5)
     stack(fcd - 0.2, FCD_Y, fcd + 0.2, FCD_Y + 0.5, "m2", "m3")
 
-    # mute switch: two units of two fingers, one outp-outn-outp and one outn-outp-outn
-    hop(muteb, 1.015, BAR_Y)
-    strips = []
-    for x in (-1.245, 0.135):
-        strips += fet(x, YP, 5.0, 0.15, 2, bars=("bottom",), gap=P_GAP)
-        via1(x + 0.23 if x < 0 else x + 0.88, BAR_Y)
-    rect("psdm", -1.37, YP - 0.125, 1.37, YP + 5.125)
-    out_bus, outn_bus = (YP + 0.6, YP + 1.6), (YP + 3.4, YP + 4.4)
-    for index, centre in enumerate(strips):
-        target = out_bus if index in (0, 2, 4) else outn_bus
-        via1(centre, sum(target) / 2)
-    for (y1, y2), (x1, x2) in ((out_bus, (-3.2, 1.0)), (outn_bus, (-1.0, 3.2))):
-        rect("m2", x1, y1, x2, y2)
-        rect("m3", x1, y1, x2, y2)
-    stack(-3.2, out_bus[0], -2.0, out_bus[1], "m2", "m4")
-    stack(2.0, outn_bus[0], 3.2, outn_bus[1], "m2", "m4")
+    steering(steer)
 
     # wells and rails
     rect("nwell", -15.9, YP - 0.18, 1.8, VDD_Y + 0.59)
     tap_strip(-15.7, VDD_Y, 1.6, VDD_Y + 0.41, "n")
+    rect("m1", 1.5, VDD_Y + 0.06, STEER_X + STEER_SPAN, VDD_Y + 0.35)
     tap_strip(-19.0, VSS_Y, 19.0, VSS_Y + 0.41)
     pin("m1", "vdd", -15.0, VDD_Y + 0.06, -14.0, VDD_Y + 0.35)
     pin("m1", "vss", -18.8, VSS_Y + 0.06, -17.8, VSS_Y + 0.35)

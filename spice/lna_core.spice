@@ -38,8 +38,11 @@ xm3n outn cg dn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd
 * every driver pfet in this block is 0.35 um long, because at 0.15 um an off pfet leaks
 * about 37 nA a finger at ff_hot and these drivers are static
 * cg low with bias_on low keeps both branches off in power-down
-xcgi1n cgb bias_on vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcgi1p cgb bias_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* cg is also held low during mute, when the steering cascodes below carry the pair's current
+xcgi1n cgm bias_on vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xcgi1m cgb muteb cgm vss sky130_fd_pr__nfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xcgi1p cgb bias_on vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+xcgi1q cgb muteb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 xcgi2n cg cgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcgi2p cg cgb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xccg cg vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
@@ -54,9 +57,19 @@ xfcp vb fcd gp vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.
 xfcn vb fcd gn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MUTE
-* a pfet because the outputs sit at vdd; 20 um gives about 60 ohm across the 640 ohm differential tank
+* The pair's current is steered to vdd through a second cascode a side while cg is low, so
+* the pair stays biased and its gate charge is undisturbed. Off, the steering devices sit on
+* the cascode sources with vdd on their drains, and nothing is left across the outputs.
 xmui1n muteb mute vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmui1p muteb mute vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmute outp muteb outn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmui2n steer muteb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmui2p steer muteb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 10 fingers of 6 um hold dp within 80 mV of its level behind the main cascode
+xmsp vdd steer dp vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29 mult=10 m=10
+xmsn vdd steer dn vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29 mult=10 m=10
+* about 20 fF a side, the output capacitance of the former mute switch, so that the tank
+* keeps its centre
+xcout_p outp vdd sky130_fd_pr__cap_mim_m3_1 w=1.4 l=7.15
+xcout_n outn vdd sky130_fd_pr__cap_mim_m3_1 w=1.4 l=7.15
 
 .ends lna_core
