@@ -7,9 +7,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank
 
-.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal model datasheet clean
+.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mute-floor im3-levels model datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
-BENCHES := rf wake pd iip3 stability
+BENCHES := rf wake pd iip3 iip3_lin stability
 
 all: packages sequencer layout
 	signoff sim $(MAIN) wake --corner tt --samples 0 | tee build/main.log
@@ -92,6 +92,11 @@ large-signal: packages sequencer layout
 	        | grep "^swing $$corner:"; \
 	done
 
+# the mute's depth, and the IM3 that the off steering cascodes add at -32 dBm a tone
+mute-floor: packages sequencer layout
+	@mkdir -p build/signoff
+	signoff sim $(MAIN) mute --corner tt --samples 0 --out build/signoff/mute_floor | grep "^mute tt:"
+
 # the model bench at every corner, its per-code table in each run's command.log
 model: packages layout
 	@mkdir -p build/signoff; for corner in $(CORNERS); do echo "model $$corner"; done \
@@ -101,7 +106,7 @@ model: packages layout
 # the rows and curves of doc/datasheet.md from runs of its own, outside CI
 DATASHEET_JOBS ?= 4
 PLOT_PACKAGES := build/plot_packages.stamp
-DATASHEET_RUNS := $(foreach bench,rf wake pd stability gm bank model,$(foreach corner,$(CORNERS),$(bench)_$(corner))) iip3_tt seq_tt flow_tt
+DATASHEET_RUNS := $(foreach bench,rf wake pd stability gm bank model iip3 iip3_lin,$(foreach corner,$(CORNERS),$(bench)_$(corner))) seq_tt flow_tt
 
 # matplotlib is imported by tools/plots.py alone, so CI's packages leave it out
 $(PLOT_PACKAGES): $(PACKAGES)
@@ -111,8 +116,9 @@ $(PLOT_PACKAGES): $(PACKAGES)
 # the run record names the commit and any uncommitted change that the runs saw
 datasheet: packages sequencer flow layout $(PLOT_PACKAGES)
 	@mkdir -p build/signoff; git diff HEAD | md5sum > build/signoff/datasheet_tree.md5
-	@for run in $(DATASHEET_RUNS); do bench=$${run%%_*}; \
-	    echo "$$(case $$bench in gm) echo signoff/lna_core.toml;; bank) echo signoff/trim_bank.toml;; *) echo $(MAIN);; esac) $$bench $${run#*_}"; \
+	@for run in $(DATASHEET_RUNS); do corner=tt; for each in $(CORNERS); do case $$run in *_$$each) corner=$$each;; esac; done; \
+	    bench=$${run%_$$corner}; \
+	    echo "$$(case $$bench in gm) echo signoff/lna_core.toml;; bank) echo signoff/trim_bank.toml;; *) echo $(MAIN);; esac) $$bench $$corner"; \
 	done | xargs -P $(DATASHEET_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 --out build/signoff/datasheet_$$1_$$2 \
 	    > build/signoff/datasheet_$$1_$$2.log 2>&1; grep "^$$1 $$2:" build/signoff/datasheet_$$1_$$2.log \
 	    || { echo "$$1 $$2: no figures, see build/signoff/datasheet_$$1_$$2.log"; exit 255; }'
@@ -126,6 +132,13 @@ datasheet: packages sequencer flow layout $(PLOT_PACKAGES)
 	    --pending signoff/pending --record build/signoff/datasheet_run.txt --doc doc/datasheet.md \
 	    $(DATASHEET_RUNS:%=build/signoff/datasheet_%) build/signoff/datasheet_rf_mismatch
 	$(PYTHON) tools/plots.py build/signoff/datasheet doc
+
+# the datasheet's fundamental and IM3 against input level at tt, in the modes of IM3_MODES
+IM3_MODES ?= normal lin
+im3-levels: packages sequencer layout $(PLOT_PACKAGES)
+	@mkdir -p build/signoff; for mode in $(IM3_MODES); do \
+	    echo "im3_levels$$(test $$mode = lin && echo _lin) tt"; done | $(call in_parallel,$(MAIN),levels)
+	$(PYTHON) tools/plots.py build/signoff/levels doc --im3-levels $(IM3_MODES)
 
 clean:
 	rm -rf build

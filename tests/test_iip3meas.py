@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tools.iip3meas import available_dbm, common_period, measure_iip3, measure_two_levels
+from tools.iip3meas import added_im3_dbc, available_dbm, common_period, measure_iip3, measure_two_levels
 from tools.spicedata import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -166,3 +166,59 @@ def test_cli_missing_file_fails(cases, run_tool, tmp_path):
                     "--emf", cases.TONE_EMF, env=env)
     assert done.returncode == 2
     assert done.stderr.startswith("error: ") and str(tmp_path) in done.stderr
+
+
+# ADDED PRODUCT
+# The part's product is added at another phase than the circuit's own, so a difference of
+# magnitudes would read it wrong.
+ADDED_F1 = 2.40e9
+ADDED_F2 = 2.50e9
+ADDED_TONES = (0.30, 0.24)
+OWN_IM3 = (1.2e-3, 0.3e-3)
+
+
+def added_record(path, added, end=12e-9, step=2e-12):
+    low, high = 2 * ADDED_F1 - ADDED_F2, 2 * ADDED_F2 - ADDED_F1
+    rows = []
+    for index in range(round(end / step) + 1):
+        time = index * step
+        rows.append((time, ADDED_TONES[0] * math.sin(2 * math.pi * ADDED_F1 * time + 0.4)
+                     + ADDED_TONES[1] * math.sin(2 * math.pi * ADDED_F2 * time + 1.1)
+                     + OWN_IM3[0] * math.sin(2 * math.pi * low * time + 2.0)
+                     + OWN_IM3[1] * math.sin(2 * math.pi * high * time - 0.7)
+                     + added[0] * math.sin(2 * math.pi * low * time - 1.0)
+                     + added[1] * math.sin(2 * math.pi * high * time + 2.5)))
+    with open(path, "w") as handle:
+        handle.write(" time            vod           \n")
+        handle.writelines(f"{time: .10e} {vod: .10e}\n" for time, vod in rows)
+    return path
+
+
+@pytest.mark.parametrize("added", ((3e-5, 1e-5), (1e-5, 3e-5)))
+def test_added_product_worse_side_both_orders(tmp_path, added):
+    with_part = added_record(tmp_path / "with.txt", added)
+    without_part = added_record(tmp_path / "without.txt", (0, 0))
+    expected = max(dbc(added[0], ADDED_TONES[0]), dbc(added[1], ADDED_TONES[1]))
+    assert added_im3_dbc(with_part, without_part, ADDED_F1, ADDED_F2) == pytest.approx(expected, abs=0.2)
+
+
+def test_added_product_halved(tmp_path):
+    without_part = added_record(tmp_path / "without.txt", (0, 0))
+    full = added_im3_dbc(added_record(tmp_path / "full.txt", (3e-5, 0)), without_part, ADDED_F1, ADDED_F2)
+    half = added_im3_dbc(added_record(tmp_path / "half.txt", (1.5e-5, 0)), without_part, ADDED_F1, ADDED_F2)
+    assert full - half == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_added_product_bad_input_fails(tmp_path, garble):
+    with_part = added_record(tmp_path / "with.txt", (3e-5, 1e-5))
+    without_part = added_record(tmp_path / "without.txt", (0, 0))
+    with pytest.raises(MeasureError, match="same product"):
+        added_im3_dbc(without_part, without_part, ADDED_F1, ADDED_F2)
+    shorter = added_record(tmp_path / "shorter.txt", (0, 0), end=11e-9)
+    with pytest.raises(MeasureError, match="cannot be compared"):
+        added_im3_dbc(with_part, shorter, ADDED_F1, ADDED_F2)
+    with pytest.raises(MeasureError, match="cannot read"):
+        added_im3_dbc(with_part, tmp_path / "absent.txt", ADDED_F1, ADDED_F2)
+    path, message = garble(without_part)
+    with pytest.raises(MeasureError, match=message):
+        added_im3_dbc(with_part, path, ADDED_F1, ADDED_F2)

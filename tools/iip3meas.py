@@ -30,10 +30,11 @@ def available_dbm(emf_amplitude):
     return 10 * math.log10(emf_amplitude ** 2 / (8 * SOURCE_OHMS) * 1e3)
 
 
-def measure_iip3(path, f1, f2, emf_amplitude):
-    """IIP3 of a two-tone transient, the worse side, with the tone EMF peak in V."""
-    if emf_amplitude <= 0 or f1 == f2:
-        raise MeasureError("emf_amplitude must be positive and the tones distinct")
+def phasors(path, f1, f2):
+    """Complex amplitudes of vod at f1, f2 and their IM3 products over the record's last
+    common period, keyed by frequency, and the record's end time."""
+    if f1 == f2:
+        raise MeasureError("the tones must be distinct")
     products = (2 * f1 - f2, 2 * f2 - f1)
     period = common_period((f1, f2) + products)
     scale_name, time, data = read_wrdata(path)
@@ -48,20 +49,51 @@ def measure_iip3(path, f1, f2, emf_amplitude):
     count = math.ceil(SAMPLES_PER_PERIOD * max(f1, f2, *products) * period)
     offsets = period * np.arange(count) / count
     samples = np.interp(time[-1] - period + offsets, time, vod)
+    found = {frequency: 2 / count * np.sum(samples * np.exp(-2j * np.pi * frequency * offsets))
+             for frequency in (f1, f2) + products}
+    return found, float(time[-1])
 
-    def amplitude(frequency):
-        return 2 / count * abs(np.sum(samples * np.exp(-2j * np.pi * frequency * offsets)))
+
+def measure_iip3(path, f1, f2, emf_amplitude):
+    """IIP3 of a two-tone transient, the worse side, with the tone EMF peak in V."""
+    if emf_amplitude <= 0 or f1 == f2:
+        raise MeasureError("emf_amplitude must be positive and the tones distinct")
+    products = (2 * f1 - f2, 2 * f2 - f1)
+    found, _ = phasors(path, f1, f2)
 
     # EACH SIDE
     sides = []
     for tone, product in ((f1, products[0]), (f2, products[1])):
-        fundamental, im3 = amplitude(tone), amplitude(product)
+        fundamental, im3 = abs(found[tone]), abs(found[product])
         if fundamental <= 0 or im3 <= 0:
             raise MeasureError(f"{path}: no output at {tone / 1e9:g} or {product / 1e9:g} GHz")
         sides.append((20 * math.log10(im3 / fundamental), 20 * math.log10(im3), 20 * math.log10(fundamental)))
     im3_dbc, im3_db, tone_db = max(sides)
     return {"iip3_dbm": available_dbm(emf_amplitude) - im3_dbc / 2, "im3_dbc": im3_dbc,
             "im3_db": im3_db, "tone_db": tone_db}
+
+
+def added_im3_dbc(path_with, path_without, f1, f2):
+    """IM3 that one part of a circuit adds, relative to the tone, the worse side.
+
+    The records come from the same two-tone run of the circuit with and without the part, so
+    the part's product is the difference of the two complex amplitudes at each IM3 frequency.
+    """
+    products = (2 * f1 - f2, 2 * f2 - f1)
+    with_part, end_with = phasors(path_with, f1, f2)
+    without_part, end_without = phasors(path_without, f1, f2)
+    if not math.isclose(end_with, end_without, rel_tol=1e-9):
+        raise MeasureError(f"the records end at {end_with * 1e9:g} and {end_without * 1e9:g} ns, "
+                           "so their phases cannot be compared")
+    sides = []
+    for tone, product in ((f1, products[0]), (f2, products[1])):
+        if abs(with_part[tone]) <= 0:
+            raise MeasureError(f"{path_with}: no output at {tone / 1e9:g} GHz")
+        added = abs(with_part[product] - without_part[product])
+        if added <= 0:
+            raise MeasureError(f"{path_with} and {path_without} hold the same product at {product / 1e9:g} GHz")
+        sides.append(20 * math.log10(added / abs(with_part[tone])))
+    return max(sides)
 
 
 def measure_two_levels(paths, f1, f2, emf_amplitudes):

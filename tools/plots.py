@@ -234,14 +234,54 @@ def wake(prefix, corner, out):
     save(figure, out / f"wake_{corner}.png", label(prefix, "wake", [corner]))
 
 
+LEVEL_LINE = re.compile(r"^(normal|lin) (-?[0-9.]+) dBm: tone (-?[0-9.]+) dBV, im3 (-?[0-9.]+) dBV, ")
+MODE_BENCHES = {"normal": "im3_levels", "lin": "im3_levels_lin"}
+
+
+def level_sweep(folder, mode):
+    """Input level, output tone and IM3 product in dBV of each level of one mode's sweep."""
+    log = folder / "command.log"
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise PlotError(f"{log}: cannot read the bench's output ({error.strerror})") from None
+    rows = [LEVEL_LINE.match(line) for line in text.splitlines()]
+    rows = [[float(each) for each in row.groups()[1:]] for row in rows if row and row.group(1) == mode]
+    count = re.findall(r"^levels = (\d+)$", text, flags=re.MULTILINE)
+    if len(count) != 1 or int(count[0]) != len(rows) or len(rows) < 2:
+        raise PlotError(f"{log}: the {mode} sweep's level lines do not match its levels line")
+    return np.array(sorted(rows)).T
+
+
+def im3_levels(prefix, modes, out):
+    figure, (axis,) = new_figure()
+    for mode in modes:
+        _, folder = bench_folder(prefix, MODE_BENCHES[mode], "tt")
+        level, tone, im3 = level_sweep(folder, mode)
+        style = "-" if mode == "normal" else "--"
+        axis.plot(level, tone, style, color="black", marker="o", markersize=3, label=f"tone, {mode} mode")
+        axis.plot(level, im3, style, color="tab:red", marker="o", markersize=3, label=f"IM3, {mode} mode")
+    axis.set_xlabel("Input level, each tone (dBm)")
+    axis.set_ylabel("Differential output (dBV peak)")
+    axis.grid(True, color="0.85", linewidth=0.5)
+    axis.legend(fontsize=7)
+    foot = "; ".join(label(prefix, MODE_BENCHES[mode], ["tt"]) for mode in modes)
+    save(figure, out / "im3_levels.png", foot)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves from named signoff sim runs.")
     parser.add_argument("prefix", help="run folders are PREFIX_BENCH_CORNER, as signoff sim --out leaves them")
     parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--im3-levels", nargs="+", choices=sorted(MODE_BENCHES), metavar="MODE",
+                        help="draw only the fundamental and IM3 against input level, from these modes' sweeps")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
+        if args.im3_levels:
+            im3_levels(args.prefix, args.im3_levels, out)
+            return 0
         gain_codes(args.prefix, "tt", out)
         gain_trimmed(args.prefix, out)
         noise_figure(args.prefix, out)

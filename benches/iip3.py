@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+import argparse
+import math
+
+from common import (CONTROL, LIN_CODE_DEFAULT, BenchError, deck_head, environment, lin_code_for, reference_lines,
+                    run, run_ngspice, static_controls, trim_search)
+from tools.iip3meas import measure_iip3, measure_two_levels
+
+F1 = 2.435e9
+F2 = 2.445e9
+PORT_OHMS = 100
+LEVELS_DBM = {"normal": (-35, -29), "lin": (-32, -26)}
+SWEEP_DBM = (-41, -35, -32, -29, -26, -23)
+TYPICAL = ("tt", 27.0)
+
+
+def emf_peak(dbm):
+    """Differential EMF peak of one tone that makes dbm available from the port."""
+    return math.sqrt(8 * PORT_OHMS * 1e-3 * 10 ** (dbm / 10))
+
+
+def tone_lines(levels_dbm, name):
+    """The two-tone source at the first level, one transient a level, and its record names."""
+    vma = [2 * emf_peak(dbm) for dbm in levels_dbm]
+    lines = [
+        "* TWO TONES",
+        "* ngspice 45 reads am(vo vmo vma fm fc), so vmo = 0 leaves exactly two tones of vma/2 at",
+        "* fc -/+ fm, rising from zero.",
+        f".param tone_vma = {vma[0]:.6g}",
+        "vemf emf_p emf_n am(0 0 {tone_vma} 5meg 2.44g)",
+        "",
+    ]
+    control = [
+        "* TRANSIENT",
+        "* Each run starts from the operating point with the tones rising from zero, and 30 ns",
+        "* is ample for the start-up to die out. The measurement takes the last 200 ns, the",
+        "* common period of the tones and their IM3 products. A 10 ps step moves IM3 by under",
+        "* 0.1 dB against 2.5 ps.",
+        *CONTROL,
+        "save v(rfout_p) v(rfout_n)",
+    ]
+    records = []
+    for index, (dbm, amplitude) in enumerate(zip(levels_dbm, vma)):
+        if index:
+            control += [f"alterparam tone_vma = {amplitude:.6g}", "reset"]
+        records.append(f"{name}_{'m' if dbm < 0 else 'p'}{abs(dbm):g}dbm.txt")
+        control += ["tran 10p 230n 0 10p",
+                    "let vod = v(rfout_p) - v(rfout_n)",
+                    f"wrdata {records[-1]} vod"]
+    return lines, control + [".endc", ".end", ""], records
+
+
+def two_tone(env, code, lin_code, levels_dbm, name, netlist=None):
+    """Two-tone transients at each level; returns the record paths."""
+    lines = deck_head(f"* two-tone intermodulation at 2.435 and 2.445 GHz, {name}", env)
+    if netlist is not None:
+        lines = [netlist if line == f".include {env['netlist']}" else line for line in lines]
+    source, control, records = tone_lines(levels_dbm, name)
+    lines += source + reference_lines() + static_controls(env, code, lin_code) + control
+    deck = env["dir"] / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    run_ngspice(deck, env["dir"] / f"{name}.log")
+    return [env["dir"] / record for record in records]
+
+
+def mode_code(env, lin):
+    """The lin_trim code of the datasheet's table, or None in the normal mode."""
+    if not lin:
+        return None
+    code = lin_code_for(env["process"], env["temp"])
+    if (env["process"], env["temp"]) == TYPICAL and code != LIN_CODE_DEFAULT:
+        raise BenchError(f"the table gives lin_trim code {code} at tt and 27 C, not the default {LIN_CODE_DEFAULT}")
+    return code
+
+
+def sweep(env, code, lin_code, mode):
+    paths = two_tone(env, code, lin_code, SWEEP_DBM, f"two_tone_{mode}_sweep")
+    for dbm, path in zip(SWEEP_DBM, paths):
+        result = measure_iip3(path, F1, F2, emf_peak(dbm))
+        print(f"{mode} {dbm:g} dBm: tone {result['tone_db']:.3f} dBV, im3 {result['im3_db']:.3f} dBV, "
+              f"{result['im3_dbc']:.3f} dBc, iip3 {result['iip3_dbm']:.3f} dBm")
+    print(f"levels = {len(SWEEP_DBM)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Two-tone IIP3 at the trimmed code of the corner.")
+    parser.add_argument("--lin", action="store_true", help="the linearity mode at the table's lin_trim code")
+    parser.add_argument("--sweep", action="store_true", help="every level of the datasheet's sweep")
+    args = parser.parse_args()
+
+    env = environment()
+    lin_code = mode_code(env, args.lin)
+    mode = "lin" if args.lin else "normal"
+    code, _, _ = trim_search(env, lin_code)
+    if args.sweep:
+        sweep(env, code, lin_code, mode)
+    else:
+        levels = LEVELS_DBM[mode]
+        paths = two_tone(env, code, lin_code, levels, f"two_tone_{mode}")
+        result = measure_two_levels(paths, F1, F2, [emf_peak(dbm) for dbm in levels])
+        names = ("im3_dbc", "im3_high_dbc", "iip3_dbm", "im3_slope", "tone_slope") if args.lin else \
+            ("iip3_dbm", "im3_dbc", "iip3_high_dbm", "im3_high_dbc", "im3_slope", "tone_slope")
+        for name in names:
+            print(f"{name} = {result[name]:.3f}")
+    if args.lin:
+        print(f"lin_code = {lin_code}")
+    print(f"trim_code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    run(main)

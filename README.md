@@ -38,7 +38,7 @@ Figures with lna_core and trim_bank extracted from their layouts (capacitance on
 | Model gain error, 16 codes (dB) | at most 1 | 0.132 | 0.120 | 0.122 | 0.070 |
 | Tester pick on the model, codes from the transistors' best | at most 1 at ss_cold, ss_hot, ff_hot | 0 | 0 | 0 | 0 |
 
-In the ten mismatch samples at tt every sample picked code 7, with 18.84 to 19.61 dB of gain and a peak at 2.4685 to 2.4688 GHz. The iip3 deck holds trim code 7, the trimmed code of tt, so only its tt figure is at the trimmed code. Enabled power at ff_hot (1.98 V) is 13.2 mW, over 12 mW, which the specification sets at tt alone.
+In the ten mismatch samples at tt every sample picked code 7, with 18.84 to 19.61 dB of gain and a peak at 2.4685 to 2.4688 GHz. Those iip3 figures came from the former two-tone deck, which held trim code 7, the trimmed code of tt. The two-tone bench now runs the trim search first, so every corner runs at its own code. Enabled power at ff_hot (1.98 V) is 13.2 mW, over 12 mW, which the specification sets at tt alone.
 
 The sequencer's own rows are met: its self-checking testbench around the model and its reset test in Icarus report no failure and no unknown output, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no violation, with 13.37 ns of setup slack and 0.105 ns of hold slack at the worse of its slow and fast corners with a 5 % derate (doc/sequencer.md). The power-down current includes the routed sequencer as the kit's cells extracted from their layouts, on a supply of its own, with clk running: at ff_hot the logic draws 0.0029 uA of the 0.0075 uA. The real-number model takes its parameters from block runs at each corner, and the trim program's pick on it equals the transistors' highest-gain code at every corner (doc/model.md). doc/datasheet.md gathers the rows, the trim procedure and the main curves.
 
@@ -69,7 +69,7 @@ make test     # the unit tests, signoff run on every configuration in signoff/, 
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. All three configurations end SIGNOFF PASS, also with `--release` (2026-12-24). signoff/pending holds the project's own open items, which signoff does not judge: the tuning-phase sliver of the trimmed peak, the extraction's met4-over-MIM capacitance (a 'tool:' row) and the stretch row of the mid-code peak.
 
-Longer runs are make targets outside CI, whose results are recorded in doc/: `make corners` (every bench at every corner, doc/corners.md), `make crossings` (the shortest benches at the crossings of the ranges, doc/crossings.md), `make large-signal` (the switches at -20 dBm, doc/large_signal.md), `make model` (the model bench at every corner, doc/model.md), `make datasheet` (the runs, tables and curves of doc/datasheet.md, which installs matplotlib for itself) and `make snapshots` (the layout pictures).
+Longer runs are make targets outside CI, whose results are recorded in doc/: `make corners` (every bench at every corner, doc/corners.md), `make crossings` (the shortest benches at the crossings of the ranges, doc/crossings.md), `make large-signal` (the switches at -20 dBm, doc/large_signal.md), `make mute-floor` (the mute's depth and the IM3 that its off devices add, doc/mute_steering.md), `make im3-levels` (the fundamental and IM3 against input level in both modes at tt, doc/im3_levels.png), `make model` (the model bench at every corner, doc/model.md), `make datasheet` (the runs, tables and curves of doc/datasheet.md, which installs matplotlib for itself) and `make snapshots` (the layout pictures).
 
 ## Ports
 
@@ -90,7 +90,7 @@ The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_de
 
 ## Wake sequence
 
-En asserts bias, boost, fast-charge and mute at once. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, ten times the reference and fed about 0.5 mA from vdd, holds vb near its final value, so the 9.6 pF of gate nodes charge in a few ns. The gates sit 17 to 40 mV below their final level during fast-charge and settle through Rb in the cycle between the boost's removal and the release. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is at most 6.3 mV (ss_cold, early enable) against the 10 mV that the sequence allows (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
+En asserts bias, boost, fast-charge and mute at once. While mute is high the cascode gate is held low and a steering cascode on each side carries the pair's current to vdd, so the pair stays biased and the outputs are quiet. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, ten times the reference and fed about 0.5 mA from vdd, holds vb near its final value, so the 9.6 pF of gate nodes charge in a few ns. The gates sit 17 to 40 mV below their final level during fast-charge and settle through Rb in the cycle between the boost's removal and the release. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is at most 6.3 mV (ss_cold, early enable) against the 10 mV that the sequence allows (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
 
 ## Layout of the repository
 
@@ -102,7 +102,7 @@ En asserts bias, boost, fast-charge and mute at once. During fast-charge each ga
 | model/ | the real-number model, the trim tester program and the model bench's testbench |
 | tb/ | the sequencer's testbench around the model, and its reset test |
 | flow/ | the stock OpenROAD flow's script, configuration and SDC, its report reader and the writer of the routed sequencer's cell netlist |
-| benches/ | ngspice decks and the command benches (rf, wake, stability, swing, model, seq) and the blocks' own decks |
+| benches/ | ngspice decks and the command benches (rf, wake, iip3, stability, swing, mute, model, seq) and the blocks' own decks |
 | tools/ | gain, peak, code pick, reflection, noise figure, wake, IIP3, stability, bank step and switch voltage measurements, the model's parameter fits, and the datasheet's table and plot writers |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |

@@ -48,13 +48,13 @@ We found no gm3 null near the bias. Without the mute pfet the IIP3 read at each 
 
 ## Fix
 
-- The deck runs two transients, one after the other with `alterparam` and `reset`. On the schematic we chose tones of -32 dBm and then -26 dBm, where the stage's own IM3 stands 15 dB or more above the floor. The extracted core moved the pair to -35 and -29 dBm (below).
+- The two-tone run makes two transients, one after the other with `alterparam` and `reset`. On the schematic we chose tones of -32 dBm and then -26 dBm, where the stage's own IM3 stands 15 dB or more above the floor. The extracted core moved the pair to -35 and -29 dBm (below).
 - tools/iip3meas.py prints the IM3 slope of the worse product between the two records (`im3_slope`) and the tone's slope (`tone_slope`) beside iip3_dbm, which it takes at the lower level. The project row `iip3_slope` holds the slope to 2.7 to 3.3 dB/dB at tt.
 - The step went from 5 to 10 ps and the settling from 50 to 30 ns, so both levels together take 27 s, what the single level took before.
 
 On commit cbccc42 with the new deck (`signoff sim signoff/nemwakelna.toml iip3 --corner tt`, 2026-12-24, schematic), the run gives iip3_dbm = 3.273 at -32 dBm, 3.176 at -26 dBm, and im3_slope = 3.03.
 
-The window in which the slope holds is narrow. Above -26 dBm higher orders take over, and below -32 dBm the floor does. If extraction moves either, the levels must move with it, and the `iip3_slope` row shows when they do.
+The window in which the slope holds was narrow. Above -26 dBm higher orders take over, and below -32 dBm the mute pfet's floor did, until the mute changed (below). If extraction moves either, the levels must move with it, and the `iip3_slope` row shows when they do.
 
 ## On the extracted core
 
@@ -68,4 +68,11 @@ With lna_core and trim_bank extracted, the mirror ratio at 52.8 and the 8 um tri
 | -34 and -28 | -74.5 | 3.27 | 3.07 |
 | -32 and -26 | -70.7 | 3.33 | 3.28 |
 
-The deck now runs -35 and -29 dBm, where the slope on the extracted core is 3.00, in the middle of the row's band.
+The two-tone run now uses -35 and -29 dBm, where the slope on the extracted core is 3.00, in the middle of the row's band.
+
+## After the mute change
+
+The mute no longer puts a device across the outputs. It steers the pair's current to vdd through a second cascode on each side (the note on the steering mute), whose off devices sit on the cascode sources with vdd on their drains. The -86 dBc floor above belongs to the former pfet. At -32 dBm a tone the steering devices add -109.7 dBc of IM3, against -89.3 dBc for the former pfet, both read by removing the devices from the extracted netlist (`make mute-floor`, tt, 2026-12-24).
+
+The two-tone bench (benches/iip3.py) now runs the trim search first, so each corner runs at its own code. At tt on the new core (`signoff sim signoff/nemwakelna.toml iip3 --corner tt`, extracted, trim code 7) it gives iip3_dbm = 3.301 at -35 dBm, 3.496 at -29 dBm, im3_dbc = -76.60 and im3_slope = 2.93, so the normal mode keeps its levels.
+
