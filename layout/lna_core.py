@@ -173,13 +173,29 @@ def tap_ring(x1, y1, x2, y2):
     tap_strip(x2 - width, y1, x2, y2, trim=0.6)
 
 
-def mim(x1, y1, size, bar=None):
+def mim(x1, y1, size, bar=None, rows=None, columns=()):
     """A cap_mim_m3_1 of size x size with its met3 plate and its top plate contacts in met4.
 
     With bar, the top plate is contacted by met4 strips joined by a bar at that height, which
-    keeps met4 off most of the plate: Magic counts met4 over the plate as met4 to met3."""
+    keeps met4 off most of the plate: Magic counts met4 over the plate as met4 to met3. With
+    rows, it is contacted only by one line of via3 along each row and column centre given,
+    under a met4 strip as narrow as the via3 allows."""
     rect("capm", x1, y1, x1 + size, y1 + size)
     rect("m3", x1 - 0.14, y1 - 0.14, x1 + size + 0.14, y1 + size + 0.14)
+    if rows is not None:
+        along = positions(x1 + 0.3, x1 + size - 0.3, 0.2, 0.8)
+        down = positions(y1 + 0.3, y1 + size - 0.3, 0.2, 0.8)
+        for y in rows:
+            rect("m4", x1 + 0.2, y - 0.165, x1 + size - 0.2, y + 0.165)
+            for x in along:
+                if all(abs(x + 0.1 - column) > 1.0 for column in columns):
+                    rect("via3", x, y - 0.1, x + 0.2, y + 0.1)
+        for x in columns:
+            rect("m4", x - 0.165, y1 + 0.2, x + 0.165, y1 + size - 0.2)
+            for y in down:
+                if all(abs(y + 0.1 - row) > 1.0 for row in rows):
+                    rect("via3", x - 0.1, y, x + 0.1, y + 0.2)
+        return
     cuts("via3", x1 + 0.3, y1 + 0.3, x1 + size - 0.3, y1 + size - 0.3, space=0.8)
     if bar is None:
         rect("m4", x1 + 0.2, y1 + 0.2, x1 + size - 0.2, y1 + size - 0.2)
@@ -536,28 +552,33 @@ def input_caps(side):
     sign = -1 if side == "A" else 1
     inner = CIN_X
     xs = [inner, inner + CIN + 1.3]
+    spine = sign * (inner + 0.4)
     for x in xs:
         for y in (CIN_Y, CIN_Y + CIN + 1.3):
             x1 = -(x + CIN) if side == "A" else x
-            mim(x1, y, CIN)
+            mim(x1, y, CIN, rows=(y + CIN / 2,), columns=(spine,) if x == inner else ())
     outer = inner + 2 * CIN + 1.3
     plate = sorted((sign * (inner - 0.14), sign * (outer + 0.14)))
     rect("m3", plate[0], CIN_Y - 0.14, plate[1], CIN_Y + 2 * CIN + 1.44)
+
+    # top plates joined by the row strips and a spine along the inner edge
     topside = sorted((sign * (inner + 0.2), sign * (outer - 0.2)))
-    rect("m4", topside[0], CIN_Y + 0.2, topside[1], CIN_Y + 2 * CIN + 1.1)
+    for y in (CIN_Y, CIN_Y + CIN + 1.3):
+        rect("m4", topside[0], y + CIN / 2 - 0.165, topside[1], y + CIN / 2 + 0.165)
+    rect("m4", spine - 0.165, CIN_Y + 0.2, spine + 0.165, CIN_Y + 2 * CIN + 1.1)
     edge = sign * (outer + 0.14)
     name = "inp" if side == "A" else "inn"
     pin("m3", name, min(edge, edge - sign * 1.0), CIN_Y + 20.0, max(edge, edge - sign * 1.0), CIN_Y + 21.0)
 
     # gate strap to the top plates
     gx1, gx2 = strap_x("g" + side)
-    rect("m4", min(gx1, sign * (inner + 0.2)), CIN_Y + 2.0, max(gx2, sign * (inner + 0.2)), CIN_Y + 4.0)
+    rect("m4", min(gx1, spine), CIN_Y + 2.0, max(gx2, spine), CIN_Y + 4.0)
 
 
 def source_caps(side):
     sign = -1 if side == "A" else 1
     x1 = -(CIN_X + CGS) if side == "A" else CIN_X
-    mim(x1, 1.0, CGS, bar=10.0)
+    mim(x1, 1.0, CGS, rows=(10.5,))
     gx1, gx2 = strap_x("g" + side)
     sx1, sx2 = strap_x("s" + side)
     inner = sign * (CIN_X + 0.2)
@@ -572,7 +593,7 @@ def source_caps(side):
 
 def gate_cap():
     x1, y1 = 4.6, YN - 0.5
-    mim(x1, y1, CCG)
+    mim(x1, y1, CCG, rows=(y1 + 0.4,))
 
     # cg to the top plate, vss to the met3 plate
     rect("m2", 5.0, CY + 6.69, 6.0, CY + 7.6)

@@ -43,6 +43,20 @@ On the new design the rf bench at tt gives 19.16 dB of gain, 2.99 dB of noise fi
 
 The swing bench at tt (-20 dBm, code 7) gives 1.801 V on Ms, from drain (vdd) to gate, the supply itself, the same stress as on every off nfet of the logic. The trim switches read 1.107 V and the fast-charge switches 0.808 V, as before. We did not run it at ff_hot, where the supply is 1.98 V and Ms's figure will read the supply plus the few mV by which its gate moves.
 
+## Met4 over the core's MIMs
+
+Magic's sky130A rules count met4 over a MIM's top plate as met4-to-met3 capacitance beside the MIM, at 84 aF/um^2. The core's MIMs had met4 over the whole top plate (Cin and the cascode-gate MIM) or over every via3 column (Cgs). Each top plate is now contacted only by the via3 lines it needs, each under a 0.33 um met4 strip: one row across the middle of each Cin MIM, joined across the gaps and by a spine along the inner edge of the inner column, one row at the gate strap's height on Cgs, and one row at the cg feed on the cascode-gate MIM.
+
+| Capacitance in the extraction (fF) | Before | After | Plate-area estimate, before and after |
+|---|---|---|---|
+| gp to inp (Cin side, four 22.2 um MIMs) | 177.2 | 20.5 | 160 and 3.6 |
+| gn to inn | 177.1 | 20.5 | 160 and 3.6 |
+| gp to sp (Cgs, 12 um MIM, with the pair's wiring) | 53.8 | 40.4 | 4.5 and 0.3 |
+| gn to sn | 52.6 | 39.1 | 4.5 and 0.3 |
+| cg to vss (15 um MIM, with the cascode gate lines) | 42.4 | 24.3 | 17.9 and 0.4 |
+
+Both columns come from `signoff extract signoff/lna_core.toml lna_core`, read in build/extracted/lna_core.spice, on the steering mute's layout before and after the change. The estimate is the met4 area over each plate times 84 aF/um^2. What the extraction keeps beyond the estimate is the fringe of the strips' edges to the plate and the wiring that was already there. lna_core's own configuration ends SIGNOFF PASS after the change, with pair_gm unchanged (37.58 mS at tt). The rf bench on the changed core (`signoff sim signoff/nemwakelna.toml rf`, extracted) picks codes 7, 3, 3 and 13 at tt, ss_cold, ss_hot and ff_hot, as before, with 2.95, 2.68, 3.97 and 3.07 dB of noise figure and S11 of -27.0, -21.5, -19.0 and -27.1 dB.
+
 ## What was not run
 
 The floor was read at tt alone, in the normal mode. The wake and pd rows were run at the corners named above and not at the others.
