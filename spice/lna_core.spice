@@ -23,11 +23,10 @@ xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3
 xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=88 m=88
 
 * EXPLICIT GATE-SOURCE CAPACITANCE
-* about 0.35 pF with the drawn core's 50 fF of gate-source wiring, beside the pair's 0.13 pF,
-* so that wT*Ls with Ls = 1 nH matches the port at every corner; a larger MIM lowers wT and
-* costs noise figure at ss_hot
-xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* with the auxiliary gates' load on gp, so that wT*Ls with Ls = 1 nH matches the port at
+* every corner; a larger MIM lowers wT and costs noise figure at ss_hot
+xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * CASCODES
 * 64 fingers, two thirds of the input pair, to keep the drain node light
@@ -57,21 +56,21 @@ xfcp vb fcd gp vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.
 xfcn vb fcd gn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * AUXILIARY PAIR
-* the source is on vss, not sp: on sp its third-order current adds nearly in quadrature
-* with the pair's and leaves IM3 where it was
-* 16 fingers of the pair's 3 um, some 0.1 mA a side in weak inversion at the default code;
-* 32 fingers took 0.8 dB more off IM3 but cost the normal mode 0.3 dB of noise figure
-xmap dp gauxp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=16 m=16
-xman dn gauxn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=16 m=16
+* The source is on vss, so the gate sees gp and not gp less sp. With the source on sp its
+* third-order current came out a sixth of the size for the same bias and did not cancel.
+* 48 fingers of the pair's 3 um: 16 took 2 dB off IM3 and 96 detuned the input match by
+* more than they cancelled
+xmap dp gauxp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=48 m=48
+xman dn gauxn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=48 m=48
 
 * AUXILIARY GATE COUPLING AND FEED
-* 1 pF, some twenty times Ma's gate, so the gate sees nearly all of gp; at 0.25 pF the
-* mode took only 0.9 dB off IM3 against 2.1 dB. The met3 plate is on gaux, off the matched
-* gate node. 10 kOhm with 1 pF settles in about 10 ns, so the fast-charge bypass leaves it out
-xca_p gp gauxp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xca_n gn gauxn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrf_p vaux gauxp vss sky130_fd_pr__res_high_po w=0.35 l=10.5
-xrf_n vaux gauxn vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+* 3 pF, some fifteen times Ma's gate, because Ma's third-order current goes as the cube of
+* the divider: 1 pF lost 4 dB of the cancellation against 3 pF. The met3 plate is on gaux,
+* off the matched gate node. 5 kOhm with 3 pF settles in 15 ns
+xca_p gp gauxp sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xca_n gn gauxn sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+xrf_p vaux gauxp vss sky130_fd_pr__res_high_po w=0.35 l=5.25
+xrf_n vaux gauxn vss sky130_fd_pr__res_high_po w=0.35 l=5.25
 
 * MUTE
 * The pair's current is steered to vdd through a second cascode a side while cg is low, so
