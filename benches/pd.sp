@@ -13,7 +13,8 @@ vlogic vdd_logic 0 {vdd}
 * those nets here in place of the fixture's separate control nodes.
 xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
 + en boost fc fc sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna
-xseq vdd_logic 0 clk en tsel1 tsel0 boost fc sel_det sel_vb ready wake_seq_cells
+xseq vdd_logic 0 clk en tsel1 tsel0 lin lin_trim2 lin_trim1 lin_trim0 boost fc sel_det sel_vb ready
++ lin_on lin_code2 lin_code1 lin_code0 wake_seq_cells
 
 * RF PORT
 rsrc_p emf_p rfin_p 50 temp=16.85
@@ -43,10 +44,12 @@ rtrim2 vdd trim2 1k
 rtrim3 trim3 0 1k
 rtsel0 tsel0 0 1k
 rtsel1 tsel1 0 1k
-rlin_on lin_on 0 1k
-rlin_code0 lin_code0 0 1k
-rlin_code1 lin_code1 0 1k
-rlin_code2 lin_code2 0 1k
+* The SoC asks for the linearity mode at lin_trim 101, which the sequencer passes
+* to the macro while en is low, so power-down is shown with the mode pins high.
+rlin vdd lin 1k
+rlin_trim2 vdd lin_trim2 1k
+rlin_trim1 lin_trim1 0 1k
+rlin_trim0 vdd lin_trim0 1k
 ven en_source 0 0
 ren en_source en 1k
 
@@ -91,4 +94,32 @@ print analog_ua
 print logic_ua
 print idd_ua
 print iref_na
+
+* MODE PINS
+* the macro's lin_on and lin_code must be the held 1 and 101, or the figure is not in the mode
+let supply_v = -1
+let lin_on_v = -1
+let lin_code2_v = -1
+let lin_code1_v = 1e3
+let lin_code0_v = -1
+meas tran supply_v avg v(vdd) from=200n to=700n
+meas tran lin_on_v avg v(lin_on) from=200n to=700n
+meas tran lin_code2_v avg v(lin_code2) from=200n to=700n
+meas tran lin_code1_v avg v(lin_code1) from=200n to=700n
+meas tran lin_code0_v avg v(lin_code0) from=200n to=700n
+if supply_v < 1
+  echo "Error: no supply voltage was measured"
+end
+if lin_on_v < 0.9*supply_v
+  echo "Error: lin_on is not high in power-down"
+end
+if lin_code2_v < 0.9*supply_v
+  echo "Error: lin_code2 is not high in power-down"
+end
+if lin_code1_v > 0.1*supply_v
+  echo "Error: lin_code1 is not low in power-down"
+end
+if lin_code0_v < 0.9*supply_v
+  echo "Error: lin_code0 is not high in power-down"
+end
 .endc

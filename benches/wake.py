@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 import shutil
+import sys
 
-from common import (CONTROL, F0, IREF, ROOT, deck_head, environment, held_pins, lin_levels, run, run_ngspice,
-                    trim_levels, trim_search)
+from common import (CONTROL, F0, IREF, LIN_CODES, ROOT, BenchError, deck_head, environment, held_pins,
+                    lin_code_for, run, run_ngspice, trim_levels, trim_search)
 from tools.wakemeas import measure_wake, worse
 
 CLOCK_PERIOD = 31.25e-9
@@ -13,10 +14,37 @@ REFERENCE_SETTLE = 60e-9
 RECORD_AFTER_ENABLE = 320e-9
 EDGE = 100e-12
 SEQUENCER = ROOT / "build" / "wake_seq.vvp"
+MAIN_GATES = {"vgp": "v(xdut.xcore.gp)", "vgn": "v(xdut.xcore.gn)"}
+AUX_GATES = {"vgauxp": "v(xdut.xcore.gauxp)", "vgauxn": "v(xdut.xcore.gauxn)"}
 
 
-def transient_deck(env, code, t_en, name):
+def mode_levels(lin_code):
+    """The SoC's lin and lin_trim at the sequencer: the linearity mode at lin_code, or the normal mode for None."""
+    if lin_code is None:
+        return {"lin": 0, **{f"lin_trim{bit}": 0 for bit in range(3)}}
+    if lin_code not in LIN_CODES:
+        raise BenchError(f"lin_code {lin_code} is not one of 0 to 7")
+    return {"lin": 1, **{f"lin_trim{bit}": (lin_code >> bit) & 1 for bit in range(3)}}
+
+
+def held_mode_check(env, lin_code):
+    """Control lines that fail the run unless the macro's mode pins end at the sequencer's held levels."""
+    levels = {"lin_on": 0, **{f"lin_code{bit}": 0 for bit in range(3)}}
+    if lin_code is not None:
+        levels = {"lin_on": 1, **{f"lin_code{bit}": (lin_code >> bit) & 1 for bit in range(3)}}
+    lines = []
+    for pin, level in levels.items():
+        lines += [f"let {pin}_end = v({pin})[length(time) - 1]",
+                  f"if abs({pin}_end - {level * env['vdd']:g}) > {0.1 * env['vdd']:g}",
+                  f'  echo "Error: {pin} ends at $&{pin}_end V, not at logic {level}"',
+                  "end"]
+    return lines
+
+
+def transient_deck(env, code, t_en, name, lin_code=None):
     stop = t_en + RECORD_AFTER_ENABLE
+    gates = {**MAIN_GATES, **({} if lin_code is None else AUX_GATES)}
+    mode = "" if lin_code is None else "_lin"
     lines = deck_head(f"* wake transient, {name} enable", env)
     lines += [
         "* SOURCE",
@@ -35,8 +63,9 @@ def transient_deck(env, code, t_en, name):
         "vtsel0 tsel0 0 0",
         "vtsel1 tsel1 0 0",
         "",
-        "* TRIM CODE AND NORMAL MODE",
-        *held_pins(env, {**trim_levels(code), **lin_levels()}),
+        "* TRIM CODE AND MODE",
+        "* lin and lin_trim are static from time zero, so the sequencer holds them from en on",
+        *held_pins(env, {**trim_levels(code), **mode_levels(lin_code)}),
         "",
         "* SEQUENCER",
         "* ngspice lowercases model parameters, so the module is copied beside the deck",
@@ -44,15 +73,16 @@ def transient_deck(env, code, t_en, name):
         f".include {ROOT}/benches/wake_seq.spice",
         "",
         *CONTROL,
-        "save v(rfout_p) v(rfout_n) i(vsup) i(vmref) v(ready) v(xdut.xcore.gp) v(xdut.xcore.gn)",
+        "save v(rfout_p) v(rfout_n) i(vsup) i(vmref) v(ready) " + " ".join(gates.values())
+        + " v(lin_on) v(lin_code0) v(lin_code1) v(lin_code2)",
         f"tran 20p {stop:g} 0 20p",
+        *held_mode_check(env, lin_code),
         "let vod = v(rfout_p) - v(rfout_n)",
         "let idd = -i(vsup)",
         "let iref = i(vmref)",
         "let ready = v(ready)",
-        "let vgp = v(xdut.xcore.gp)",
-        "let vgn = v(xdut.xcore.gn)",
-        f"wrdata wake_{name}.txt vod idd iref ready vgp vgn",
+        *[f"let {vector} = {node}" for vector, node in gates.items()],
+        f"wrdata wake{mode}_{name}.txt vod idd iref ready {' '.join(gates)}",
         ".endc",
         ".end",
         "",
@@ -60,25 +90,35 @@ def transient_deck(env, code, t_en, name):
     return "\n".join(lines)
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["lin"]):
+        raise BenchError(f"usage: wake.py [lin], not {' '.join(argv)}")
     env = environment()
-    code, _, _ = trim_search(env)
+    lin_code = lin_code_for(env["process"], env["temp"]) if argv else None
+    mode = "" if lin_code is None else "_lin"
+    code, _, _ = trim_search(env, lin_code)
     shutil.copy(SEQUENCER, env["dir"] / SEQUENCER.name)
 
     results = {}
     for name, offset in CASES.items():
         t_en = FIRST_EDGE + offset
-        deck = env["dir"] / f"wake_{name}.sp"
-        deck.write_text(transient_deck(env, code, t_en, name))
-        run_ngspice(deck, env["dir"] / f"wake_{name}.log")
-        results[name] = measure_wake(env["dir"] / f"wake_{name}.txt", t_en, EMF_PEAK, env["vdd"], F0)
+        deck = env["dir"] / f"wake{mode}_{name}.sp"
+        deck.write_text(transient_deck(env, code, t_en, name, lin_code))
+        run_ngspice(deck, env["dir"] / f"wake{mode}_{name}.log")
+        results[name] = measure_wake(env["dir"] / f"wake{mode}_{name}.txt", t_en, EMF_PEAK, env["vdd"], F0,
+                                     aux=lin_code is not None)
 
     for name, result in results.items():
         print(f"{name} enable: release {result['release_ns']:.1f} ns, wake {result['wake_ns']:.1f} ns, "
               f"gate error {result['gate_error_mv']:.2f} mV, gain {result['gain_db']:.2f} dB")
         print(f"wake_{name}_ns = {result['wake_ns']:.2f}")
         print(f"gate_error_{name}_mv = {result['gate_error_mv']:.3f}")
+        if lin_code is not None:
+            print(f"aux_gate_error_{name}_mv = {result['aux_gate_error_mv']:.3f}")
     worst = worse(results["early"], results["late"])
+    if lin_code is not None:
+        print(f"lin_code = {lin_code}")
+        print(f"aux_gate_error_mv = {worst['aux_gate_error_mv']:.3f}")
     print(f"trim_code = {code}")
     print(f"wake_ns = {worst['wake_ns']:.2f}")
     print(f"gain_db = {worst['gain_db']:.3f}")
@@ -87,4 +127,4 @@ def main():
 
 
 if __name__ == "__main__":
-    run(main)
+    run(lambda: main(sys.argv[1:]))

@@ -7,7 +7,8 @@ from pathlib import Path
 USAGE = "usage: cell_netlist.py NETLIST.v KIT_CELLS.spice CONFIG.toml OUTPUT.spice"
 SUBCKT = "wake_seq_cells"
 # one port a net: bias_on is the net en, and mute is the net fc, in the routed layout
-PORTS = ["VDD", "VSS", "clk", "en", "tsel[1]", "tsel[0]", "boost", "fc", "sel_det", "sel_vb", "ready"]
+PORTS = ["VDD", "VSS", "clk", "en", "tsel[1]", "tsel[0]", "lin", "lin_trim[2]", "lin_trim[1]", "lin_trim[0]",
+         "boost", "fc", "sel_det", "sel_vb", "ready", "lin_on", "lin_code[2]", "lin_code[1]", "lin_code[0]"]
 ALIASES = {"bias_on": "en", "mute": "fc"}
 SUPPLY_PINS = {"VPWR", "VGND", "VPB", "VNB"}
 NO_DEVICES = re.compile(r"sky130_fd_sc_hd__fill_\d+$")

@@ -14,6 +14,12 @@ set_input_delay 2 -clock clk [get_ports {en tsel[*]}]
 set_output_delay 2 -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
 
+# MODE INPUTS
+# lin and lin_trim are the SoC's static configuration. They pass a latch that is open only
+# while en is low and the stage is off, and the SoC holds them from before en rises until en
+# falls, so no path from them to a flop or an output is timed.
+set_false_path -from [get_ports {lin lin_trim[*]}]
+
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

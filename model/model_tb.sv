@@ -53,7 +53,8 @@ module model_tb #(
     assign tested_emf = tone ? TONE_EMF : 0.0;
 
     nemwakelna_part tested (
-        .clk(clk), .en(tester_en), .trim(tester_trim), .tsel(tester_tsel), .iref(IREF), .emf(tested_emf),
+        .clk(clk), .en(tester_en), .trim(tester_trim), .tsel(tester_tsel), .lin(1'b0), .lin_trim(3'd0),
+        .iref(IREF), .emf(tested_emf),
         .freq(F0), .vout(tested_vout), .atest(tested_atest), .ready(tested_ready)
     );
 
@@ -88,7 +89,8 @@ module model_tb #(
     logic       part_ready;
 
     nemwakelna_part part (
-        .clk(clk), .en(part_en), .trim(part_trim), .tsel(part_tsel), .iref(IREF), .emf(part_emf),
+        .clk(clk), .en(part_en), .trim(part_trim), .tsel(part_tsel), .lin(1'b0), .lin_trim(3'd0),
+        .iref(IREF), .emf(part_emf),
         .freq(part_freq), .vout(part_vout), .atest(part_atest), .ready(part_ready)
     );
 

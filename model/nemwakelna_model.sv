@@ -42,6 +42,8 @@ module nemwakelna_model #(
     input  logic       en,
     input  logic [3:0] trim,
     input  logic [1:0] tsel,
+    input  logic       lin,     // linearity mode, taken at the next wake
+    input  logic [2:0] lin_trim,
     input  real        iref,    // A into the iref pin, 50e-6 nominal
     input  real        emf,     // differential source EMF amplitude at the 100 ohm port, V
     input  real        freq,    // tone frequency, Hz
@@ -61,6 +63,8 @@ module nemwakelna_model #(
     logic mute;
     logic sel_det;
     logic sel_vb;
+    logic lin_on;
+    logic [2:0] lin_code;
 
     real gain;         // settled differential output over the EMF
     real nf_db;        // at the present code and frequency
@@ -72,8 +76,9 @@ module nemwakelna_model #(
 
     // SEQUENCER
     wake_seq sequencer (
-        .clk(clk), .en(en), .tsel(tsel), .bias_on(bias_on), .boost(boost), .fc(fc), .mute(mute),
-        .sel_det(sel_det), .sel_vb(sel_vb), .ready(ready)
+        .clk(clk), .en(en), .tsel(tsel), .lin(lin), .lin_trim(lin_trim), .bias_on(bias_on), .boost(boost),
+        .fc(fc), .mute(mute), .sel_det(sel_det), .sel_vb(sel_vb), .ready(ready), .lin_on(lin_on),
+        .lin_code(lin_code)
     );
 
     // BIAS

@@ -5,13 +5,17 @@ module wake_seq (
     input  logic       clk,
     input  logic       en,
     input  logic [1:0] tsel,
+    input  logic       lin,
+    input  logic [2:0] lin_trim,
     output logic       bias_on,
     output logic       boost,
     output logic       fc,
     output logic       mute,
     output logic       sel_det,
     output logic       sel_vb,
-    output logic       ready
+    output logic       ready,
+    output logic       lin_on,
+    output logic [2:0] lin_code
 );
 
     // Gray sequence, so one flop changes per clock and no decoded output can glitch
@@ -60,6 +64,17 @@ module wake_seq (
                 COUNT_BOOST:   count <= COUNT_RELEASE;
                 default:       count <= COUNT_RELEASE;
             endcase
+        end
+    end
+
+    // MODE LATCH
+    // Transparent while en is low and closed while it is high, so a change of lin or
+    // lin_trim reaches the stage at the next wake and never while it is unmuted. The
+    // outputs are not gated by en, because bias_on low already holds the stage off.
+    always_latch begin
+        if (!en) begin
+            lin_on   <= lin;
+            lin_code <= lin_trim;
         end
     end
 

@@ -23,6 +23,8 @@ module wake_seq_tb;
     logic       en = 1'b0;
     logic [3:0] trim = 4'd7;
     logic [1:0] tsel = 2'b00;
+    logic       lin = 1'b0;
+    logic [2:0] lin_trim = 3'd0;
     real        iref = 0.0;
     real        emf = EMF;
     real        freq = F0;
@@ -31,8 +33,8 @@ module wake_seq_tb;
     logic       ready;
 
     nemwakelna_model dut (
-        .clk(clk), .en(en), .trim(trim), .tsel(tsel), .iref(iref), .emf(emf), .freq(freq),
-        .vout(vout), .atest(atest), .ready(ready)
+        .clk(clk), .en(en), .trim(trim), .tsel(tsel), .lin(lin), .lin_trim(lin_trim), .iref(iref),
+        .emf(emf), .freq(freq), .vout(vout), .atest(atest), .ready(ready)
     );
 
     // SEQUENCER OUTPUTS
@@ -43,6 +45,9 @@ module wake_seq_tb;
     wire sel_det = dut.sequencer.sel_det;
     wire sel_vb  = dut.sequencer.sel_vb;
     wire [6:0] outputs = {bias_on, boost, fc, mute, sel_det, sel_vb, ready};
+    wire       lin_on   = dut.sequencer.lin_on;
+    wire [2:0] lin_code = dut.sequencer.lin_code;
+    wire [3:0] mode = {lin_on, lin_code};
 
     // EDGE RECORD
     int  changes = 0;
@@ -52,7 +57,10 @@ module wake_seq_tb;
     real ready_rise = -1.0;
     real vout_first_edge = -1.0;
 
+    int  mode_changes = 0;
+
     always @(outputs) changes++;
+    always @(mode) mode_changes++;
     always @(negedge boost) boost_fall = $realtime;
     always @(negedge fc) fc_fall = $realtime;
     always @(negedge mute) mute_fall = $realtime;
@@ -96,21 +104,59 @@ module wake_seq_tb;
         #(SETTLE);
     endtask
 
+    // MODE INPUTS
+    // with en low the held mode follows lin and lin_trim
+    task automatic check_mode_follows(input string when);
+        check(lin_on === lin && lin_code === lin_trim,
+              $sformatf("lin_on, lin_code are %b, %b with lin, lin_trim at %b, %b, %s",
+                        lin_on, lin_code, lin, lin_trim, when));
+    endtask
+
+    task automatic sweep_mode(input logic kept_lin, input logic [2:0] kept_trim, input string when);
+        for (int value = 0; value < 16; value++) begin
+            {lin, lin_trim} = value[3:0];
+            #(SETTLE);
+            check_mode_follows(when);
+        end
+        lin = kept_lin;
+        lin_trim = kept_trim;
+        #(SETTLE);
+        check_mode_follows(when);
+    endtask
+
+    // with en high nothing may move the held mode
+    task automatic disturb_mode(input logic [3:0] held, input string when);
+        int mode_before;
+        mode_before = mode_changes;
+        for (int value = 0; value < 16; value++) begin
+            {lin, lin_trim} = value[3:0] ^ held;
+            #(SETTLE);
+        end
+        check(mode_changes == mode_before, $sformatf("lin_on or lin_code moved with lin_trim %s", when));
+        check(mode === held, $sformatf("lin_on, lin_code are %b, not the %b held at en, %s", mode, held, when));
+    endtask
+
     // en low: nothing moves while the clock runs
     task automatic power_down(input logic [1:0] select);
         int changes_before;
+        int mode_before;
         changes_before = changes;
+        mode_before = mode_changes;
         repeat (4) @(posedge clk);
         #(SETTLE);
         check(changes == changes_before, "an output changed with en low and the clock running");
+        check(mode_changes == mode_before, "lin_on or lin_code changed with en low and lin, lin_trim held");
         check(outputs === 7'b0, $sformatf("outputs %b with en low", outputs));
         check(vout == 0.0, "vout is not 0 in power-down");
+        check_mode_follows("power-down");
         sweep_decode(select, "power-down");
-        check(changes == changes_before, "an output changed with en low as tsel moved");
+        sweep_mode(lin, lin_trim, "power-down");
+        check(changes == changes_before, "an output changed with en low as tsel, lin or lin_trim moved");
     endtask
 
-    // en rises phase ns after a rising clock edge and falls fall_phase ns after a later one
-    task automatic wake(input real phase, input real fall_phase, input logic [1:0] select);
+    // En rises phase ns after a rising clock edge and falls fall_phase ns after a later one. The
+    // mode inputs move to held one SETTLE before en and to its complement one SETTLE after.
+    task automatic wake(input real phase, input real fall_phase, input logic [1:0] select, input logic [3:0] held);
         real enable_time;
         real release_ns;
         real expected_ns;
@@ -122,14 +168,26 @@ module wake_seq_tb;
         power_down(select);
 
         // ENABLE
+        {lin, lin_trim} = ~held;
+        #(SETTLE);
+        if (phase < SETTLE)
+            {lin, lin_trim} = held;
         @(posedge clk);
-        #(phase);
+        if (phase >= SETTLE) begin
+            #(phase - SETTLE);
+            {lin, lin_trim} = held;
+            #(SETTLE);
+        end else
+            #(phase);
         en = 1'b1;
         iref = IREF;
         enable_time = $realtime;
         ready_rise = -1.0;
         vout_first_edge = -1.0;
         #(SETTLE);
+        {lin, lin_trim} = ~held;
+        #(SETTLE);
+        check(mode === held, $sformatf("lin_on, lin_code are %b after en rises, %b was present at en", mode, held));
         check(bias_on === 1'b1 && boost === 1'b1 && fc === 1'b1 && mute === 1'b1 && ready === 1'b0,
               $sformatf("bias_on, boost, fc, mute, ready are %b%b%b%b%b after en rises",
                         bias_on, boost, fc, mute, ready));
@@ -137,6 +195,7 @@ module wake_seq_tb;
         check(vout == 0.0, "vout is not 0 while muted");
 
         // RELEASE
+        disturb_mode(held, "during the count");
         #(LATEST + PERIOD);
         release_ns = ready_rise - enable_time;
         // an en that arrives with the edge waits for the next one
@@ -165,6 +224,9 @@ module wake_seq_tb;
               $sformatf("vout at the first clock edge after ready is %0.4g of its settled %0.4g V",
                         ratio, settled));
         sweep_decode(select, "enabled");
+        changes_before = changes;
+        disturb_mode(held, "after the release");
+        check(changes == changes_before, "an output changed as lin or lin_trim moved with en high");
 
         // DISABLE
         @(posedge clk);
@@ -173,6 +235,7 @@ module wake_seq_tb;
         iref = 0.0;
         #(SETTLE);
         check(outputs === 7'b0, $sformatf("outputs %b after en falls", outputs));
+        check_mode_follows("after en falls");
         check(vout == 0.0, "vout is not 0 after en falls");
         power_down(select);
     endtask
@@ -183,12 +246,12 @@ module wake_seq_tb;
         power_down(2'b00);
 
         // 1 ns before and after a rising edge
-        wake(PERIOD - 1.0, 3.0, 2'b00);
-        wake(1.0, 20.0, 2'b01);
+        wake(PERIOD - 1.0, 3.0, 2'b00, 4'b1101);
+        wake(1.0, 20.0, 2'b01, 4'b0010);
 
-        // en's phase over a clock period
+        // en's phase over a clock period, and every mode value
         for (int step = 0; step < PHASES; step++)
-            wake(step * PERIOD / PHASES, (step * 7 % PHASES) * PERIOD / PHASES, step[1:0]);
+            wake(step * PERIOD / PHASES, (step * 7 % PHASES) * PERIOD / PHASES, step[1:0], 4'(step * 5 + 3));
 
         $display("failures = %0d", failures);
         $finish;

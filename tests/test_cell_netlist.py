@@ -24,7 +24,8 @@ def test_subcircuit(tmp_path):
     result, output = generate(tmp_path)
     assert result.returncode == 0, result.stderr
     text = output.read_text()
-    assert ".subckt wake_seq_cells VDD VSS clk en tsel_1_ tsel_0_ boost fc sel_det sel_vb ready" in text
+    assert (".subckt wake_seq_cells VDD VSS clk en tsel_1_ tsel_0_ lin lin_trim_2_ lin_trim_1_ lin_trim_0_ "
+            "boost fc sel_det sel_vb ready lin_on lin_code_2_ lin_code_1_ lin_code_0_\n") in text
     cells = instances(text)
 
     # fill has no devices and is left out, the tap stays
@@ -36,6 +37,8 @@ def test_subcircuit(tmp_path):
                                     "sky130_fd_sc_hd__or2b_1"]
     assert cells["xsync_0___DFF_PN0_"][:3] == ["gated_clk", "net", "en"]
     assert cells["x_10_"][:2] == ["tsel_1_", "fc"]
+    assert cells["xlin_code_1___DLATCH_N_"] == ["lin_trim_1_", "en", "VSS", "VSS", "VDD", "VDD", "lin_code_1_",
+                                               "sky130_fd_sc_hd__dlxtn_1"]
 
     # conb_1's unused LO gets a node of its own
     assert cells["xsync_0___DFF_PN0__1"][4:6] == ["net", "sync_0___DFF_PN0__1_LO_open"]

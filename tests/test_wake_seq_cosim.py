@@ -16,8 +16,10 @@ VVP = ROOT / "build" / "wake_seq.vvp"
 VDD = 1.8
 PERIOD = 31.25e-9
 SETTLE = 1e-9  # bridge delays and edges add about 0.3 ns
-INPUTS = ("clk", "en", "tsel0", "tsel1")
+INPUTS = ("clk", "en", "tsel0", "tsel1", "lin", "lin_trim0", "lin_trim1", "lin_trim2")
 OUTPUTS = ("bias_on", "boost", "fc", "mute", "sel_det", "sel_vb", "ready")
+# held mode outputs and the inputs that they take
+MODE = {"lin_on": "lin", "lin_code0": "lin_trim0", "lin_code1": "lin_trim1", "lin_code2": "lin_trim2"}
 RELEASE_NS = {"early": 4 * 31.25 + 1, "late": 5 * 31.25 - 1}
 
 
@@ -53,7 +55,7 @@ def wave(tmp_path_factory):
     assert run.returncode == 0, log
     assert not re.search(r"error|cannot|failed|unable to open", log, re.IGNORECASE), log
     _, time, data = read_wrdata(folder / "wake_seq_cosim.txt")
-    wave = {name: real_vector(data, name) for name in INPUTS + OUTPUTS}
+    wave = {name: real_vector(data, name) for name in INPUTS + OUTPUTS + tuple(MODE)}
     wave["time"] = time
     return wave
 
@@ -69,9 +71,10 @@ def first_after(times, start):
 
 
 def settled(wave):
-    """Samples at least SETTLE after the last input edge."""
+    """Samples at least SETTLE after the last input edge and after the start, where the bridges take
+    their first levels."""
     time = wave["time"]
-    mask = np.ones(time.size, dtype=bool)
+    mask = time >= SETTLE
     for name in INPUTS:
         for rising in (True, False):
             for edge in edges(wave, name, rising):
@@ -121,7 +124,7 @@ def test_outputs_low_with_enable_low(wave):
 
 def test_outputs_at_rails(wave):
     mask = settled(wave)
-    for name in OUTPUTS:
+    for name in OUTPUTS + tuple(MODE):
         values = wave[name][mask]
         assert np.all((values < 0.1 * VDD) | (values > 0.9 * VDD)), f"{name} leaves the rails"
 
@@ -132,3 +135,21 @@ def test_select_follows_tsel_with_enable(wave):
     for name, wanted in (("sel_det", ~tsel1 & tsel0), ("sel_vb", tsel1 & ~tsel0)):
         assert np.any(en & wanted) and np.any(~en & wanted) and np.any(en & ~wanted)
         assert np.array_equal(level(wave, name)[mask], en & wanted), name
+
+
+# MODE
+@pytest.mark.parametrize("output", sorted(MODE))
+def test_mode_taken_when_enable_rises(wave, output):
+    """With en low the output follows its input; with en high it holds the input's level at en's rise."""
+    source = MODE[output]
+    time = wave["time"]
+    mask = settled(wave)
+    en = level(wave, "en")
+    wanted = level(wave, source).copy()
+    rises, falls = edges(wave, "en"), edges(wave, "en", False)
+    for rise, fall in zip(rises, falls):
+        at_rise = np.interp(rise, time, wave[source]) > VDD / 2
+        wanted[(time > rise) & (time < fall)] = at_rise
+    moved = mask & en & (wanted != level(wave, source))
+    assert np.any(moved), f"{source} never changes while en is high, so the case cannot show the hold"
+    assert np.array_equal(level(wave, output)[mask], wanted[mask]), output

@@ -8,7 +8,8 @@ from tools.wakemeas import measure_wake, worse
 
 CASES = Path(__file__).resolve().parent / "cases"
 WAKE = CASES / "generated_wake.txt"
-NAMES = ["time", "vod", "idd", "iref", "ready", "vgp", "vgn"]
+WAKE_AUX = CASES / "generated_wake_aux.txt"
+NAMES = ["time", "vod", "idd", "iref", "ready", "vgp", "vgn", "vgauxp", "vgauxn"]
 
 
 def measure(cases, path=WAKE, **overrides):
@@ -18,9 +19,9 @@ def measure(cases, path=WAKE, **overrides):
     return measure_wake(path, **settings)
 
 
-def rewrite(cases, path, change):
-    """Copy of the wake case with its vectors changed by change(vectors)."""
-    _, time, data = read_wrdata(WAKE)
+def rewrite(cases, path, change, source=WAKE):
+    """Copy of a wake case with its vectors changed by change(vectors)."""
+    _, time, data = read_wrdata(source)
     vectors = {"time": time, **data}
     change(vectors)
     names = [name for name in NAMES if name in vectors]
@@ -91,7 +92,74 @@ def test_no_output_after_enable_fails(cases, tmp_path):
         measure(cases, path)
 
 
+# AUXILIARY GATES
+def aux_error_mv(cases, step):
+    release = cases.WAKE_RELEASE + cases.WAKE_READY_RAMP / 2
+    return abs(step) * math.exp(-release / cases.WAKE_AUX_TAU) * 1e3
+
+
+def test_aux_gate_error(cases):
+    result = measure(cases, WAKE_AUX, aux=True)
+    expected = max(aux_error_mv(cases, cases.WAKE_VGAUXP[1]), aux_error_mv(cases, cases.WAKE_VGAUXN[1]))
+    assert expected == pytest.approx(4.35, abs=0.01)
+    assert result["aux_gate_error_mv"] == pytest.approx(expected, abs=0.05)
+    # the main gates' figure is the same as without the auxiliary ones
+    assert result["gate_error_mv"] == pytest.approx(measure(cases)["gate_error_mv"], abs=1e-9)
+
+
+def test_aux_gate_error_takes_the_worse_side_either_way(cases, tmp_path):
+    # the larger step moved to the p side, and both steps of the other sign
+    def swap(vectors):
+        vectors["vgauxp"], vectors["vgauxn"] = vectors["vgauxn"] - 0.01, vectors["vgauxp"] + 0.01
+    def mirror(vectors):
+        vectors["vgauxp"] = 2 * cases.WAKE_VGAUXP[0] - vectors["vgauxp"]
+        vectors["vgauxn"] = 2 * cases.WAKE_VGAUXN[0] - vectors["vgauxn"]
+    straight = measure(cases, WAKE_AUX, aux=True)["aux_gate_error_mv"]
+    for name, change in (("swapped", swap), ("mirrored", mirror)):
+        path = rewrite(cases, tmp_path / f"{name}_aux.txt", change, WAKE_AUX)
+        assert measure(cases, path, aux=True)["aux_gate_error_mv"] == pytest.approx(straight, abs=0.01), name
+
+
+def test_aux_gates_absent_fail(cases):
+    with pytest.raises(MeasureError, match="no vector 'vgauxp'"):
+        measure(cases, aux=True)
+
+
+def test_one_aux_gate_absent_fails(cases, tmp_path):
+    path = rewrite(cases, tmp_path / "no_vgauxn.txt", lambda vectors: vectors.pop("vgauxn"), WAKE_AUX)
+    with pytest.raises(MeasureError, match="no vector 'vgauxn'"):
+        measure(cases, path, aux=True)
+
+
+def test_normal_mode_has_no_aux_figure(cases):
+    assert "aux_gate_error_mv" not in measure(cases, WAKE_AUX)
+
+
+def test_garbled_aux_file_fails(cases, garble):
+    path, message = garble(WAKE_AUX)
+    with pytest.raises(MeasureError, match=message):
+        measure(cases, path, aux=True)
+
+
 # WORST OF TWO
+def test_worse_aux_both_orders():
+    early = {"wake_ns": 180.0, "gain_db": 11.2, "power_mw": 8.4, "release_ns": 125.0, "gate_error_mv": 12.0,
+             "aux_gate_error_mv": 1.5}
+    late = {"wake_ns": 170.0, "gain_db": 11.9, "power_mw": 8.1, "release_ns": 156.0, "gate_error_mv": 7.0,
+            "aux_gate_error_mv": 2.5}
+    for first, second in ((early, late), (late, early)):
+        result = worse(first, second)
+        assert result["aux_gate_error_mv"] == 2.5
+        assert result["gate_error_mv"] == 12.0
+        assert result["wake_ns"] == 180.0
+
+
+def test_worse_of_mixed_modes_fails():
+    normal = {"wake_ns": 180.0, "gain_db": 11.2, "power_mw": 8.4, "release_ns": 125.0, "gate_error_mv": 12.0}
+    with pytest.raises(MeasureError, match="different figures"):
+        worse(normal, {**normal, "aux_gate_error_mv": 1.0})
+
+
 def test_worse_both_orders():
     early = {"wake_ns": 180.0, "gain_db": 11.2, "power_mw": 8.4, "release_ns": 125.0, "gate_error_mv": 12.0}
     late = {"wake_ns": 210.0, "gain_db": 11.9, "power_mw": 8.1, "release_ns": 156.0, "gate_error_mv": 7.0}

@@ -6,7 +6,8 @@ from tools.spicedata import MeasureError, expect_scale, read_wrdata, real_vector
 
 SAMPLES_PER_PERIOD = 64
 WAKE_VECTORS = ("vod", "idd", "iref", "ready", "vgp", "vgn")
-LARGER_IS_WORSE = ("wake_ns", "power_mw", "release_ns", "gate_error_mv")
+AUX_VECTORS = ("vgauxp", "vgauxn")
+LARGER_IS_WORSE = ("wake_ns", "power_mw", "release_ns", "gate_error_mv", "aux_gate_error_mv")
 
 
 def window_mean(time, values, start, stop):
@@ -28,19 +29,26 @@ def envelope(time, values, start, f0):
     return starts, amplitude
 
 
-def measure_wake(path, t_en, emf_amplitude, vdd, f0=2.44e9, settle_ns=40):
+def gate_error(time, wave, names, release, settle_start):
+    """Largest distance of the named gate nodes at release from their means over the settled window."""
+    return max(abs(np.interp(release, time, wave[name]) - window_mean(time, wave[name], settle_start, time[-1]))
+               for name in names)
+
+
+def measure_wake(path, t_en, emf_amplitude, vdd, f0=2.44e9, settle_ns=40, aux=False):
     """Wake figures of one enable transient, with t_en in seconds.
 
     The envelope is the f0 amplitude of each whole period from t_en on, and the
     settled amplitude is its mean over the last settle_ns of the record. wake_ns
     runs from t_en to the end of the last period outside 1 dB of the settled
-    amplitude, and is 0 when every period from t_en on lies within 1 dB.
+    amplitude, and is 0 when every period from t_en on lies within 1 dB. With aux
+    the record must hold the auxiliary gates as well, and their error is returned.
     """
     if emf_amplitude <= 0 or vdd <= 0:
         raise MeasureError("emf_amplitude and vdd must be positive")
     scale_name, time, data = read_wrdata(path)
     expect_scale(path, scale_name, "time")
-    wave = {name: real_vector(data, name) for name in WAKE_VECTORS}
+    wave = {name: real_vector(data, name) for name in WAKE_VECTORS + (AUX_VECTORS if aux else ())}
 
     # RECORD LENGTH
     period = 1 / f0
@@ -79,21 +87,23 @@ def measure_wake(path, t_en, emf_amplitude, vdd, f0=2.44e9, settle_ns=40):
     if not crossings.size:
         raise MeasureError(f"{path}: ready never rises through {threshold:g} V after enable")
     release = float(crossings[0])
-    gate_error = max(
-        abs(np.interp(release, time, wave[name]) - window_mean(time, wave[name], settle_start, time[-1]))
-        for name in ("vgp", "vgn"))
 
-    return {
+    result = {
         "wake_ns": float(wake) * 1e9,
         "gain_db": 20 * math.log10(settled / emf_amplitude),
         "power_mw": vdd * current * 1e3,
         "release_ns": (release - t_en) * 1e9,
-        "gate_error_mv": float(gate_error) * 1e3,
+        "gate_error_mv": float(gate_error(time, wave, ("vgp", "vgn"), release, settle_start)) * 1e3,
     }
+    if aux:
+        result["aux_gate_error_mv"] = float(gate_error(time, wave, AUX_VECTORS, release, settle_start)) * 1e3
+    return result
 
 
 def worse(a, b):
     """Worse of two wake results figure by figure (the lower gain, the larger of the rest)."""
-    result = {name: max(a[name], b[name]) for name in LARGER_IS_WORSE}
+    if set(a) != set(b):
+        raise MeasureError(f"wake results with different figures: {sorted(set(a) ^ set(b))}")
+    result = {name: max(a[name], b[name]) for name in LARGER_IS_WORSE if name in a}
     result["gain_db"] = min(a["gain_db"], b["gain_db"])
     return result

@@ -7,6 +7,7 @@ folder (or into the folder given as the only argument):
   generated_resonance_ascending.txt      AC, complex vector h of a parallel resonance
   generated_resonance_descending.txt     the same rows in descending frequency
   generated_wake.txt                     enable transient of vod, idd, iref, ready, vgp, vgn
+  generated_wake_aux.txt                 the same with the auxiliary gates vgauxp and vgauxn
   generated_two_tone.txt                 vod with tones at 2.435 and 2.445 GHz and equal IM3
   generated_two_tone_low_im3_worse.txt   tones at 2.40 and 2.50 GHz, larger IM3 at 2f1-f2
   generated_two_tone_high_im3_worse.txt  tones at 2.40 and 2.50 GHz, larger IM3 at 2f2-f1
@@ -46,6 +47,9 @@ WAKE_READY_RAMP = 0.1e-9
 WAKE_GATE_TAU = 1.0e-9
 WAKE_VGP = (0.75, -0.70)  # settled value, step at enable
 WAKE_VGN = (0.72, 0.90)
+WAKE_AUX_TAU = 2.0e-9
+WAKE_VGAUXP = (0.40, -0.012)  # settled value, step at enable
+WAKE_VGAUXN = (0.41, 0.020)
 
 # TWO TONES
 TONE_F1 = 2.435e9
@@ -124,6 +128,18 @@ def wake_rows(rng):
     return rows
 
 
+def aux_gate_rows(rows):
+    """Wake rows with the auxiliary gates added, each settling from its step at enable."""
+    extended = []
+    for row in rows:
+        since = row[0] - WAKE_T_EN
+        decay = math.exp(-since / WAKE_AUX_TAU) if since >= 0 else 0.0
+        gates = tuple(settled + step * decay if since >= 0 else 0.0
+                      for settled, step in (WAKE_VGAUXP, WAKE_VGAUXN))
+        extended.append(tuple(row) + gates)
+    return extended
+
+
 def two_tone_rows(rng, f1, f2, amplitudes, im3, ramp_end, end, steps):
     rows = []
     low, high = 2 * f1 - f2, 2 * f2 - f1
@@ -146,8 +162,10 @@ def main():
     write(folder / "generated_resonance_ascending.txt", ["frequency", "h", "h"], rows)
     write(folder / "generated_resonance_descending.txt", ["frequency", "h", "h"], rows[::-1])
 
-    write(folder / "generated_wake.txt", ["time", "vod", "idd", "iref", "ready", "vgp", "vgn"],
-          wake_rows(rng))
+    rows = wake_rows(rng)
+    write(folder / "generated_wake.txt", ["time", "vod", "idd", "iref", "ready", "vgp", "vgn"], rows)
+    write(folder / "generated_wake_aux.txt",
+          ["time", "vod", "idd", "iref", "ready", "vgp", "vgn", "vgauxp", "vgauxn"], aux_gate_rows(rows))
 
     long_steps = [(TONE_END, 24e-12, 0.3)]
     write(folder / "generated_two_tone.txt", ["time", "vod"],

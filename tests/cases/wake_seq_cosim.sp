@@ -27,11 +27,24 @@ vtsel1 tsel1_source 0 pwl(0 0 300n 0 301n {vdd} 350n {vdd} 351n 0)
 rtsel0 tsel0_source tsel0 50
 rtsel1 tsel1_source tsel1 50
 
+* MODE
+* lin and lin_trim are 1 and 101 until 200 ns, 0 and 010 until 450 ns, then 1 and 110, so each
+* wake sees a change while en is high and the first power-down after it sees the new value
+vlin lin_source 0 pwl(0 {vdd} 200n {vdd} 201n 0 450n 0 451n {vdd})
+vlin_trim2 lin_trim2_source 0 pwl(0 {vdd} 200n {vdd} 201n 0 450n 0 451n {vdd})
+vlin_trim1 lin_trim1_source 0 pwl(0 0 200n 0 201n {vdd})
+vlin_trim0 lin_trim0_source 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+rlin lin_source lin 50
+rlin_trim2 lin_trim2_source lin_trim2 50
+rlin_trim1 lin_trim1_source lin_trim1 50
+rlin_trim0 lin_trim0_source lin_trim0 50
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 600n 0 50p
-wrdata wake_seq_cosim.txt clk en tsel0 tsel1 bias_on boost fc mute sel_det sel_vb ready
+wrdata wake_seq_cosim.txt clk en tsel0 tsel1 lin lin_trim0 lin_trim1 lin_trim2 bias_on boost fc mute sel_det
++ sel_vb ready lin_on lin_code0 lin_code1 lin_code2
 .endc
 .end

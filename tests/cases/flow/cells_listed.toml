@@ -22,3 +22,8 @@ parasitics = "c"
 name = "sky130_fd_sc_hd__nor2_1"
 schematic = ""
 parasitics = "c"
+
+[[cell]]
+name = "sky130_fd_sc_hd__dlxtn_1"
+schematic = ""
+parasitics = "c"

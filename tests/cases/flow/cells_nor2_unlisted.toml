@@ -17,3 +17,8 @@ parasitics = "c"
 name = "sky130_fd_sc_hd__conb_1"
 schematic = ""
 parasitics = "c"
+
+[[cell]]
+name = "sky130_fd_sc_hd__dlxtn_1"
+schematic = ""
+parasitics = "c"

@@ -3,24 +3,32 @@ module wake_seq (bias_on,
     clk,
     en,
     fc,
+    lin,
+    lin_on,
     mute,
     ready,
     sel_det,
     sel_vb,
     VSS,
     VDD,
+    lin_code,
+    lin_trim,
     tsel);
  output bias_on;
  output boost;
  input clk;
  input en;
  output fc;
+ input lin;
+ output lin_on;
  output mute;
  output ready;
  output sel_det;
  output sel_vb;
  inout VSS;
  inout VDD;
+ output [2:0] lin_code;
+ input [2:0] lin_trim;
  input [1:0] tsel;
 
  wire gated_clk;
@@ -55,6 +63,13 @@ module wake_seq (bias_on,
  sky130_fd_sc_hd__nor2_1 _10_ (.A(tsel[1]),
     .B(mute),
     .Y(sel_det),
+    .VGND(VSS),
+    .VNB(VSS),
+    .VPB(VDD),
+    .VPWR(VDD));
+ sky130_fd_sc_hd__dlxtn_1 \lin_code[1]$_DLATCH_N_  (.D(lin_trim[1]),
+    .GATE_N(bias_on),
+    .Q(lin_code[1]),
     .VGND(VSS),
     .VNB(VSS),
     .VPB(VDD),

@@ -31,7 +31,7 @@ Figures with lna_core and trim_bank extracted from their layouts (capacitance on
 | Wake, en to within 1 dB (ns) | at most 250 | 158.2 | 158.6 | 158.2 | 158.2 |
 | Gain after wake, transient (dB) | at least 10 | 19.20 | 18.82 | 17.87 | 19.45 |
 | Enabled power (mW) | at most 12 at tt | 10.00 | 7.47 | 8.11 | 13.21 |
-| Power-down current, analog and logic (uA) | at most 2 at ff_hot | 0.0007 | 0.0005 | 0.0011 | 0.0075 |
+| Power-down current, analog and logic, lin high (uA) | at most 2 at ff_hot | 0.0008 | 0.0006 | 0.0012 | 0.0084 |
 | IIP3, -35 and -29 dBm a tone (dBm) | at least -12 at tt (stretch) | 3.20 | | | |
 | IM3 slope (dB/dB) | 2.7 to 3.3 at tt (own row) | 3.00 | | | |
 | Least mu, 0.1 to 10 GHz | above 1 (own row) | 1.0013 | 1.0008 | 1.0006 | 1.0020 |
@@ -40,7 +40,7 @@ Figures with lna_core and trim_bank extracted from their layouts (capacitance on
 
 In the ten mismatch samples at tt every sample picked code 7, with 18.84 to 19.61 dB of gain and a peak at 2.4685 to 2.4688 GHz. The iip3 deck holds trim code 7, the trimmed code of tt, so only its tt figure is at the trimmed code. Enabled power at ff_hot (1.98 V) is 13.2 mW, over 12 mW, which the specification sets at tt alone.
 
-The sequencer's own rows are met: its self-checking testbench around the model and its reset test in Icarus report no failure and no unknown output, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no violation, with 13.37 ns of setup slack and 0.105 ns of hold slack at the worse of its slow and fast corners with a 5 % derate (doc/sequencer.md). The power-down current includes the routed sequencer as the kit's cells extracted from their layouts, on a supply of its own, with clk running: at ff_hot the logic draws 0.0029 uA of the 0.0075 uA. The real-number model takes its parameters from block runs at each corner, and the trim program's pick on it equals the transistors' highest-gain code at every corner (doc/model.md). doc/datasheet.md gathers the rows, the trim procedure and the main curves.
+The sequencer's own rows are met: its self-checking testbench around the model and its reset test in Icarus report no failure and no unknown output, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no violation, with 13.37 ns of setup slack and 0.109 ns of hold slack at the worse of its slow and fast corners with a 5 % derate (doc/sequencer.md). The power-down current includes the routed sequencer as the kit's cells extracted from their layouts, on a supply of its own, with clk running and the SoC's lin high: at ff_hot the logic draws 0.0039 uA of the 0.0084 uA. The power-down row and the flow's slacks are from `signoff sim` runs of the pd and flow benches after the mode latch was added (2026-12-24), not from the `make test` run of the other rows. The real-number model takes its parameters from block runs at each corner, and the trim program's pick on it equals the transistors' highest-gain code at every corner (doc/model.md). doc/datasheet.md gathers the rows, the trim procedure and the main curves.
 
 Every row of the specification is met. The tightest are the noise figure at ss_hot (0.5 dB of margin) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot can reach 2.4814 GHz in a narrow sliver (doc/peak_offset.md), and this stands in signoff/pending.
 
@@ -83,10 +83,12 @@ Longer runs are make targets outside CI, whose results are recorded in doc/: `ma
 | en | in | asynchronous enable, active high |
 | trim[3:0] | in | load tank code, 0 is the lowest capacitance |
 | tsel[1:0] | in | atest source: 00 off, 01 detector, 10 vb |
+| lin | in | linearity mode, taken when en rises and held while en is high |
+| lin_trim[2:0] | in | auxiliary bias code of the linearity mode, taken with lin |
 | atest | out | test pad |
 | ready | out | high once the mute is released |
 
-The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_det and sel_vb from the sequencer (rtl/wake_seq.sv), which decodes them from clk, en and tsel.
+The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_det, sel_vb, lin_on and lin_code[2:0] from the sequencer (rtl/wake_seq.sv), which decodes them from clk, en and tsel and latches lin and lin_trim while en is low.
 
 ## Wake sequence
 

@@ -11,6 +11,17 @@ The sequencer (rtl/wake_seq.sv) wakes the LNA from clk, en and tsel. En is async
 
 bias_on is en, and sel_det and sel_vb decode tsel (01 and 10) while en is high. The first counted edge is the first rising clk edge after en, and the release comes four edges later, so en to ready is 4 to 5 clock periods, 125 to 156.25 ns at 32 MHz. Boost falls one period before the release.
 
+## Mode latch
+
+The SoC selects the linearity mode with lin and its auxiliary bias code with lin_trim[2:0]. Four latches, transparent while en is low, pass them to the macro as lin_on and lin_code[2:0] and hold them while en is high. A change therefore takes effect at the next wake, behind fast-charge and the mute. Changing the auxiliary bias of a running stage would pull the gate node through the auxiliary coupling capacitor, a dip in gain of some 4 dB for about 55 ns with ready high.
+
+| Input | Output | en low | en high |
+|---|---|---|---|
+| lin | lin_on | follows lin | lin at en's rise |
+| lin_trim[2:0] | lin_code[2:0] | follows lin_trim | lin_trim at en's rise |
+
+The outputs are not gated by en. In power-down bias_on is low, which pulls the auxiliary bias to vss whatever lin_on is. The SoC must hold lin and lin_trim steady from before en rises until en falls. They are static configuration, so the SDC times no path from them.
+
 ## Clock gate
 
 The clock runs in power-down, so whatever clk reaches toggles there. We gate clk with `clk | ~en`, one sky130_fd_sc_hd__or2b_1 with clk on its A pin, and nothing else sits on clk. With en low the gate's output and the whole gated clock tree sit high, so clk moves one input of one cell. With en high the gate passes clk.
@@ -46,23 +57,24 @@ flow/run.sh runs the stock OpenROAD flow ($FLOW_HOME, platform sky130hd) on rtl/
 | Clock | clk, 31.25 ns, uncertainty 0.25 ns setup and 0.1 ns hold, propagated once the tree is built |
 | Derate | 5 % (`set_timing_derate -early 0.95`, `-late 1.05`) |
 | Inputs and outputs | en and tsel at 2 ns after clk, outputs 2 ns before the next edge with 20 fF |
+| Mode inputs | lin and lin_trim false paths, static configuration |
 | Hold repair | HOLD_SLACK_MARGIN 0.1 ns, timing repaired after the tree with the tree's latencies |
 | Clock tree | built on the gated clock alone (`-clk_nets gated_clk`), clkbuf_2, no port buffers |
 | Cells left out | dlygate4sd3_1 (doc/delay_cell_leakage.md) |
 | Floorplan | 60 um square die, about 10 % of the core in cells |
 
-En is timed as if the SoC launched it from clk. This times the gate's enable against clk (the gating check at the OR), and en as the flops' clear (recovery and removal). An en with no relation to clk is left to the synchroniser. After the route flow/final.tcl writes the worst slack at each corner and a netlist that keeps taps, decaps and fill with their supplies.
+En is timed as if the SoC launched it from clk. This times the gate's enable against clk (the gating check at the OR), and en as the flops' clear (recovery and removal). An en with no relation to clk is left to the synchroniser. Yosys maps the mode latch to four dlxtn_1, whose GATE_N is en. No clock reaches them, so OpenSTA reports their four D pins and the four mode outputs as unconstrained endpoints, which is intended. After the route flow/final.tcl writes the worst slack at each corner and a netlist that keeps taps, decaps and fill with their supplies.
 
 The flow bench (flow/report.py) reads the slack report, the detailed route's violation count and the final netlist. It fails if a report is missing or unread, and if clk reaches anything other than the gate's A pin.
 
-| Figure, `make flow` and `signoff sim signoff/nemwakelna.toml flow`, 2026-12-24 | slow | fast |
+| Figure, `make flow` and `signoff sim signoff/nemwakelna.toml flow`, 2026-12-24, with the mode latch | slow | fast |
 |---|---|---|
-| Setup slack (ns), the gating check at the OR | 13.373 | 13.373 |
-| Hold slack (ns), sync[0] to sync[1] | 0.594 | 0.105 |
+| Setup slack (ns), the gating check at the OR | 13.374 | 13.374 |
+| Hold slack (ns), sync[0] to sync[1] | 0.610 | 0.109 |
 | Detailed-route violations | 0 | |
 | Cells on clk | 1 (or2b_1, A) | |
 
-The rows seq_routed, seq_setup and seq_hold take the worst of the two corners: 0 violations, 13.373 ns and 0.105 ns. The netlist holds four dfrtp_1, the or2b_1 gate, three clkbuf_2 of the gated clock tree, one clkdlybuf4s50_1 that hold repair put on en, eleven logic gates and ties, 30 taps and no decaps.
+The rows seq_routed, seq_setup and seq_hold take the worst of the two corners: 0 violations, 13.374 ns and 0.109 ns. The netlist holds four dfrtp_1, four dlxtn_1 of the mode latch, the or2b_1 gate, three clkbuf_2 of the gated clock tree, one clkdlybuf4s50_1 that hold repair put on en, eleven logic gates and ties, 30 taps and no decaps.
 
 ## Testbench and reset test
 
@@ -76,10 +88,14 @@ tb/wake_seq_tb.sv runs the sequencer inside the real-number model (model/nemwake
 - no output change after the release with en high, and the tsel decode there
 - the model's vout at the first clk edge after ready within 1 dB of its value twelve periods later
 - every output low and vout at 0 right after en falls, at a phase that differs from case to case
+- lin_on and lin_code following lin and lin_trim through all 16 values with en low
+- lin_on and lin_code equal to the value present at en's rise, which is set 0.01 ns before en and inverted 0.01 ns after it, and unmoved while lin and lin_trim step through all 16 values during the count and again after the release, with no other output moving then
 
-tb/wake_seq_reset_tb.sv runs five sequencers and prints `unknown_outputs = N`, the output bits that are ever x or z after their case's reset. It looks at every output on each change and every 0.25 ns from the time step after the reset. The cases are en low from time zero and never falling before the first wake, every input unknown until en falls, en high from time zero with the flops unknown, and en falling mid-count with the clock stopped high and stopped low. Each case then wakes and resets again.
+Each wake holds a different mode value, so every value of lin and lin_trim is held at least twice.
 
-| Figure, `signoff sim signoff/nemwakelna.toml seq`, 2026-12-24 | Value |
+tb/wake_seq_reset_tb.sv runs five sequencers and prints `unknown_outputs = N`, the output bits (eleven, with lin_on and lin_code) that are ever x or z after their case's reset. It looks at every output on each change and every 0.25 ns from the time step after the reset. The cases are en low from time zero and never falling before the first wake, every input unknown until en falls (lin and lin_trim are driven from that moment), en high from time zero with the flops and the mode latch unknown, and en falling mid-count with the clock stopped high and stopped low. Each case then wakes and resets again.
+
+| Figure, `signoff sim signoff/nemwakelna.toml seq`, 2026-12-24, with the mode latch | Value |
 |---|---|
 | failures | 0 |
 | unknown_outputs | 0 |
@@ -88,20 +104,20 @@ tb/wake_seq_reset_tb.sv runs five sequencers and prints `unknown_outputs = N`, t
 | Release over the phase sweep (ns) | 125.977 to 156.250 |
 | vout at the first edge after ready, of settled | 1.0000 |
 
-The model's envelope settles in a few ns, so the last check has a wide margin on this model. The planted fault tests/faults/counter_short.patch skips the counter's first state. Applied to a scratch copy of rtl/, tb/, model/ and benches/, the seq bench printed `failures = 67` and `unknown_outputs = 0`, with every case releasing one period early. signoff's own fault run was not made here.
+The model's envelope settles in a few ns, so the last check has a wide margin on this model. The planted fault tests/faults/counter_short.patch skips the counter's first state. Applied to a scratch copy of rtl/, tb/, model/ and benches/ with the mode latch in, the seq bench printed `failures = 67` and `unknown_outputs = 0`, with every case releasing one period early. signoff's own fault run was not made here. Two scratch edits of the latch (not kept) were also run: a latch open at every time gave `failures = 170`, and one open while clk is low gave `failures = 1152`.
 
 ## Power-down with the routed sequencer
 
-The pd bench (benches/pd.sp) runs the routed sequencer as transistors, with clk at 32 MHz through 50 ohm and en low through 1 kOhm. flow/cell_netlist.py turns the flow's netlist into the subcircuit wake_seq_cells at build time (build/wake_seq_cells.spice, not committed). Each kit cell in it has a `[[cell]]` entry with `parasitics = "c"` in flow/sequencer_cells.toml, which signoff/nemwakelna.toml and crossings/nemwakelna.toml include, so signoff simulates it as extracted from the kit's layout, with junction areas. Taps stay in, and fill cells, which hold no device, are left out. The writer stops if the netlist holds a cell without such an entry. The sequencer's layout joins bias_on to en and mute to fc, so the deck places the macro with those nets rather than through benches/fixture.spice. Its mixer loads, tester pad, reference and trim pins are the fixture's.
+The pd bench (benches/pd.sp) runs the routed sequencer as transistors, with clk at 32 MHz through 50 ohm and en low through 1 kOhm. The SoC's lin is high and lin_trim is 101, so the macro's lin_on and lin_code pins carry the mode from the sequencer's open latch, and the deck fails unless they sit at 1 and 101. flow/cell_netlist.py turns the flow's netlist into the subcircuit wake_seq_cells at build time (build/wake_seq_cells.spice, not committed). Each kit cell in it has a `[[cell]]` entry with `parasitics = "c"` in flow/sequencer_cells.toml, which signoff/nemwakelna.toml and crossings/nemwakelna.toml include, so signoff simulates it as extracted from the kit's layout, with junction areas. Taps stay in, and fill cells, which hold no device, are left out. The writer stops if the netlist holds a cell without such an entry. The sequencer's layout joins bias_on to en and mute to fc, so the deck places the macro with those nets rather than through benches/fixture.spice. Its mixer loads, tester pad, reference and trim pins are the fixture's.
 
 The logic has its own supply source at {vdd}. logic_ua is its current, analog_ua that of the rest, and idd_ua their sum, averaged over 16 clock periods.
 
-| `signoff sim signoff/nemwakelna.toml pd --corner ...`, 2026-12-24, test mux at 8/16 um | tt | ss_cold | ss_hot | ff_hot |
+| `signoff sim signoff/nemwakelna.toml pd --corner ...`, 2026-12-24, lin high, lin_trim 101 | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | analog_ua | 0.00036 | 0.00027 | 0.00081 | 0.0045 |
-| logic_ua | 0.00036 | 0.00027 | 0.00031 | 0.0029 |
-| idd_ua | 0.00072 | 0.00054 | 0.0011 | 0.0075 |
+| logic_ua | 0.00044 | 0.00033 | 0.00039 | 0.0039 |
+| idd_ua | 0.00080 | 0.00060 | 0.0012 | 0.0084 |
 
-lna_core and trim_bank are extracted, the other analog blocks are schematic and the sequencer's cells are extracted from the kit's layouts. The pd_current row (2 uA at ff_hot) is met by a wide margin, and the logic draws 39 % of the total there.
+lna_core and trim_bank are extracted, the other analog blocks are schematic and the sequencer's cells are extracted from the kit's layouts. The pd_current row (2 uA at ff_hot) is met by a wide margin, and the logic draws 46 % of the total there. The four latches add 0.001 uA of logic current at ff_hot against the run before them (0.0029 uA). In these runs the macro's mode pins still drive no block, because lna_bias has no auxiliary bias yet, so the analog share in the mode is the normal mode's and the run must be repeated once lna_bias takes lin_on and lin_code.
 
 A one-off copy of this deck at tt with en raised at 48 ns (not kept) checked the cell netlist's wiring: ready rose 141 ns after en, boost fell 31.4 ns before it, and sel_det followed tsel = 01. The wake bench still runs the RTL in d_cosim. The wake bench at tt gave the same figures after the change of gate (`signoff sim signoff/nemwakelna.toml wake --corner tt`: release at 126.3 and 155.6 ns, wake 158.2 ns, 19.20 dB, 10.00 mW).
