@@ -94,6 +94,8 @@ The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_de
 
 En asserts bias, boost, fast-charge and mute at once. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, ten times the reference and fed about 0.5 mA from vdd, holds vb near its final value, so the 9.6 pF of gate nodes charge in a few ns. The gates sit 17 to 40 mV below their final level during fast-charge and settle through Rb in the cycle between the boost's removal and the release. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is at most 6.3 mV (ss_cold, early enable) against the 10 mV that the sequence allows (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
 
+The wake bench drives lin and lin_trim at the sequencer, low in the normal mode. Its mode run, bench wake_lin, sets lin high and lin_trim to the datasheet's code for the corner before en rises and trims in the mode. It also prints `aux_gate_error_mv`, the distance of the auxiliary gates (gauxp, gauxn) from their settled level at release, the worse side and the worse enable phase, which must be within 3 mV (10 % of the auxiliary current). The deck fails unless the macro's lin_on and lin_code end at the held mode. The mode's rows (wake_lin, function_lin, aux_gate_error, power_lin) stand in signoff/pending until lna_core has its auxiliary pair, and until then the mode's run stops at the missing node xdut.xcore.gauxp.
+
 ## Layout of the repository
 
 | Path | Contents |
