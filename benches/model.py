@@ -2,12 +2,14 @@
 import math
 import os
 import re
+import sys
 
-from common import (CONTROL, F0, IREF, ROOT, SWEEP, BenchError, environment, held_pins, reference_lines, run,
-                    run_ngspice, static_controls, trim_search)
+from common import (CONTROL, F0, IREF, ROOT, SWEEP, BenchError, environment, held_pins, lin_code_for, lin_levels,
+                    reference_lines, run, run_ngspice, static_controls, trim_search)
 from tools.acmeas import CODES, peak, pick_code
 from tools.modelfit import (BANK_CODES, bank_bits, detector_file, detector_line, diode_threshold, largest_difference,
-                            level_file, noise_file, resonance_file, run_model, series_file, shunt_file, worse)
+                            level_file, noise_file, picks_near, readings_needed, resonance_file, run_model,
+                            series_file, shunt_file, worse)
 from tools.spicedata import MeasureError, read_sweep, vector
 
 DROPPED = ("xbankp", "xbankn", "xllp", "xlln")
@@ -18,12 +20,28 @@ DETECTOR_DRIFT = 0.5e-3
 MIXER_LOAD = 150e-15
 TONE_EMF = 15.905e-3  # V, -35 dBm available from the 100 ohm port
 VB_LOW_REFERENCE = IREF / 4
+CORE_PARAMETERS = ("GM0", "F_IN", "Q_IN", "CORE_NOISE_FACTOR", "C_NODE", "G_NODE")
+
+# METER NOISE
+# trim program runs on fresh meter noise for each count of readings averaged per code
+NOISE_RUNS = 50
+READING_COUNTS = (1, 2, 4, 8, 16, 32)
 
 
 def block_head(title, env, *includes):
     lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {each}" for each in includes]
     return lines + ["", "* SUPPLY", "vsup vdd 0 {vdd}", ""]
+
+
+def bias_instance(name, vb, det):
+    """lna_bias with its pins in order, fed by held control and mode pins of the deck."""
+    return f"x{name} {vb} {det} bias_on boost vdd 0 lna_bias"
+
+
+def bias_controls(env):
+    """Controls of lna_bias in the block runs: enabled, boost off, normal mode."""
+    return held_pins(env, {"bias_on": 1, "boost": 0, **lin_levels()})
 
 
 # PARENT WITHOUT TANK
@@ -73,10 +91,10 @@ def bank_deck(env):
               "* BIAS",
               f"iiref 0 vb dc {IREF:g}",
               "rref vb 0 10meg",
-              "xbias vb det bias_on boost vdd 0 lna_bias",
+              bias_instance("bias", "vb", "det"),
               "* the detector leg draws from vdd",
               "vdet det vdd 0",
-              *held_pins(env, {"bias_on": 1, "boost": 0}), "",
+              *bias_controls(env), "",
               "* TRIM PINS",
               *held_pins(env, {f"trim{bit}": 0 for bit in range(4)}), "",
               *CONTROL]
@@ -93,7 +111,9 @@ def coil_deck(env, inductance):
     return lines
 
 
-def core_deck(env):
+def core_deck(env, lin_code=None):
+    """The core block in the normal mode, or in the linearity mode at lin_code, whose files carry _lin."""
+    mode = "" if lin_code is None else "_lin"
     lines = block_head("* core with its input network, detector and mux, no bank, load coils or mixer load",
                        env, env["dir"] / "core_block.spice")
     lines += [
@@ -111,7 +131,7 @@ def core_deck(env):
         "cpad atest 0 2p",
         "rpad atest 0 1meg", "",
         *reference_lines(),
-        *static_controls(env, 0),
+        *static_controls(env, 0, lin_code),
         "* OUTPUTS HELD AT VDD",
         "vout_p rfout_p vdd dc 0 ac 0",
         "vout_n rfout_n vdd dc 0 ac 0",
@@ -122,11 +142,11 @@ def core_deck(env):
         "* noise first, because plots are numbered across analyses",
         "noise v(sense) vemf lin 11 2.39g 2.49g",
         "setplot noise1",
-        "wrdata core_noise.txt inoise_spectrum onoise_spectrum",
+        f"wrdata core{mode}_noise.txt inoise_spectrum onoise_spectrum",
         SWEEP,
         "let isc_p = -i(vout_p)",
         "let isc_n = -i(vout_n)",
-        "wrdata core_gm.txt isc_p isc_n",
+        f"wrdata core{mode}_gm.txt isc_p isc_n",
         "alter @vemf[acmag] = 0",
         "alter @vout_p[acmag] = 0.5",
         "alter @vout_n[acmag] = 0.5",
@@ -134,7 +154,7 @@ def core_deck(env):
         SWEEP,
         "* mean of the two sides' admittance, (-i(vout_p) / 0.5 + i(vout_n) / 0.5) / 2",
         "let y22 = i(vout_n) - i(vout_p)",
-        "wrdata core_y22.txt y22",
+        f"wrdata core{mode}_y22.txt y22",
         ".endc", ".end", ""]
     return lines
 
@@ -149,7 +169,7 @@ def detector_deck(env, inductance):
             f"* COPY {name.upper()}",
             f"iiref_{name} 0 vb_{name} dc {reference:g}",
             f"rref_{name} vb_{name} 0 10meg",
-            f"xbias_{name} vb_{name} det_{name} bias_on boost vdd 0 lna_bias",
+            bias_instance(f"bias_{name}", f"vb_{name}", f"det_{name}"),
             f"xdet_{name} outp_{name} outn_{name} det_{name} vdd 0 peak_det",
             f"xmux_{name} det_{name} vb_{name} atest_{name} sel_det_{name} sel_vb_{name} vdd 0 test_mux",
             f"cpad_{name} atest_{name} 0 2p",
@@ -160,7 +180,7 @@ def detector_deck(env, inductance):
             f"xll_n_{name} tone_n_{name} outn_{name} coil l={inductance}",
             *held_pins(env, {f"sel_det_{name}": select == "det", f"sel_vb_{name}": select == "vb"}),
             ""]
-    lines += ["* CONTROLS", *held_pins(env, {"bias_on": 1, "boost": 0}), "", *CONTROL]
+    lines += ["* CONTROLS", *bias_controls(env), "", *CONTROL]
     saved = " ".join(f"v(atest_{name}) v(outp_{name}) v(outn_{name})" for name, *_ in copies)
     lines += [f"save {saved}",
               f"tran 10p {DETECTOR_STOP:g} 0 10p",
@@ -169,7 +189,7 @@ def detector_deck(env, inductance):
     return lines
 
 
-def block_runs(env):
+def block_runs(env, lin_code):
     work = env["dir"]
     parent = (ROOT / "spice" / "nemwakelna.spice").read_text()
     (work / "core_block.spice").write_text(core_block(parent))
@@ -178,6 +198,7 @@ def block_runs(env):
         "bank": bank_deck(env),
         "coil": coil_deck(env, load_coil),
         "core": core_deck(env),
+        "core_lin": core_deck(env, lin_code),
         "detector": detector_deck(env, load_coil),
     }
     for name, lines in decks.items():
@@ -187,9 +208,18 @@ def block_runs(env):
 
 
 # PARAMETERS FROM THE BLOCK RUNS
-def parameters(env):
+def core_parameters(work, mode):
+    """Gm, input resonance, output node and noise factor of one core block run."""
+    result = {}
+    result["GM0"], result["F_IN"], result["Q_IN"], misfit = resonance_file(work / f"core{mode}_gm.txt", "isc_p")
+    result["C_NODE"], result["G_NODE"] = shunt_file(work / f"core{mode}_y22.txt", "y22", F0)
+    result["CORE_NOISE_FACTOR"] = noise_file(work / f"core{mode}_noise.txt", F0)
+    return result, misfit
+
+
+def parameters(env, lin_code):
     work = env["dir"]
-    result = {"C_MIXER": MIXER_LOAD, "IREF_NOMINAL": IREF}
+    result = {"C_MIXER": MIXER_LOAD, "IREF_NOMINAL": IREF, "LIN_CODE": lin_code}
     try:
         result["TEMP_K"] = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     except (KeyError, ValueError):
@@ -202,9 +232,10 @@ def parameters(env):
         admittances[code] = complex(conductance, 2 * math.pi * F0 * capacitance)
     result.update(bank_bits(admittances, F0))
     result["COIL_L"], result["COIL_R"] = series_file(work / "coil.txt", "z", F0)
-    result["GM0"], result["F_IN"], result["Q_IN"], misfit = resonance_file(work / "core_gm.txt", "isc_p")
-    result["C_NODE"], result["G_NODE"] = shunt_file(work / "core_y22.txt", "y22", F0)
-    result["CORE_NOISE_FACTOR"] = noise_file(work / "core_noise.txt", F0)
+    core, misfit = core_parameters(work, "")
+    result.update(core)
+    core, misfit_lin = core_parameters(work, "_lin")
+    result.update({f"{name}_LIN": value for name, value in core.items()})
 
     # detector and bias
     path = work / "detector.txt"
@@ -213,7 +244,7 @@ def parameters(env):
     result["DET_OFFSET"], result["DET_SLOPE"] = detector_line(*zip(*detector))
     result["VB_NOMINAL"] = level_file(path, "v(atest_vb)", DETECTOR_WINDOW)
     result["VB_THRESHOLD"] = diode_threshold(result["VB_NOMINAL"], level_file(path, "v(atest_vbq)", DETECTOR_WINDOW))
-    return result, misfit, detector
+    return result, (misfit, misfit_lin), detector
 
 
 def transistor_peaks(files):
@@ -237,12 +268,31 @@ def fixed(value, digits):
     return text.lstrip("-") if float(text) == 0 else text
 
 
-def main():
+def noise_study(env, values, transistor_code):
+    """Trim runs within one step of the transistors' highest-gain code and on it, out of NOISE_RUNS, by readings
+    per code."""
+    within, exact = {}, {}
+    for count in READING_COUNTS:
+        folder = env["dir"] / f"noise_readings{count}"
+        folder.mkdir(exist_ok=True)
+        report = run_model(folder, values, {"IREF": IREF, "TONE_EMF": TONE_EMF, "READINGS": count,
+                                            "NOISE_RUNS": NOISE_RUNS})
+        within[count] = picks_near(report["noise"], transistor_code, 1)
+        exact[count] = picks_near(report["noise"], transistor_code, 0)
+    return within, exact
+
+
+def main(argv):
+    if argv not in ([], ["lin"]):
+        raise BenchError(f"usage: model.py [lin], not {' '.join(argv)}")
     env = environment()
-    block_runs(env)
-    values, misfit, detector = parameters(env)
-    report = run_model(env["dir"], values, {"IREF": IREF, "TONE_EMF": TONE_EMF})
-    _, gains, files = trim_search(env)
+    lin_code = lin_code_for(env["process"], env["temp"])
+    in_mode = bool(argv)
+    block_runs(env, lin_code)
+    values, misfits, detector = parameters(env, lin_code)
+    mode = {"LIN": 1, "LIN_TRIM": lin_code} if in_mode else {}
+    report = run_model(env["dir"], values, {"IREF": IREF, "TONE_EMF": TONE_EMF, **mode})
+    _, gains, files = trim_search(env, lin_code if in_mode else None)
     transistor_code = pick_code(gains)
     peaks = transistor_peaks(files)
 
@@ -251,10 +301,12 @@ def main():
           + ", ".join(f"{values[f'C_BIT{bit}'] * 1e15:.2f}" for bit in range(4)) + " fF, bank loss "
           + ", ".join(f"{values[name] * 1e6:.1f}" for name in ("G_FIXED", "G_BIT0", "G_BIT1", "G_BIT2", "G_BIT3"))
           + " uS")
-    print(f"block runs: coil {values['COIL_L'] * 1e9:.4f} nH and {values['COIL_R']:.3f} ohm, output node "
-          f"{values['C_NODE'] * 1e15:.2f} fF and {values['G_NODE'] * 1e6:.1f} uS")
-    print(f"block runs: Gm0 {values['GM0'] * 1e3:.3f} mS, F_IN {values['F_IN'] / 1e9:.4f} GHz, Q_IN "
-          f"{values['Q_IN']:.3f} (fit within {misfit:.3f} dB), core noise factor {values['CORE_NOISE_FACTOR']:.4f}")
+    print(f"block runs: coil {values['COIL_L'] * 1e9:.4f} nH and {values['COIL_R']:.3f} ohm")
+    for suffix, misfit, name in (("", misfits[0], "normal mode"), ("_LIN", misfits[1], f"lin_trim {lin_code}")):
+        print(f"block runs, {name}: Gm0 {values['GM0' + suffix] * 1e3:.3f} mS, F_IN "
+              f"{values['F_IN' + suffix] / 1e9:.4f} GHz, Q_IN {values['Q_IN' + suffix]:.3f} (fit within "
+              f"{misfit:.3f} dB), core noise factor {values['CORE_NOISE_FACTOR' + suffix]:.4f}, output node "
+              f"{values['C_NODE' + suffix] * 1e15:.2f} fF and {values['G_NODE' + suffix] * 1e6:.1f} uS")
     print("block runs: detector " + ", ".join(f"{reading:.5f} V at {amplitude * 1e3:.2f} mV" for amplitude, reading
                                               in detector)
           + f", line {values['DET_OFFSET']:.5f} V + {values['DET_SLOPE']:.4f} x amplitude; vb "
@@ -290,8 +342,31 @@ def main():
     print(f"wake_ns = {wake:.2f}")
     print(f"nf_db = {report['nf']['nf_db']:.3f}")
     print(f"det_mv_per_0p1db = {fixed(report['detector']['mv_per_0p1db'], 4)}")
+
+    # LINEARITY MODE: THE TRIMMED CODE OF BOTH MODES
+    if in_mode:
+        normal_code, _, _ = trim_search(env)
+        if peaks[transistor_code] is None:
+            raise BenchError(f"the mode's gain at code {transistor_code} has no peak inside the sweep")
+        print(f"lin_code = {lin_code}")
+        print(f"trim_code = {normal_code}")
+        print(f"trim_code_lin = {transistor_code}")
+        print(f"trim_code_moved = {abs(transistor_code - normal_code)}")
+        print(f"peak_lin_ghz = {peaks[transistor_code] / 1e9:.4f}")
+        return 0
+
+    # METER NOISE
+    within, exact = noise_study(env, values, transistor_code)
+    for count in READING_COUNTS:
+        print(f"noise_within_one_r{count} = {within[count]}")
+        print(f"noise_exact_r{count} = {exact[count]}")
+    needed = readings_needed(within, NOISE_RUNS)
+    if needed is not None:
+        print(f"noise_readings = {needed}")
+    else:
+        print(f"no count of readings up to {READING_COUNTS[-1]} keeps all {NOISE_RUNS} picks within one step")
     return 0
 
 
 if __name__ == "__main__":
-    run(main)
+    run(lambda: main(sys.argv[1:]))

@@ -2,8 +2,14 @@
 `timescale 1ns/1ps
 
 module model_tb #(
-    parameter real IREF     = 50e-6,
-    parameter real TONE_EMF = 15.905e-3       // V, -35 dBm available from the 100 ohm port
+    parameter real IREF        = 50e-6,
+    parameter real TONE_EMF    = 15.905e-3,   // V, -35 dBm available from the 100 ohm port
+    parameter real METER_NOISE = 30.5e-6,     // V rms, one count of the 16-bit meter on 2 V
+    parameter int  METER_SEED  = 1,
+    parameter int  READINGS    = 16,          // per code, the datasheet's averaging
+    parameter int  NOISE_RUNS  = 0,           // trim program runs after the first, each on fresh noise
+    parameter bit  LIN         = 1'b0,        // linearity mode for every run
+    parameter int  LIN_TRIM    = 0
 );
 
     localparam real F0               = 2.44e9;
@@ -53,18 +59,18 @@ module model_tb #(
     assign tested_emf = tone ? TONE_EMF : 0.0;
 
     nemwakelna_part tested (
-        .clk(clk), .en(tester_en), .trim(tester_trim), .tsel(tester_tsel), .lin(1'b0), .lin_trim(3'd0),
+        .clk(clk), .en(tester_en), .trim(tester_trim), .tsel(tester_tsel), .lin(LIN), .lin_trim(3'(LIN_TRIM)),
         .iref(IREF), .emf(tested_emf),
         .freq(F0), .vout(tested_vout), .atest(tested_atest), .ready(tested_ready)
     );
 
-    trim_tester tester (
+    trim_tester #(.READINGS(READINGS)) tester (
         .clk(tester_clk), .rst_n(rst_n), .start(start), .reading(reading), .en(tester_en),
         .tsel(tester_tsel), .trim(tester_trim), .tone(tone), .done(done), .pass(pass), .code(code),
         .fault(fault)
     );
 
-    // DC meter on the pad, 16 bits over 0 to 2 V, truncating
+    // DC meter on the pad, 16 bits over 0 to 2 V, truncating, with its own noise
     function automatic logic [15:0] meter(input real volts);
         real counts;
         counts = volts / METER_FULL_SCALE * 65536.0;
@@ -75,8 +81,14 @@ module model_tb #(
         return 16'($rtoi(counts));
     endfunction
 
-    always @(tested_atest)
-        reading = meter(tested_atest);
+    // one reading a tester clock, taken half a period before the tester reads it
+    integer meter_seed = METER_SEED;
+    real    meter_noise = 0.0;
+
+    always @(negedge tester_clk) begin
+        meter_noise = METER_NOISE * real'($dist_normal(meter_seed, 0, 1000000)) / 1.0e6;
+        reading = meter(tested_atest + meter_noise);
+    end
 
     // PART FOR THE SWEEPS
     logic       part_en = 1'b0;
@@ -89,7 +101,7 @@ module model_tb #(
     logic       part_ready;
 
     nemwakelna_part part (
-        .clk(clk), .en(part_en), .trim(part_trim), .tsel(part_tsel), .lin(1'b0), .lin_trim(3'd0),
+        .clk(clk), .en(part_en), .trim(part_trim), .tsel(part_tsel), .lin(LIN), .lin_trim(3'(LIN_TRIM)),
         .iref(IREF), .emf(part_emf),
         .freq(part_freq), .vout(part_vout), .atest(part_atest), .ready(part_ready)
     );
@@ -122,13 +134,19 @@ module model_tb #(
     real    b;
 
     initial begin
+        // MODE
+        // the model holds the mode's parameters of one lin_trim code alone
+        if (LIN && LIN_TRIM != part.model.LIN_CODE)
+            $error("lin_trim %0d is not the code %0d of the model's mode parameters", LIN_TRIM, part.model.LIN_CODE);
+        $display("mode lin=%0d lin_trim=%0d", LIN, LIN_TRIM);
+
         // TRIM PROGRAM
         #(2.0 * TESTER_PERIOD);
         rst_n = 1'b1;
         @(negedge tester_clk) start = 1'b1;
         @(negedge tester_clk) start = 1'b0;
         wait (done);
-        spread = (tester.highest - tester.lowest) * METER_FULL_SCALE / 65536.0 * 1000.0;
+        spread = real'(tester.highest - tester.lowest) / READINGS * METER_FULL_SCALE / 65536.0 * 1000.0;
         $display("tester pass=%0d code=%0d fault=%s spread_mv=%.4f", pass, code, fault_name(fault),
                  pass || fault == 2'd3 ? spread : 0.0);
 
@@ -198,6 +216,14 @@ module model_tb #(
                      part.model.release_ns - part.model.enable_ns, part.model.wake_ns);
             part_en = 1'b0;
             #200;
+        end
+
+        // TRIM PROGRAM AGAIN, EACH RUN ON FRESH METER NOISE
+        for (int run = 0; run < NOISE_RUNS; run++) begin
+            @(negedge tester_clk) start = 1'b1;
+            @(negedge tester_clk) start = 1'b0;
+            wait (done);
+            $display("noise run=%0d pass=%0d code=%0d", run, pass, code);
         end
 
         $display("end");

@@ -36,7 +36,16 @@ module nemwakelna_model #(
     parameter real VB_NOMINAL   = 0.7663,
     parameter real VB_THRESHOLD = 0.5962,
 
-    parameter real TEMP_K = 300.15                // temperature of the tank's loss
+    parameter real TEMP_K = 300.15,               // temperature of the tank's loss
+
+    // LINEARITY MODE, CORE BLOCK AT LIN_CODE
+    parameter int  LIN_CODE              = 4,
+    parameter real GM0_LIN               = 12.25e-3,
+    parameter real F_IN_LIN              = 2.44e9,
+    parameter real Q_IN_LIN              = 1.0,
+    parameter real CORE_NOISE_FACTOR_LIN = 1.9,
+    parameter real C_NODE_LIN            = 150e-15,
+    parameter real G_NODE_LIN            = 0.422e-3
 ) (
     input  logic       clk,     // 32 MHz bench clock
     input  logic       en,
@@ -74,6 +83,14 @@ module nemwakelna_model #(
     real wake_ns;      // en to within 1 dB of the settled output
     logic released;
 
+    // core parameters of the present mode
+    wire real gm0;
+    wire real f_in;
+    wire real q_in;
+    wire real core_noise_factor;
+    wire real c_node;
+    wire real g_node;
+
     // SEQUENCER
     wake_seq sequencer (
         .clk(clk), .en(en), .tsel(tsel), .lin(lin), .lin_trim(lin_trim), .bias_on(bias_on), .boost(boost),
@@ -100,14 +117,14 @@ module nemwakelna_model #(
     // gate voltage, which is that current over jw Cgs, hence the factor F_IN / f.
     function automatic real transconductance(input real f, input real current);
         real detuning;
-        detuning = f / F_IN - F_IN / f;
-        return GM0 * $sqrt(bias_ratio(current)) * (F_IN / f) / $sqrt(1.0 + (Q_IN * detuning) ** 2);
+        detuning = f / f_in - f_in / f;
+        return gm0 * $sqrt(bias_ratio(current)) * (f_in / f) / $sqrt(1.0 + (q_in * detuning) ** 2);
     endfunction
 
     // TANK OF ONE SIDE
     function automatic real tank_capacitance(input logic [3:0] code);
         return C_FIXED + (code[0] ? C_BIT0 : 0.0) + (code[1] ? C_BIT1 : 0.0) + (code[2] ? C_BIT2 : 0.0)
-            + (code[3] ? C_BIT3 : 0.0) + C_MIXER + C_NODE;
+            + (code[3] ? C_BIT3 : 0.0) + C_MIXER + c_node;
     endfunction
 
     function automatic real bank_loss(input logic [3:0] code);
@@ -129,7 +146,7 @@ module nemwakelna_model #(
     endfunction
 
     function automatic real tank_conductance(input logic [3:0] code, input real f);
-        return coil_conductance(f) + bank_loss(code) + G_NODE;
+        return coil_conductance(f) + bank_loss(code) + g_node;
     endfunction
 
     function automatic real tank_impedance(input logic [3:0] code, input real f);
@@ -160,7 +177,7 @@ module nemwakelna_model #(
         loss = coil_conductance(f) + bank_loss(code);
         if (gm <= 0.0)
             return 1.0e30;
-        return CORE_NOISE_FACTOR + TEMP_K * loss / (2.0 * T0 * PORT_OHMS * gm * gm);
+        return core_noise_factor + TEMP_K * loss / (2.0 * T0 * PORT_OHMS * gm * gm);
     endfunction
 
     // ENVELOPE
@@ -173,7 +190,18 @@ module nemwakelna_model #(
     always @(posedge en)
         enable_ns = $realtime;
 
-    always @(clk, en, trim, tsel, iref, emf, freq, bias_on, mute, sel_det, sel_vb) begin
+    // MODE
+    // The auxiliary pair changes the core's transconductance, noise and output node. The mode's
+    // parameters come from one block run at LIN_CODE and are taken for every lin_trim code.
+    assign gm0               = (lin_on === 1'b1) ? GM0_LIN : GM0;
+    assign f_in              = (lin_on === 1'b1) ? F_IN_LIN : F_IN;
+    assign q_in              = (lin_on === 1'b1) ? Q_IN_LIN : Q_IN;
+    assign core_noise_factor = (lin_on === 1'b1) ? CORE_NOISE_FACTOR_LIN : CORE_NOISE_FACTOR;
+    assign c_node            = (lin_on === 1'b1) ? C_NODE_LIN : C_NODE;
+    assign g_node            = (lin_on === 1'b1) ? G_NODE_LIN : G_NODE;
+
+    always @(clk, en, trim, tsel, iref, emf, freq, bias_on, mute, sel_det, sel_vb, gm0, f_in, q_in,
+             core_noise_factor, c_node, g_node) begin
         gain = voltage_gain(trim, freq, iref);
         nf_db = 10.0 * $log10(noise_factor(trim, freq, iref));
         tau_ns = envelope_tau_ns(trim, freq);

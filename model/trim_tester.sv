@@ -3,10 +3,12 @@
 
 module trim_tester #(
     parameter int          WAKE_CYCLES   = 16,       // enable to the vb reading
-    parameter int          SETTLE_CYCLES = 8,        // code write to its reading
+    parameter int          SETTLE_CYCLES = 8,        // code write to its first reading
+    parameter int          READINGS      = 16,       // detector readings averaged per code, 1 to 256
     parameter logic [15:0] VB_LOW        = 16'd16384, // 0.5 V on the 2 V meter
     parameter logic [15:0] VB_HIGH       = 16'd32768, // 1.0 V
-    parameter logic [15:0] SPREAD_MIN    = 16'd33     // 1 mV
+    parameter logic [15:0] SPREAD_MIN    = 16'd33,    // 1 mV
+    parameter logic [15:0] STEP_MIN      = 16'd1      // mean counts by which a higher code must win
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -32,15 +34,24 @@ module trim_tester #(
 
     typedef enum logic [2:0] {IDLE, WAKE, READ_VB, SETTLE, READ_DET, DECIDE} state_t;
 
+    // sums of READINGS readings, so the comparisons need no division
+    localparam logic [24:0] SPREAD_SUM = 25'(READINGS) * 25'(SPREAD_MIN);
+    localparam logic [24:0] STEP_SUM   = 25'(READINGS) * 25'(STEP_MIN);
+
     state_t      state;
     logic [7:0]  count;
-    logic [15:0] highest;
-    logic [15:0] lowest;
+    logic [24:0] sum;
+    logic [24:0] total;
+    logic [24:0] highest;
+    logic [24:0] lowest;
+
+    assign total = sum + 25'(reading);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state   <= IDLE;
             count   <= '0;
+            sum     <= '0;
             highest <= '0;
             lowest  <= '1;
             en      <= 1'b0;
@@ -92,26 +103,34 @@ module trim_tester #(
 
                 // CODE SWEEP
                 SETTLE: begin
-                    if (count == 8'(SETTLE_CYCLES - 1))
+                    sum <= '0;
+                    if (count == 8'(SETTLE_CYCLES - 1)) begin
+                        count <= '0;
                         state <= READ_DET;
-                    else
+                    end else
                         count <= count + 8'd1;
                 end
 
-                // a tie keeps the lower code
+                // A higher code is kept only if its mean beats the kept one by more than STEP_MIN,
+                // so of two codes within one count the lower stays.
                 READ_DET: begin
-                    if (reading > highest || trim == 4'd0) begin
-                        highest <= reading;
-                        code    <= trim;
-                    end
-                    if (reading < lowest)
-                        lowest <= reading;
-                    count <= '0;
-                    if (trim == 4'd15)
-                        state <= DECIDE;
-                    else begin
-                        trim  <= trim + 4'd1;
-                        state <= SETTLE;
+                    if (count != 8'(READINGS - 1)) begin
+                        sum   <= total;
+                        count <= count + 8'd1;
+                    end else begin
+                        if (trim == 4'd0 || total > highest + STEP_SUM) begin
+                            highest <= total;
+                            code    <= trim;
+                        end
+                        if (total < lowest)
+                            lowest <= total;
+                        count <= '0;
+                        if (trim == 4'd15)
+                            state <= DECIDE;
+                        else begin
+                            trim  <= trim + 4'd1;
+                            state <= SETTLE;
+                        end
                     end
                 end
 
@@ -122,7 +141,7 @@ module trim_tester #(
                     tone  <= 1'b0;
                     done  <= 1'b1;
                     state <= IDLE;
-                    if (fault == FAULT_NONE && highest - lowest >= SPREAD_MIN) begin
+                    if (fault == FAULT_NONE && highest - lowest >= SPREAD_SUM) begin
                         pass <= 1'b1;
                         trim <= code;
                     end else begin

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools.modelfit import (MODEL_PARAMETERS, bank_bits, detector_file, detector_line, detector_point,
+from tools.modelfit import (MODEL_PARAMETERS, picks_near, readings_needed, bank_bits, detector_file, detector_line, detector_point,
                             diode_threshold, fit_series_resonance, largest_difference, level_file, noise_factor,
                             noise_file, parse_report, part_module, resonance_file, series, series_file,
                             series_resonance, shunt, shunt_file, worse)
@@ -254,6 +254,8 @@ def test_report_known_answer(model_cases):
     assert report["best"] == model_cases.REPORT_PICK
     assert report["nf"]["nf_db"] == pytest.approx(model_cases.REPORT_NF_DB)
     assert report["detector"]["mv_per_0p1db"] == pytest.approx(model_cases.REPORT_DETECTOR_MV)
+    assert report["mode"] == {"lin": model_cases.REPORT_MODE[0], "lin_trim": model_cases.REPORT_MODE[1]}
+    assert report["noise"] == [{"pass": bool(passed), "code": code} for passed, code in model_cases.REPORT_NOISE]
     for case, (release, wake) in model_cases.REPORT_WAKE.items():
         assert report["wake"][case] == {"release_ns": pytest.approx(release), "wake_ns": pytest.approx(wake)}
 
@@ -276,6 +278,10 @@ def test_report_of_a_failed_part():
     (lambda text: text.replace("gain code=3 ", "gain code=16 "), "not a code"),
     (lambda text: text + "tester pass=1 code=7 fault=none spread_mv=1.0\n", "after the end"),
     (lambda text: "", "no tester"),
+    (lambda text: re.sub(r"mode .*\n", "", text), "no mode record"),
+    (lambda text: text.replace("mode lin=1", "mode lin=2"), "mode lin=2"),
+    (lambda text: text.replace("noise run=1 ", "noise run=2 "), "out of order"),
+    (lambda text: text.replace("noise run=2 pass=0", "noise run=2 pass=3"), "out of order or pass 3"),
 ])
 def test_garbled_report_fails(spoil, message):
     with pytest.raises(MeasureError, match=message):
@@ -285,20 +291,55 @@ def test_garbled_report_fails(spoil, message):
 # PART MODULE
 def test_parameter_list_matches_the_model():
     source = (ROOT / "model" / "nemwakelna_model.sv").read_text()
-    assert tuple(re.findall(r"parameter real (\w+)", source)) == MODEL_PARAMETERS
+    assert tuple(re.findall(r"parameter (?:real|int)\s+(\w+)", source)) == MODEL_PARAMETERS
 
 
 def test_part_module_sets_every_parameter():
-    text = part_module({name: index + 1.5 for index, name in enumerate(MODEL_PARAMETERS)})
+    values = {name: index + 1.5 for index, name in enumerate(MODEL_PARAMETERS)}
+    values["LIN_CODE"] = 6
+    text = part_module(values)
     for index, name in enumerate(MODEL_PARAMETERS):
-        assert re.search(rf"\.{name}\(([^)]+)\)", text).group(1) == f"{index + 1.5:.9e}"
+        wanted = "6" if name == "LIN_CODE" else f"{index + 1.5:.9e}"
+        assert re.search(rf"\.{name}\(([^)]+)\)", text).group(1) == wanted
 
 
 @pytest.mark.parametrize("values, complete, message", [
     ({"GM0": 1.0}, True, "no value"),
     ({"GAIN": 1.0}, False, "unknown model parameter GAIN"),
     ({"GM0": math.inf}, False, "GM0 is inf"),
+    ({"LIN_CODE": 4.0}, False, "LIN_CODE is 4.0, not an integer"),
 ])
 def test_part_module_refuses(values, complete, message):
     with pytest.raises(MeasureError, match=message):
         part_module(values, complete)
+
+
+# METER NOISE COUNTS
+def test_picks_near_known_answer():
+    runs = [{"pass": True, "code": 7}, {"pass": True, "code": 8}, {"pass": True, "code": 5},
+            {"pass": False, "code": 7}, {"pass": True, "code": 6}]
+    assert picks_near(runs, 7, 1) == 3
+    assert picks_near(runs, 7, 0) == 1
+    assert picks_near(runs, 6, 1) == 3
+
+
+@pytest.mark.parametrize("within, needed", [
+    ({1: 48, 2: 50, 4: 50}, 2),
+    ({4: 50, 2: 50, 1: 48}, 2),
+    ({1: 50, 2: 49, 4: 50}, 4),
+    ({1: 50, 2: 50, 4: 50}, 1),
+    ({1: 40, 2: 50, 4: 49}, None),
+])
+def test_readings_needed(within, needed):
+    assert readings_needed(within, 50) == needed
+
+
+@pytest.mark.parametrize("within, message", [({}, "no counts"), ({1: 51}, "51 of 50"), ({1: -1}, "-1 of 50")])
+def test_readings_needed_refuses(within, message):
+    with pytest.raises(MeasureError, match=message):
+        readings_needed(within, 50)
+
+
+def test_picks_near_refuses_no_runs():
+    with pytest.raises(MeasureError, match="no trim runs"):
+        picks_near([], 7, 1)

@@ -26,7 +26,9 @@ MODEL_PARAMETERS = (
     "DET_OFFSET", "DET_SLOPE",
     "IREF_NOMINAL", "VB_NOMINAL", "VB_THRESHOLD",
     "TEMP_K",
+    "LIN_CODE", "GM0_LIN", "F_IN_LIN", "Q_IN_LIN", "CORE_NOISE_FACTOR_LIN", "C_NODE_LIN", "G_NODE_LIN",
 )
+INTEGER_PARAMETERS = ("LIN_CODE",)
 
 
 class SimulationError(MeasureError):
@@ -253,7 +255,12 @@ def part_module(parameters, complete=True):
         raise MeasureError(f"no value for model parameter {', '.join(missing)}")
     settings = []
     for name in MODEL_PARAMETERS:
-        if name in parameters:
+        if name in INTEGER_PARAMETERS and name in parameters:
+            value = parameters[name]
+            if not isinstance(value, int) or isinstance(value, bool):
+                raise MeasureError(f"model parameter {name} is {value!r}, not an integer")
+            settings.append(f"        .{name}({value})")
+        elif name in parameters:
             value = float(parameters[name])
             if not math.isfinite(value):
                 raise MeasureError(f"model parameter {name} is {value}")
@@ -292,7 +299,8 @@ def part_module(parameters, complete=True):
 def run_model(work, parameters, settings=None, complete=True):
     """Compile the testbench with one part in Icarus, run it, and return its parsed report.
 
-    settings are values of the testbench's own parameters (IREF, TONE_EMF). Any output of the
+    settings are values of the testbench's own parameters (IREF, TONE_EMF, and the meter's METER_NOISE,
+    METER_SEED, READINGS and NOISE_RUNS, of which a Python int is passed as an integer). Any output of the
     compiler, and any warning or error of the run, fails.
     """
     work = Path(work)
@@ -300,7 +308,8 @@ def run_model(work, parameters, settings=None, complete=True):
     part.write_text(part_module(parameters, complete))
     binary = work / "model_tb.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-s", "model_tb", "-o", str(binary)]
-    command += [f"-Pmodel_tb.{name}={float(value):.9e}" for name, value in (settings or {}).items()]
+    command += [f"-Pmodel_tb.{name}={value}" if isinstance(value, int) else f"-Pmodel_tb.{name}={float(value):.9e}"
+                for name, value in (settings or {}).items()]
     command += [str(ROOT / each) for each in MODEL_SOURCES] + [str(part)]
     try:
         compiled = subprocess.run(command, capture_output=True, text=True, cwd=work)
@@ -320,7 +329,14 @@ def run_model(work, parameters, settings=None, complete=True):
     flagged = [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)]
     if ran.returncode != 0 or flagged:
         raise SimulationError(f"Icarus run of the model: {flagged[0] if flagged else f'exit {ran.returncode}'}")
-    return parse_report(output)
+    report = parse_report(output)
+    runs = int((settings or {}).get("NOISE_RUNS", 0))
+    if len(report["noise"]) != runs:
+        raise MeasureError(f"model output has {len(report['noise'])} noise runs, {runs} expected")
+    mode = {"lin": int((settings or {}).get("LIN", 0)), "lin_trim": int((settings or {}).get("LIN_TRIM", 0))}
+    if report["mode"] != mode:
+        raise MeasureError(f"model ran in mode {report['mode']}, {mode} expected")
+    return report
 
 
 # REPORT OF THE TESTBENCH
@@ -331,6 +347,8 @@ _RECORDS = {
     "nf": ("code", "nf_db"),
     "detector": ("code", "mv_per_0p1db"),
     "wake": ("case", "release_ns", "wake_ns"),
+    "noise": ("run", "pass", "code"),
+    "mode": ("lin", "lin_trim"),
     "end": (),
 }
 _TEXT_FIELDS = ("fault", "case")
@@ -357,7 +375,7 @@ def _code(text, where):
 
 def parse_report(text):
     """Records of the model testbench's output, checked for completeness."""
-    report = {"gain": {}, "peak": {}, "wake": {}}
+    report = {"gain": {}, "peak": {}, "wake": {}, "noise": []}
     seen = set()
     for number, line in enumerate(text.splitlines(), start=1):
         where = f"model output line {number}"
@@ -386,6 +404,12 @@ def parse_report(text):
             peak = fields["peak_ghz"]
             report["peak"][code] = None if peak == "none" else _number(peak, where) * 1e9
             continue
+        if kind == "noise":
+            passed = _number(fields["pass"], where)
+            if _number(fields["run"], where) != len(report["noise"]) or passed not in (0, 1):
+                raise MeasureError(f"{where}: noise run {fields['run']} out of order or pass {fields['pass']}")
+            report["noise"].append({"pass": bool(passed), "code": _code(fields["code"], where)})
+            continue
         if kind == "wake":
             if fields["case"] in report["wake"]:
                 raise MeasureError(f"{where}: wake case {fields['case']} given twice")
@@ -405,6 +429,11 @@ def parse_report(text):
                                 "fault": fields["fault"], "spread_mv": _number(fields["spread_mv"], where)}
         elif kind == "model":
             report["best"] = _code(fields["best"], where)
+        elif kind == "mode":
+            lin, lin_trim = _number(fields["lin"], where), _number(fields["lin_trim"], where)
+            if lin not in (0, 1) or lin_trim not in range(8):
+                raise MeasureError(f"{where}: mode lin={fields['lin']} lin_trim={fields['lin_trim']}")
+            report["mode"] = {"lin": int(lin), "lin_trim": int(lin_trim)}
         elif kind == "nf":
             report["nf"] = {"code": _code(fields["code"], where), "nf_db": _number(fields["nf_db"], where)}
         elif kind == "detector":
@@ -412,7 +441,7 @@ def parse_report(text):
                                   "mv_per_0p1db": _number(fields["mv_per_0p1db"], where)}
 
     # COMPLETENESS
-    missing = [kind for kind in ("tester", "model", "nf", "detector", "end") if kind not in seen]
+    missing = [kind for kind in ("tester", "model", "nf", "detector", "mode", "end") if kind not in seen]
     if missing:
         raise MeasureError(f"model output has no {', '.join(missing)} record")
     codes = [code for code in CODES if code not in report["gain"]]
@@ -422,3 +451,23 @@ def parse_report(text):
     if cases or len(report["wake"]) != 2:
         raise MeasureError(f"model output has wake cases {sorted(report['wake'])}, early and late expected")
     return report
+
+
+# METER NOISE
+def picks_near(runs, best, steps):
+    """Number of passed trim runs whose code lies within steps of best."""
+    if not runs:
+        raise MeasureError("no trim runs to count")
+    return sum(1 for each in runs if each["pass"] and abs(each["code"] - best) <= steps)
+
+
+def readings_needed(within, runs):
+    """Fewest readings per code from which every larger count tried keeps all runs within one step, or None."""
+    if not within:
+        raise MeasureError("no counts of readings were tried")
+    for count, hits in within.items():
+        if not 0 <= hits <= runs:
+            raise MeasureError(f"{hits} of {runs} runs at {count} readings a code")
+    counts = sorted(within)
+    held = [count for count in counts if all(within[larger] == runs for larger in counts if larger >= count)]
+    return held[0] if held else None

@@ -47,6 +47,8 @@ REPORT_SPREAD_MV = 5.432
 REPORT_NF_DB = 2.974
 REPORT_DETECTOR_MV = 0.2029
 REPORT_WAKE = {"early": (126.0, 127.97), "late": (155.25, 157.22)}
+REPORT_MODE = (1, 5)  # lin, lin_trim
+REPORT_NOISE = ((1, 7), (1, 6), (0, 0))  # pass and code of each run after the first
 
 
 def frequencies(rng):
@@ -93,7 +95,8 @@ def detector_rows(rng):
 
 
 def report_lines():
-    lines = [f"tester pass=1 code={REPORT_PICK} fault=none spread_mv={REPORT_SPREAD_MV:.4f}"]
+    lines = [f"mode lin={REPORT_MODE[0]} lin_trim={REPORT_MODE[1]}",
+             f"tester pass=1 code={REPORT_PICK} fault=none spread_mv={REPORT_SPREAD_MV:.4f}"]
     for code, (gain, peak) in enumerate(zip(REPORT_GAINS, REPORT_PEAKS)):
         lines.append(f"gain code={code} gain_db={gain:.4f} peak_ghz=" + ("none" if peak is None else f"{peak:.5f}"))
     lines += [f"model best={REPORT_PICK}",
@@ -101,6 +104,8 @@ def report_lines():
               f"detector code={REPORT_PICK} mv_per_0p1db={REPORT_DETECTOR_MV:.5f}"]
     for case, (release, wake) in REPORT_WAKE.items():
         lines.append(f"wake case={case} release_ns={release:.3f} wake_ns={wake:.3f}")
+    for run, (passed, code) in enumerate(REPORT_NOISE):
+        lines.append(f"noise run={run} pass={passed} code={code}")
     lines += ["end", "model/model_tb.sv:204: $finish called at 35125000 (1ps)"]
     return lines
 

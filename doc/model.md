@@ -1,6 +1,6 @@
 # Real-number model and trim program
 
-The model (model/nemwakelna_model.sv) is SystemVerilog with real arithmetic. It has the macro's pins, with the RF side reduced to amplitudes: the tone's differential EMF and frequency go in, and the differential output amplitude and the test pad voltage come out. It instantiates rtl/wake_seq.sv, so bias, mute, the mux selects and ready are the logic's own. The model bench takes every parameter from block runs at the corner and compares the model with a transistor sweep of all 16 codes.
+The model (model/nemwakelna_model.sv) is SystemVerilog with real arithmetic. It has the macro's pins, with the RF side reduced to amplitudes: the tone's differential EMF and frequency go in, and the differential output amplitude and the test pad voltage come out. It instantiates rtl/wake_seq.sv, so bias, mute, the mux selects, ready and the held mode (lin_on, lin_code) are the logic's own. The model bench takes every parameter from block runs at the corner and compares the model with a transistor sweep of all 16 codes.
 
 ## Equations
 
@@ -26,6 +26,8 @@ The noise factor adds the tank's loss to the core's own noise factor with its ou
 
 G_NODE belongs to the core, and its noise is in the core's noise factor already.
 
+In the linearity mode (lin_on high) the auxiliary pair changes the core's transconductance, its noise and its output node, while the tank, detector and bias stay as they are. The model then takes GM0, F_IN, Q_IN, CORE_NOISE_FACTOR, C_NODE and G_NODE from a second set with a _LIN suffix, taken from the core's block run in the mode at one lin_trim code, LIN_CODE. The same equations hold. The model uses that set at every lin_trim code, so its testbench stops with an error when it is asked to run the mode at another code.
+
 The mute holds vout at 0. After the sequencer releases it, the output approaches its settled value as 1 - exp(-t / tau), with tau = 2C / G of the loaded tank (C and G being the sums above, the coil's conductance included), so 1 dB is reached 2.2187 tau after release. The model's wake time is release minus enable plus 2.2187 tau.
 
 The detector reads offset plus slope times one side's amplitude (vout / 2) at the pad with tsel = 01. With tsel = 10 the pad reads vb, which follows the reference diode above its threshold:
@@ -50,8 +52,10 @@ The defaults are the plan's first-cut values at tt where the plan gives them, so
 | VB_NOMINAL, VB_THRESHOLD | vb at the pad at 50 and 12.5 uA | 0.7663 V, 0.5962 V | tt block run |
 | C_MIXER | the specification's 150 fF | 150 fF | specification |
 | IREF_NOMINAL, TEMP_K | 50 uA, the corner's temperature | 50 uA, 300.15 K | |
+| LIN_CODE | the corner's lin_trim code from the datasheet's table | 4 | |
+| GM0_LIN, F_IN_LIN, Q_IN_LIN, C_NODE_LIN, G_NODE_LIN, CORE_NOISE_FACTOR_LIN | core block with lin_on high and lin_code at LIN_CODE | the normal mode's defaults | |
 
-The core block is spice/nemwakelna.spice with xbankp, xbankn, xllp and xlln dropped by name (the bench fails if one is missing), so it follows the parent, with the detector, mux and the tester pad attached and the controls held as in the rf bench. The detector block is peak_det with lna_bias feeding its leg and test_mux with sel_det high into the pad's 2 pF and 1 MOhm. Each output sits at vdd through a load coil with the tone in series, and the reading is the mean over the last 25 ns of 200 ns. The bench fails if that mean moved by more than 0.5 mV over the 25 ns before. The model is never fitted to the whole-circuit sweep.
+The core block is spice/nemwakelna.spice with xbankp, xbankn, xllp and xlln dropped by name (the bench fails if one is missing), so it follows the parent, with the detector, mux and the tester pad attached and the controls held as in the rf bench. It runs twice, in the normal mode and with the mode pins held at the corner's lin_trim code. The bank and detector runs instantiate lna_bias through one function of the bench (bias_instance), with bias_on, boost and the mode pins held low. The detector block is peak_det with lna_bias feeding its leg and test_mux with sel_det high into the pad's 2 pF and 1 MOhm. Each output sits at vdd through a load coil with the tone in series, and the reading is the mean over the last 25 ns of 200 ns. The bench fails if that mean moved by more than 0.5 mV over the 25 ns before. The model is never fitted to the whole-circuit sweep.
 
 Block values of the runs below (lna_core and trim_bank extracted, capacitance only):
 
@@ -70,21 +74,25 @@ The threshold is a square-law fit through two currents and is used only to scale
 
 ## Trim program
 
-The trim program (model/trim_tester.sv) is a synthesisable state machine on the tester's clock. It reads a 16-bit DC meter on atest, 0 to 2 V full scale, which the testbench makes from the model's atest by truncation.
+The trim program (model/trim_tester.sv) is a synthesisable state machine on the tester's clock. It reads a 16-bit DC meter on atest, 0 to 2 V full scale. The testbench makes the meter from the model's atest by truncation, after adding a seeded Gaussian noise of METER_NOISE rms to each reading. We take one meter count, 30.5 uV rms, for METER_NOISE. The meter takes a fresh reading each tester clock.
 
 1. On start it raises en with tsel = 10 and waits WAKE_CYCLES.
 2. It reads vb and fails the part (vb_low, vb_high) outside VB_LOW to VB_HIGH.
-3. It turns on the tone, 2.44 GHz at -35 dBm available from the 100 ohm port (15.905 mV of differential EMF), sets tsel = 01 and writes codes 0 to 15, reading the detector SETTLE_CYCLES after each write.
-4. It keeps the code with the highest reading (a tie keeps the lower code). If the readings spread by less than SPREAD_MIN it fails the part (flat_detector), otherwise it writes the kept code, reports it with pass high, and drops en.
+3. It turns on the tone, 2.44 GHz at -35 dBm available from the 100 ohm port (15.905 mV of differential EMF), sets tsel = 01 and writes codes 0 to 15. SETTLE_CYCLES after each write it sums READINGS detector readings on consecutive clocks.
+4. It keeps the code with the highest mean reading, and a higher code replaces the kept one only if its mean is more than STEP_MIN above the kept one's. If the means spread by less than SPREAD_MIN it fails the part (flat_detector), otherwise it writes the kept code, reports it with pass high, and drops en.
+
+Of two codes whose means lie within one count the program keeps the lower. At two crossings of the ranges the transistors' two best codes differ by under 0.01 dB, a twentieth of a count at the detector's 0.17 to 0.23 mV per 0.1 dB. The meter cannot order such a pair, and a program that took the larger of two readings would let the last bit of noise or truncation decide, so the pick would change from one insertion of a part to the next. Either code is within one step of the best, and keeping the lower one makes the pick repeatable on a noise-free meter. The sums are compared without division, so the margin is READINGS x STEP_MIN in sum counts.
 
 | Parameter | Value | Reason |
 |---|---|---|
 | WAKE_CYCLES | 16 | 1.6 us at the testbench's 10 MHz tester clock, against 158 ns of wake |
 | SETTLE_CYCLES | 8 | |
 | VB_LOW, VB_HIGH | 0.5 V, 1.0 V | vb at the pad is 0.71 to 0.81 V over the corners |
+| READINGS | 16 | a fourfold cut of the meter noise, against one reading that already holds at one count rms (below) |
 | SPREAD_MIN | 1 mV | normal parts spread 5.6 to 11.0 mV over the 16 codes |
+| STEP_MIN | 1 count | the meter's resolution |
 
-tests/test_trim_tester.py runs it in Icarus on the model. A normal part gets the model's highest-gain code, a part with its fixed capacitance three or four units off gets the shifted code, a detector of negative slope gets the lowest-gain code, and parts with no reference current (vb_low), a flat detector (DET_SLOPE = 0, flat_detector) or a high vb (vb_high) fail. The same tests check the model's gain, noise figure, peak and wake time against its equations written out again in Python.
+tests/test_trim_tester.py runs it in Icarus on the model and on tables of readings (tests/cases/tester_table_tb.sv). A normal part gets the model's highest-gain code, a part with its fixed capacitance three or four units off gets the shifted code, a detector of negative slope gets the lowest-gain code, and parts with no reference current (vb_low), a flat detector (DET_SLOPE = 0, flat_detector) or a high vb (vb_high) fail. On tables, a peaked table gives its peak, two codes within one count keep the lower whichever of them reads higher, two counts up take the higher, and an error that alternates in sign each clock moves a single-reading pick off the peak at one of its two phases but not a pick that averages two readings. With meter noise the same seed gives the same picks and another seed other picks. The same tests check the model's gain, noise figure, peak and wake time against its equations written out again in Python, and the mode's gain against the mode's own parameters.
 
 ## Model bench
 
@@ -100,7 +108,7 @@ tests/test_trim_tester.py runs it in Icarus on the model. A normal part gets the
 
 ## Results
 
-From `signoff sim signoff/nemwakelna.toml model --corner X --samples 0 --out build/signoff/model_model_X` on 2026-12-24, lna_core and trim_bank extracted, the other blocks as schematic. The transistor noise figures are the rf bench's, from the README's results table (tt rerun on the same day: 2.971 dB).
+From `signoff sim signoff/nemwakelna.toml model --corner X --samples 0 --out build/signoff/model_X` on 2026-12-24, lna_core and trim_bank extracted, the other blocks as schematic, with the trim program averaging 16 readings a code on a meter of one count rms. The transistor noise figures are the rf bench's, from the README's results table (tt rerun on the same day: 2.971 dB).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -111,10 +119,23 @@ From `signoff sim signoff/nemwakelna.toml model --corner X --samples 0 --out bui
 | Largest peak difference, model to transistors (MHz) | 3.2 | 3.6 | 4.6 | 2.7 |
 | nf_db, model (transistors) | 2.974 (2.97) | 2.708 (2.71) | 4.006 (4.00) | 3.095 (3.09) |
 | wake_ns, model (early case) | 157.22 (127.97) | 157.29 (128.04) | 157.28 (128.03) | 157.17 (127.92) |
-| Detector spread over 16 codes (mV) | 5.65 | 10.96 | 7.94 | 7.45 |
+| Detector spread over 16 codes, mean of 16 noisy readings (mV) | 5.65 | 10.98 | 7.98 | 7.48 |
 | det_mv_per_0p1db | 0.211 | 0.230 | 0.166 | 0.200 |
 
-The model's wake is about 1 ns shorter than the transistors' 158.2 ns. It holds only the release and the tank's envelope, with no term for the stage's own settling. A 0.1 dB step of the output moves the pad by 0.17 to 0.23 mV, five to seven counts of the 16-bit meter, so the detector resolves the 0.1 dB between neighbouring codes near the best one with little to spare against meter noise, which the testbench does not model.
+The model's wake is about 1 ns shorter than the transistors' 158.2 ns. It holds only the release and the tank's envelope, with no term for the stage's own settling. A 0.1 dB step of the output moves the pad by 0.17 to 0.23 mV, five to seven counts of the 16-bit meter.
+
+## Meter noise
+
+The model bench runs the trim program 50 more times on the corner's model for each count of readings a code (1, 2, 4, 8, 16 and 32), each run on fresh noise of one count rms from the testbench's seed 1. It prints the runs whose pick lies within one step of the transistors' highest-gain code (`noise_within_one_rN`), the runs that pick that code itself (`noise_exact_rN`), and the fewest readings from which every larger count keeps all 50 runs within one step (`noise_readings`).
+
+| Runs of 50, same runs as the results above | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Within one step, 1 reading a code | 50 | 50 | 50 | 50 |
+| On the best code, 1 reading a code | 50 | 50 | 50 | 43 |
+| On the best code, 2 to 32 readings a code | 50 | 50 | 50 | 50 |
+| noise_readings | 1 | 1 | 1 | 1 |
+
+At one count rms a single reading a code already keeps every pick within one step at every corner. At ff_hot, where the best code leads its neighbours by only 0.06 to 0.07 dB on the model, seven single-reading picks land on a neighbour, and two readings put every pick on the best code. The program averages 16 readings a code, which cuts the noise by four, so a meter four times noisier than the one taken here still sees less noise per code than the single readings above. The 16 readings add 240 tester clocks (24 us at 10 MHz) to the sweep. Noise of the detector itself and of the RF source was not modelled.
 
 ## Planted faults
 
