@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank
 
-.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mute-floor im3-levels model g3 datasheet clean
+.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mute-floor im3-levels model meter-noise g3 datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3 iip3_lin stability
 
@@ -101,6 +101,15 @@ mute-floor: packages sequencer layout
 model: packages layout
 	@mkdir -p build/signoff; for corner in $(CORNERS); do echo "model $$corner"; done \
 	    | $(call in_parallel,$(MAIN),model)
+
+# the trim program on the model against meter noise, 50 seeded runs a count of readings at each corner
+METER_NOISE_JOBS ?= 2
+meter-noise: packages layout
+	@mkdir -p build/signoff; for corner in $(CORNERS); do echo $$corner; done \
+	    | xargs -P $(METER_NOISE_JOBS) -L 1 sh -c 'signoff sim sweeps/meter_noise.toml meter_noise --corner $$0 --samples 0 \
+	        --out build/signoff/meter_noise_$$0 > build/signoff/meter_noise_$$0.log 2>&1; \
+	        grep "^meter_noise $$0:" build/signoff/meter_noise_$$0.log \
+	        || { echo "meter_noise $$0: no figures, see build/signoff/meter_noise_$$0.log"; exit 255; }'
 
 # the auxiliary pair's bias law: g3 of the input pair's finger and the candidates at each corner
 g3: packages

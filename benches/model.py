@@ -26,6 +26,9 @@ CORE_PARAMETERS = ("GM0", "F_IN", "Q_IN", "CORE_NOISE_FACTOR", "C_NODE", "G_NODE
 # trim program runs on fresh meter noise for each count of readings averaged per code
 NOISE_RUNS = 50
 READING_COUNTS = (1, 2, 4, 8, 16, 32)
+METER_NOISE = 30.5e-6  # V rms, one count of the 16-bit meter on 2 V
+METER_SEED = 1
+USAGE = "usage: model.py [lin | noise]"
 
 
 def block_head(title, env, *includes):
@@ -34,9 +37,9 @@ def block_head(title, env, *includes):
     return lines + ["", "* SUPPLY", "vsup vdd 0 {vdd}", ""]
 
 
-def bias_instance(name, vb, det):
+def bias_instance(name, vb, det, vaux):
     """lna_bias with its pins in order, fed by held control and mode pins of the deck."""
-    return f"x{name} {vb} {det} bias_on boost vdd 0 lna_bias"
+    return f"x{name} {vb} {det} {vaux} bias_on boost lin_on lin_code0 lin_code1 lin_code2 vdd 0 lna_bias"
 
 
 def bias_controls(env):
@@ -91,7 +94,7 @@ def bank_deck(env):
               "* BIAS",
               f"iiref 0 vb dc {IREF:g}",
               "rref vb 0 10meg",
-              bias_instance("bias", "vb", "det"),
+              bias_instance("bias", "vb", "det", "vaux"),
               "* the detector leg draws from vdd",
               "vdet det vdd 0",
               *bias_controls(env), "",
@@ -169,7 +172,7 @@ def detector_deck(env, inductance):
             f"* COPY {name.upper()}",
             f"iiref_{name} 0 vb_{name} dc {reference:g}",
             f"rref_{name} vb_{name} 0 10meg",
-            bias_instance(f"bias_{name}", f"vb_{name}", f"det_{name}"),
+            bias_instance(f"bias_{name}", f"vb_{name}", f"det_{name}", f"vaux_{name}"),
             f"xdet_{name} outp_{name} outn_{name} det_{name} vdd 0 peak_det",
             f"xmux_{name} det_{name} vb_{name} atest_{name} sel_det_{name} sel_vb_{name} vdd 0 test_mux",
             f"cpad_{name} atest_{name} 0 2p",
@@ -275,21 +278,43 @@ def noise_study(env, values, transistor_code):
     for count in READING_COUNTS:
         folder = env["dir"] / f"noise_readings{count}"
         folder.mkdir(exist_ok=True)
-        report = run_model(folder, values, {"IREF": IREF, "TONE_EMF": TONE_EMF, "READINGS": count,
+        report = run_model(folder, values, {"IREF": IREF, "TONE_EMF": TONE_EMF, "METER_NOISE": METER_NOISE,
+                                            "METER_SEED": METER_SEED, "READINGS": count,
                                             "NOISE_RUNS": NOISE_RUNS})
         within[count] = picks_near(report["noise"], transistor_code, 1)
         exact[count] = picks_near(report["noise"], transistor_code, 0)
     return within, exact
 
 
+def meter_noise(env, values):
+    """The noise study alone, against the transistors' highest-gain code in the normal mode."""
+    _, gains, _ = trim_search(env)
+    transistor_code = pick_code(gains)
+    within, exact = noise_study(env, values, transistor_code)
+    print(f"meter noise {METER_NOISE * 1e6:.1f} uV rms, seed {METER_SEED}, {NOISE_RUNS} runs for each count of "
+          f"readings a code; transistor highest-gain code {transistor_code}")
+    print(f"transistor_code = {transistor_code}")
+    for count in READING_COUNTS:
+        print(f"noise_within_one_r{count} = {within[count]}")
+        print(f"noise_exact_r{count} = {exact[count]}")
+    needed = readings_needed(within, NOISE_RUNS)
+    if needed is None:
+        print(f"no count of readings up to {READING_COUNTS[-1]} keeps all {NOISE_RUNS} picks within one step")
+    else:
+        print(f"noise_readings = {needed}")
+    return 0
+
+
 def main(argv):
-    if argv not in ([], ["lin"]):
-        raise BenchError(f"usage: model.py [lin], not {' '.join(argv)}")
+    if argv not in ([], ["lin"], ["noise"]):
+        raise BenchError(f"{USAGE}, not {' '.join(argv)}")
     env = environment()
     lin_code = lin_code_for(env["process"], env["temp"])
-    in_mode = bool(argv)
     block_runs(env, lin_code)
     values, misfits, detector = parameters(env, lin_code)
+    if argv == ["noise"]:
+        return meter_noise(env, values)
+    in_mode = argv == ["lin"]
     mode = {"LIN": 1, "LIN_TRIM": lin_code} if in_mode else {}
     report = run_model(env["dir"], values, {"IREF": IREF, "TONE_EMF": TONE_EMF, **mode})
     _, gains, files = trim_search(env, lin_code if in_mode else None)
@@ -353,18 +378,6 @@ def main(argv):
         print(f"trim_code_lin = {transistor_code}")
         print(f"trim_code_moved = {abs(transistor_code - normal_code)}")
         print(f"peak_lin_ghz = {peaks[transistor_code] / 1e9:.4f}")
-        return 0
-
-    # METER NOISE
-    within, exact = noise_study(env, values, transistor_code)
-    for count in READING_COUNTS:
-        print(f"noise_within_one_r{count} = {within[count]}")
-        print(f"noise_exact_r{count} = {exact[count]}")
-    needed = readings_needed(within, NOISE_RUNS)
-    if needed is not None:
-        print(f"noise_readings = {needed}")
-    else:
-        print(f"no count of readings up to {READING_COUNTS[-1]} keeps all {NOISE_RUNS} picks within one step")
     return 0
 
 

@@ -207,10 +207,10 @@ def test_table_known_answer(icarus, tmp_path, best):
     assert table_pick(tmp_path, peaked(best)) == best
 
 
-@pytest.mark.parametrize("order", ["lower_higher", "upper_higher"])
+@pytest.mark.parametrize("order", ["lower_higher", "upper_higher", "exact_tie"])
 def test_two_codes_within_one_count_keep_the_lower(icarus, tmp_path, order):
     counts = peaked(6)
-    counts[7] = counts[6] + (1 if order == "upper_higher" else -1)
+    counts[7] = counts[6] + {"lower_higher": -1, "upper_higher": 1, "exact_tie": 0}[order]
     assert table_pick(tmp_path, counts) == 6
 
 
@@ -218,6 +218,14 @@ def test_two_counts_up_takes_the_higher_code(icarus, tmp_path):
     counts = peaked(6)
     counts[7] = counts[6] + 2
     assert table_pick(tmp_path, counts) == 7
+
+
+@pytest.mark.parametrize("step, expected", [(1, 6), (2, 7)])
+def test_margin_is_one_count_of_the_mean(icarus, tmp_path, step, expected):
+    # with 4 readings the sums differ by 4 x step, against a margin of 4 counts
+    counts = peaked(6)
+    counts[7] = counts[6] + step
+    assert table_pick(tmp_path, counts, readings=4) == expected
 
 
 def test_averaging_cancels_alternating_error(icarus, tmp_path):
