@@ -343,3 +343,14 @@ def test_readings_needed_refuses(within, message):
 def test_picks_near_refuses_no_runs():
     with pytest.raises(MeasureError, match="no trim runs"):
         picks_near([], 7, 1)
+
+
+@pytest.mark.parametrize("runs, best", [
+    ([{"pass": True}], 7),
+    ([{"pass": True, "code": 16}], 7),
+    ([{"pass": 1, "code": 7}], 7),
+    ([{"pass": True, "code": 7}], 16),
+])
+def test_picks_near_refuses_garbled_runs(runs, best):
+    with pytest.raises(MeasureError, match="garbled|not a code"):
+        picks_near(runs, best, 1)

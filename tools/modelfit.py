@@ -458,6 +458,11 @@ def picks_near(runs, best, steps):
     """Number of passed trim runs whose code lies within steps of best."""
     if not runs:
         raise MeasureError("no trim runs to count")
+    if best not in CODES:
+        raise MeasureError(f"best code {best!r} is not a code from 0 to 15")
+    for number, each in enumerate(runs):
+        if set(each) != {"pass", "code"} or not isinstance(each["pass"], bool) or each["code"] not in CODES:
+            raise MeasureError(f"trim run {number} is garbled: {each!r}")
     return sum(1 for each in runs if each["pass"] and abs(each["code"] - best) <= steps)
 
 
