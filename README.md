@@ -31,7 +31,7 @@ Figures with lna_core and trim_bank extracted from their layouts (capacitance on
 | Wake, en to within 1 dB (ns) | at most 250 | 158.2 | 158.6 | 158.2 | 158.2 |
 | Gain after wake, transient (dB) | at least 10 | 19.20 | 18.82 | 17.87 | 19.45 |
 | Enabled power (mW) | at most 12 at tt | 10.00 | 7.47 | 8.11 | 13.21 |
-| Power-down current, analog and logic (uA) | at most 2 at ff_hot | 0.0007 | 0.0005 | 0.0011 | 0.0075 |
+| Power-down current, analog and logic, lin high (uA) | at most 2 at ff_hot | 0.0008 | 0.0006 | 0.0012 | 0.0084 |
 | IIP3, -35 and -29 dBm a tone (dBm) | at least -12 at tt (stretch) | 3.20 | | | |
 | IM3 slope (dB/dB) | 2.7 to 3.3 at tt (own row) | 3.00 | | | |
 | Least mu, 0.1 to 10 GHz | above 1 (own row) | 1.0013 | 1.0008 | 1.0006 | 1.0020 |
@@ -40,7 +40,7 @@ Figures with lna_core and trim_bank extracted from their layouts (capacitance on
 
 In the ten mismatch samples at tt every sample picked code 7, with 18.84 to 19.61 dB of gain and a peak at 2.4685 to 2.4688 GHz. Those iip3 figures came from the former two-tone deck, which held trim code 7, the trimmed code of tt. The two-tone bench now runs the trim search first, so every corner runs at its own code. Enabled power at ff_hot (1.98 V) is 13.2 mW, over 12 mW, which the specification sets at tt alone.
 
-The sequencer's own rows are met: its self-checking testbench around the model and its reset test in Icarus report no failure and no unknown output, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no violation, with 13.37 ns of setup slack and 0.105 ns of hold slack at the worse of its slow and fast corners with a 5 % derate (doc/sequencer.md). The power-down current includes the routed sequencer as the kit's cells extracted from their layouts, on a supply of its own, with clk running: at ff_hot the logic draws 0.0029 uA of the 0.0075 uA. The real-number model takes its parameters from block runs at each corner, and the trim program's pick on it equals the transistors' highest-gain code at every corner (doc/model.md). doc/datasheet.md gathers the rows, the trim procedure and the main curves.
+The sequencer's own rows are met: its self-checking testbench around the model and its reset test in Icarus report no failure and no unknown output, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no violation, with 13.37 ns of setup slack and 0.109 ns of hold slack at the worse of its slow and fast corners with a 5 % derate (doc/sequencer.md). The power-down current includes the routed sequencer as the kit's cells extracted from their layouts, on a supply of its own, with clk running and the SoC's lin high: at ff_hot the logic draws 0.0039 uA of the 0.0084 uA. The power-down row and the flow's slacks are from `signoff sim` runs of the pd and flow benches after the mode latch was added (2026-12-24), not from the `make test` run of the other rows. The real-number model takes its parameters from block runs at each corner, and the trim program's pick on it equals the transistors' highest-gain code at every corner (doc/model.md). doc/datasheet.md gathers the rows, the trim procedure and the main curves.
 
 Every row of the specification is met. The tightest are the noise figure at ss_hot (0.5 dB of margin) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot can reach 2.4814 GHz in a narrow sliver (doc/peak_offset.md), and this stands in signoff/pending.
 
@@ -83,14 +83,18 @@ Longer runs are make targets outside CI, whose results are recorded in doc/: `ma
 | en | in | asynchronous enable, active high |
 | trim[3:0] | in | load tank code, 0 is the lowest capacitance |
 | tsel[1:0] | in | atest source: 00 off, 01 detector, 10 vb |
+| lin | in | linearity mode, taken when en rises and held while en is high |
+| lin_trim[2:0] | in | auxiliary bias code of the linearity mode, taken with lin |
 | atest | out | test pad |
 | ready | out | high once the mute is released |
 
-The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_det and sel_vb from the sequencer (rtl/wake_seq.sv), which decodes them from clk, en and tsel.
+The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_det, sel_vb, lin_on and lin_code[2:0] from the sequencer (rtl/wake_seq.sv), which decodes them from clk, en and tsel and latches lin and lin_trim while en is low.
 
 ## Wake sequence
 
 En asserts bias, boost, fast-charge and mute at once. While mute is high the cascode gate is held low and a steering cascode on each side carries the pair's current to vdd, so the pair stays biased and the outputs are quiet. During fast-charge each gate feed resistor is bypassed and a boost diode of 20 fingers, ten times the reference and fed about 0.5 mA from vdd, holds vb near its final value, so the 9.6 pF of gate nodes charge in a few ns. The gates sit 17 to 40 mV below their final level during fast-charge and settle through Rb in the cycle between the boost's removal and the release. A two-flop synchroniser starts a counter on the gated clock. The boost is removed one cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is at most 6.3 mV (ss_cold, early enable) against the 10 mV that the sequence allows (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench).
+
+The wake bench drives lin and lin_trim at the sequencer, low in the normal mode. Its mode run, bench wake_lin, sets lin high and lin_trim to the datasheet's code for the corner before en rises and trims in the mode. It also prints `aux_gate_error_mv`, the distance of the auxiliary gates (gauxp, gauxn) from their settled level at release, the worse side and the worse enable phase, which must be within 3 mV (10 % of the auxiliary current). The deck fails unless the macro's lin_on and lin_code end at the held mode. The mode's rows (wake_lin, function_lin, aux_gate_error, power_lin) stand in signoff/pending until lna_core has its auxiliary pair, and until then the mode's run stops at the missing node xdut.xcore.gauxp.
 
 ## Layout of the repository
 
