@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank
 
-.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mute-floor im3-levels model meter-noise g3 datasheet clean
+.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mute-floor im3-levels lin-scan model meter-noise g3 datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3 iip3_lin stability
 
@@ -96,6 +96,11 @@ large-signal: packages sequencer layout
 mute-floor: packages sequencer layout
 	@mkdir -p build/signoff
 	signoff sim $(MAIN) mute --corner tt --samples 0 --out build/signoff/mute_floor | grep "^mute tt:"
+
+# IM3 of the linearity mode at both levels and every lin_trim code, each corner, for the datasheet's code table
+lin-scan: packages sequencer layout
+	@mkdir -p build/signoff; for corner in $(CORNERS); do echo "lin_scan $$corner"; done \
+	    | $(call in_parallel,$(MAIN),scan)
 
 # the model bench at every corner, its per-code table in each run's command.log
 model: packages layout

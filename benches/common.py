@@ -22,7 +22,7 @@ LIN_CODES = range(8)
 LIN_CODE_DEFAULT = 4
 LIN_CODE_BY_PROCESS = {
     "tt": [(125, 4)],
-    "ss": [(125, 4)],
+    "ss": [(27, 5), (125, 7)],
     "ff": [(125, 4)],
 }
 

@@ -2,8 +2,8 @@
 import argparse
 import math
 
-from common import (CONTROL, LIN_CODE_DEFAULT, BenchError, deck_head, environment, lin_code_for, reference_lines,
-                    run, run_ngspice, static_controls, trim_search)
+from common import (CONTROL, LIN_CODE_DEFAULT, LIN_CODES, BenchError, deck_head, environment, lin_code_for,
+                    reference_lines, run, run_ngspice, static_controls, trim_search)
 from tools.iip3meas import measure_iip3, measure_two_levels
 
 F1 = 2.435e9
@@ -82,13 +82,30 @@ def sweep(env, code, lin_code, mode):
     print(f"levels = {len(SWEEP_DBM)}")
 
 
+def scan(env, code):
+    """Both mode levels at every lin_trim code, one deck a code, at the mode's trimmed code."""
+    low, high = LEVELS_DBM["lin"]
+    for lin_code in LIN_CODES:
+        paths = two_tone(env, code, lin_code, (low, high), f"two_tone_scan{lin_code}")
+        result = measure_two_levels(paths, F1, F2, [emf_peak(dbm) for dbm in (low, high)])
+        print(f"scan{lin_code}_im3_dbc = {result['im3_dbc']:.3f}")
+        print(f"scan{lin_code}_im3_high_dbc = {result['im3_high_dbc']:.3f}")
+    print(f"codes = {len(LIN_CODES)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Two-tone IIP3 at the trimmed code of the corner.")
     parser.add_argument("--lin", action="store_true", help="the linearity mode at the table's lin_trim code")
     parser.add_argument("--sweep", action="store_true", help="every level of the datasheet's sweep")
+    parser.add_argument("--scan", action="store_true", help="the mode's two levels at every lin_trim code")
     args = parser.parse_args()
 
     env = environment()
+    if args.scan:
+        code, _, _ = trim_search(env, LIN_CODE_DEFAULT)
+        scan(env, code)
+        print(f"trim_code = {code}")
+        return 0
     lin_code = mode_code(env, args.lin)
     mode = "lin" if args.lin else "normal"
     code, _, _ = trim_search(env, lin_code)
