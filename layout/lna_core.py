@@ -173,36 +173,24 @@ def tap_ring(x1, y1, x2, y2):
     tap_strip(x2 - width, y1, x2, y2, trim=0.6)
 
 
-def mim(x1, y1, size, bar=None, rows=None, columns=()):
-    """A cap_mim_m3_1 of size x size with its met3 plate and its top plate contacts in met4.
-
-    With bar, the top plate is contacted by met4 strips joined by a bar at that height, which
-    keeps met4 off most of the plate: Magic counts met4 over the plate as met4 to met3. With
-    rows, it is contacted only by one line of via3 along each row and column centre given,
-    under a met4 strip as narrow as the via3 allows."""
+def mim(x1, y1, size, rows, columns=()):
+    """A cap_mim_m3_1 of size x size with its met3 plate, its top plate contacted only by one
+    line of via3 along each row and column centre given, under a met4 strip as narrow as the
+    via3 allows. Magic counts met4 over the plate as met4 to met3."""
     rect("capm", x1, y1, x1 + size, y1 + size)
     rect("m3", x1 - 0.14, y1 - 0.14, x1 + size + 0.14, y1 + size + 0.14)
-    if rows is not None:
-        along = positions(x1 + 0.3, x1 + size - 0.3, 0.2, 0.8)
-        down = positions(y1 + 0.3, y1 + size - 0.3, 0.2, 0.8)
-        for y in rows:
-            rect("m4", x1 + 0.2, y - 0.165, x1 + size - 0.2, y + 0.165)
-            for x in along:
-                if all(abs(x + 0.1 - column) > 1.0 for column in columns):
-                    rect("via3", x, y - 0.1, x + 0.2, y + 0.1)
-        for x in columns:
-            rect("m4", x - 0.165, y1 + 0.2, x + 0.165, y1 + size - 0.2)
-            for y in down:
-                if all(abs(y + 0.1 - row) > 1.0 for row in rows):
-                    rect("via3", x - 0.1, y, x + 0.1, y + 0.2)
-        return
-    cuts("via3", x1 + 0.3, y1 + 0.3, x1 + size - 0.3, y1 + size - 0.3, space=0.8)
-    if bar is None:
-        rect("m4", x1 + 0.2, y1 + 0.2, x1 + size - 0.2, y1 + size - 0.2)
-        return
-    for x in positions(x1 + 0.3, x1 + size - 0.3, 0.2, 0.8):
-        rect("m4", x - 0.065, y1 + 0.2, x + 0.265, y1 + size - 0.2)
-    rect("m4", x1 + 0.2, bar, x1 + size - 0.2, bar + 1.0)
+    along = positions(x1 + 0.3, x1 + size - 0.3, 0.2, 0.8)
+    down = positions(y1 + 0.3, y1 + size - 0.3, 0.2, 0.8)
+    for y in rows:
+        rect("m4", x1 + 0.2, y - 0.165, x1 + size - 0.2, y + 0.165)
+        for x in along:
+            if all(abs(x + 0.1 - column) > 1.0 for column in columns):
+                rect("via3", x, y - 0.1, x + 0.2, y + 0.1)
+    for x in columns:
+        rect("m4", x - 0.165, y1 + 0.2, x + 0.165, y1 + size - 0.2)
+        for y in down:
+            if all(abs(y + 0.1 - row) > 1.0 for row in rows):
+                rect("via3", x - 0.1, y, x + 0.1, y + 0.2)
 
 
 # INPUT PAIR
@@ -544,7 +532,8 @@ def drivers():
 CIN = 22.2
 CIN_X = 26.14
 CIN_Y = 16.0
-CGS = 10.0
+CGS = 8.0
+CGS_Y = 1.0
 CCG = 15.0
 
 
@@ -578,12 +567,13 @@ def input_caps(side):
 def source_caps(side):
     sign = -1 if side == "A" else 1
     x1 = -(CIN_X + CGS) if side == "A" else CIN_X
-    mim(x1, 1.0, CGS, rows=(10.5,))
+    top_edge = CGS_Y + CGS
+    mim(x1, CGS_Y, CGS, rows=(top_edge - 0.5,))
     gx1, gx2 = strap_x("g" + side)
     sx1, sx2 = strap_x("s" + side)
     inner = sign * (CIN_X + 0.2)
-    rect("m4", min(inner, gx1), 10.0, max(inner, gx2), 11.0)
-    rect("m4", gx1, 10.0, gx2, AY + ROW_PITCH)
+    rect("m4", min(inner, gx1), top_edge - 1.0, max(inner, gx2), top_edge)
+    rect("m4", gx1, top_edge - 1.0, gx2, AY + ROW_PITCH)
     plate = sign * (CIN_X - 0.14)
     rect("m3", min(plate, sx1), 0.86, max(plate, sx2), 2.5)
     stack(sx1, 0.86, sx2, 2.5, "m3", "m4")
@@ -682,21 +672,23 @@ def straps():
 
 
 # AUXILIARY PAIR
-# Ma sits below the input pair in the pair's own units, rows A, B, B, A of 8 fingers with
+# Ma sits below the input pair in the pair's own units, rows A, B, B, A of 24 fingers with
 # a dummy unit at each end. Its drain buses reach the pair's drain straps, extended down,
 # its sources a vss strap of their own, and its gate buses run in met3 to the Ca plate.
 
-AUX_UNITS = 6
+AUX_UNITS = 14
 AUX_AY = -25.3
 AUX_BOTTOM = AUX_AY - GATE_GAP
 AUX_TOP = AUX_AY + (ROWS - 1) * ROW_PITCH + 3.0 + GATE_GAP
 AUX_LEFT = (-AUX_UNITS / 2) * PITCH + 0.135 - 0.81
-AUX_STRAPS = {"d": STRAPS["d"], "s": (-10.0, -8.8), "g": (-26.14, -25.14)}
-CA = 22.2
-CA_Y = -24.4
-CA_BAR = -3.6
-RF_X = -25.0
+AUX_STRAPS = {"d": STRAPS["d"], "s": (-15.4, -14.2), "g": (-26.14, -25.14)}
+CA = 38.5
+CA_Y = -40.7
+CA_ROW = CA_Y + CA / 2
+RF_X = -24.0
 RF_Y = -24.0
+RF_L = 5.25
+VAUX_Y = AUX_BOTTOM - 1.4
 
 
 def aux_unit_x(k):
@@ -793,7 +785,7 @@ def aux_pair():
 
 def aux_gate(side):
     """Ca with its top plate on the gate strap and its met3 plate on the aux gate bar, and
-    Rfeed from the bar down to the vaux line."""
+    Rf from the bar down to the vaux line."""
     sign = -1 if side == "A" else 1
 
     def mirrored(x1, x2):
@@ -803,13 +795,13 @@ def aux_gate(side):
         a, b = mirrored(x1, x2)
         rect(layer, a, y1, b, y2)
 
-    # Ca, met4 only in strips over its via3 columns and one bar to the gate strap
+    # Ca, met4 only over its middle via3 row, which runs on to the gate strap
     x1 = -(CIN_X + CA) if side == "A" else CIN_X
-    mim(x1, CA_Y, CA, bar=CA_BAR)
+    mim(x1, CA_Y, CA, rows=(CA_ROW,))
     gx1, gx2 = strap_x("g" + side)
     inner = sign * (CIN_X + 0.2)
-    rect("m4", min(inner, gx1), CA_BAR, max(inner, gx2), CA_BAR + 1.0)
-    rect("m4", gx1, CA_BAR, gx2, 11.0)
+    rect("m4", min(inner, gx1), CA_ROW - 0.5, max(inner, gx2), CA_ROW + 0.5)
+    rect("m4", gx1, CA_ROW - 0.5, gx2, CGS_Y + CGS)
 
     # aux gate bar in met3, joined to the Ca plate
     gaux = "gauxp" if side == "A" else "gauxn"
@@ -818,13 +810,13 @@ def aux_gate(side):
     label = layout.layer(*LABELS["m3"])
     top.shapes(label).insert(db.Text(gaux, db.Trans(nm((bx1 + bx2) / 2), nm(CA_Y + CA / 2))))
 
-    # Rfeed, drawn as Rb
-    box("poly", RF_X, RF_Y - 2.08, RF_X + 0.35, RF_Y + RB_L + 2.08)
-    box("polyres", RF_X, RF_Y, RF_X + 0.35, RF_Y + RB_L)
-    box("rpm", RF_X - 0.46, RF_Y - 2.28, RF_X + 0.81, RF_Y + RB_L + 2.28)
-    box("psdm", RF_X - 0.46, RF_Y - 2.28, RF_X + 0.81, RF_Y + RB_L + 2.28)
-    box("npc", RF_X - 0.095, RF_Y - 2.175, RF_X + 0.445, RF_Y + RB_L + 2.175)
-    for y1 in (RF_Y - 2.0, RF_Y + RB_L):
+    # Rf, drawn as Rb
+    box("poly", RF_X, RF_Y - 2.08, RF_X + 0.35, RF_Y + RF_L + 2.08)
+    box("polyres", RF_X, RF_Y, RF_X + 0.35, RF_Y + RF_L)
+    box("rpm", RF_X - 0.46, RF_Y - 2.28, RF_X + 0.81, RF_Y + RF_L + 2.28)
+    box("psdm", RF_X - 0.46, RF_Y - 2.28, RF_X + 0.81, RF_Y + RF_L + 2.28)
+    box("npc", RF_X - 0.095, RF_Y - 2.175, RF_X + 0.445, RF_Y + RF_L + 2.175)
+    for y1 in (RF_Y - 2.0, RF_Y + RF_L):
         box("licon", RF_X + 0.08, y1, RF_X + 0.27, y1 + 2.0)
         box("li", RF_X, y1 - 0.04, RF_X + 0.35, y1 + 2.04)
         a, b = mirrored(RF_X + 0.09, RF_X + 0.26)
@@ -832,19 +824,21 @@ def aux_gate(side):
             rect("mcon", a, y, b, y + 0.17)
         box("m1", RF_X, y1 - 0.04, RF_X + 0.35, y1 + 2.04)
 
-    # top end to the gate bar, bottom end to the vaux line in met2
-    head = RF_Y + RB_L + 0.6
+    # top end to the gate bar, bottom end to the vaux line
+    head = RF_Y + RF_L + 0.6
     box("m1", AUX_STRAPS["g"][0], head, RF_X + 0.35, head + 0.8)
     a, b = mirrored(AUX_STRAPS["g"][0] + 0.1, AUX_STRAPS["g"][1] - 0.1)
     stack(a, head, b, head + 0.8, "m1", "m3")
-    box("m1", RF_X, AUX_BOTTOM - 1.4, RF_X + 0.35, RF_Y - 1.0)
+    box("m1", RF_X, VAUX_Y, RF_X + 0.35, RF_Y - 1.0)
     a, b = mirrored(RF_X - 0.1, RF_X + 0.45)
-    stack(a, AUX_BOTTOM - 1.4, b, AUX_BOTTOM - 0.8, "m1", "m2")
+    stack(a, VAUX_Y, b, VAUX_Y + 0.6, "m1", "m3")
 
 
 def aux_straps():
-    rect("m2", RF_X - 0.1, AUX_BOTTOM - 1.4, -RF_X + 0.1, AUX_BOTTOM - 0.8)
-    pin("m2", "vaux", -0.5, AUX_BOTTOM - 1.4, 0.5, AUX_BOTTOM - 0.8)
+    # vaux in met3, as vb is; the line's ends keep the 1.34 um from each Ca's capm that
+    # other met3 must keep
+    rect("m3", RF_X - 0.1, VAUX_Y, -RF_X + 0.1, VAUX_Y + 0.6)
+    pin("m3", "vaux", -0.5, VAUX_Y, 0.5, VAUX_Y + 0.6)
 
 
 def main(path):
