@@ -532,7 +532,7 @@ def drivers():
 CIN = 22.2
 CIN_X = 26.14
 CIN_Y = 16.0
-CGS = 8.0
+CGS = 9.0
 CGS_Y = 1.0
 CCG = 15.0
 

@@ -23,10 +23,11 @@ xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3
 xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=88 m=88
 
 * EXPLICIT GATE-SOURCE CAPACITANCE
-* with the auxiliary gates' load on gp, so that wT*Ls with Ls = 1 nH matches the port at
-* every corner; a larger MIM lowers wT and costs noise figure at ss_hot
-xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* With the auxiliary gates' load on gp, 9 um and Lg of 6.6 nH match the port in both modes at
+* every corner. 8 um with 6.2 nH left S11 near -16 dB at tt, and a larger MIM lowers wT and
+* costs noise figure at ss_hot.
+xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * CASCODES
 * 64 fingers, two thirds of the input pair, to keep the drain node light
