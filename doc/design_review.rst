@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before the first circuit was drawn up, by reading the
 specification and the plan and working concrete cases by hand. Each finding
 below is kept with the fix that the design carries and the bench figure that
-shows it. The last row comes from a second reading of the plan.
+shows it. Rows 16 to 19 come from a second reading of the plan, and rows 20
+to 24 from a reading of the linearity mode's plan after the specification was
+built, made by hand arithmetic with no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +167,7 @@ shows it. The last row comes from a second reading of the plan.
        slip in lna_core would be caught by LVS rather than by S11 once the
        core is drawn.
      - medium
-     - The S11 fault is a slip in the parent (Ls given Lg's 6.2 nH). The
+     - The S11 fault is a slip in the parent (Ls given Lg's 6.6 nH). The
        layout fault drops one input-pair drain in layout/lna_core.py. The
        fault that moves a figure of the model ties the detector's follower
        gates to vdd in peak_det, which the model reads from its own block
@@ -210,3 +212,55 @@ shows it. The last row comes from a second reading of the plan.
      - flow bench, which fails unless the gate's A pin is the only load on
        clk (``signoff sim signoff/nemwakelna.toml flow``, 2026-12-24), and
        the pd bench at ff_hot as in row 4
+   * - 20
+     - The mode's intercept could not be measured at the planned levels.
+       Tones of -22 to -17 dBm put the normal mode's IM3 slope at 4.75, with
+       the cascode out of saturation and junctions conducting, and below
+       -29 dBm the off mute pfet's -86 dBc floor sat at the IM3 that the
+       mode needs.
+     - high
+     - The normal mode keeps -35 and -29 dBm. The mode is judged at -32 and
+       -26 dBm. The stage mutes by steering the pair's current to vdd, with
+       nothing left across the outputs (doc/mute_steering.md).
+     - ``make mute-floor``: the mute's off devices add -109.7 dBc at
+       -32 dBm (tt, extracted); the iip3_lin rows im3_lin and im3_lin_high
+       at tt, which stay unmet (doc/linearity_mode.md)
+   * - 21
+     - One default bias code could not hold the cancellation at every
+       corner, because a weak-inversion device's g3 at a fixed current falls
+       faster with temperature than the pair's term.
+     - high
+     - The bias law was chosen from DC sweeps of g3 of the pair's finger and
+       the auxiliary candidates at the four corners. lin_trim has three bits
+       of about 1.5 times a step, and the datasheet gives the code for each
+       process corner and temperature from a two-tone scan of every code.
+     - ``make g3`` and ``make lin-scan`` (doc/linearity_mode.md); the
+       im3_lin_corners row at each corner's code, which stays unmet
+   * - 22
+     - The mode's wake was judged by gain, which cannot see the auxiliary
+       bias, and a lin change while enabled got no fast-charge or mute.
+     - medium
+     - The sequencer latches lin and lin_trim while en is low and holds them
+       while en is high. The wake bench in the mode prints the auxiliary
+       gates' error at release, which must be within 3 mV.
+     - seq bench (a change while enabled changes no output); wake_lin's
+       ``aux_gate_error_mv``, 14.3 mV at tt (schematic), which stays unmet
+       with its attempts in doc/linearity_mode.md
+   * - 23
+     - One pair of two-tone levels for both modes would break the normal
+       mode's iip3_slope row (slope 4.75 at -26 and -20 dBm).
+     - medium
+     - The normal mode keeps its levels and figure names, and the mode has
+       its own (im3_dbc and im3_high_dbc of bench iip3_lin).
+     - iip3_slope at tt, from the iip3 bench
+   * - 24
+     - Neither example fault for the mode would be caught: lin_trim's bits
+       reversed read the same at the default code, and a replica fed from vb
+       is the intended connection.
+     - low
+     - A slip that moves vaux at the code the rows use: the auxiliary
+       replica finger drawn twice as wide.
+     - ``aux_replica_wide`` in signoff/nemwakelna.toml. It is aimed at
+       power_lin, because im3_lin misses without the fault. The patched
+       copy draws 13.43 mW against 11.26 mW at tt and moves IM3 at -32 dBm
+       from -75.6 to -69.9 dBc (schematic, scratch copies)

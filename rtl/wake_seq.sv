@@ -21,7 +21,7 @@ module wake_seq (
     // Gray sequence, so one flop changes per clock and no decoded output can glitch
     localparam logic [1:0] COUNT_START   = 2'b00;
     localparam logic [1:0] COUNT_FIRST   = 2'b01;
-    localparam logic [1:0] COUNT_BOOST   = 2'b11;
+    localparam logic [1:0] COUNT_SETTLE  = 2'b11;
     localparam logic [1:0] COUNT_RELEASE = 2'b10;
 
     logic       gated_clk;
@@ -60,8 +60,8 @@ module wake_seq (
         else if (sync[1]) begin
             case (count)
                 COUNT_START:   count <= COUNT_FIRST;
-                COUNT_FIRST:   count <= COUNT_BOOST;
-                COUNT_BOOST:   count <= COUNT_RELEASE;
+                COUNT_FIRST:   count <= COUNT_SETTLE;
+                COUNT_SETTLE:  count <= COUNT_RELEASE;
                 default:       count <= COUNT_RELEASE;
             endcase
         end
@@ -80,7 +80,9 @@ module wake_seq (
 
     // OUTPUTS
     assign bias_on = en;
-    assign boost   = en & ~count[1];
+    // the boost is removed two cycles before the release, so that the gate nodes and the
+    // auxiliary MIMs follow vb's step at its removal before the mute falls
+    assign boost   = en & ~count[1] & ~count[0];
     assign fc      = en & ~(count[1] & ~count[0]);
     assign mute    = fc;
     assign ready   = en & count[1] & ~count[0];

@@ -71,7 +71,8 @@ xsw2 vaux lin_code2 sk2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0
 xsk2 sk2 vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
 
 * AUXILIARY BIAS OFF
-xvpd vaux lin_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um, because in the normal mode it takes the auxiliary MIMs' charge during fast-charge
+xvpd vaux lin_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ESTIMATED WIRE LOADS
 cw_vb vb vss 30f

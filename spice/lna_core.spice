@@ -23,11 +23,10 @@ xm1p dp gp sp vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3
 xm1n dn gn sn vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=88 m=88
 
 * EXPLICIT GATE-SOURCE CAPACITANCE
-* With the auxiliary gates' load on gp, 9 um and Lg of 6.6 nH match the port in both modes at
-* every corner. 8 um with 6.2 nH left S11 near -16 dB at tt, and a larger MIM lowers wT and
-* costs noise figure at ss_hot.
-xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* 7 um with Lg of 5.8 nH, chosen on the extracted core with the auxiliary pair's load on gp;
+* a larger MIM lowers wT and costs noise figure at ss_hot
+xcgs_p gp sp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcgs_n gn sn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * CASCODES
 * 64 fingers, two thirds of the input pair, to keep the drain node light
@@ -48,13 +47,17 @@ xcgi2p cg cgb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=4 nf=2 ad=0.58 as=1.16 pd
 xccg cg vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * FAST-CHARGE BYPASS
-* shorts each Rb while fc is high so that vb charges the gate nodes directly
+* shorts each Rb and Rf while fc is high so that vb and vaux charge the gate nodes directly.
+* In the normal mode each Ca holds the whole gate voltage, so the gate bypass is two fingers
+* of 6 um.
 xfci1n fcb fc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfci1p fcb fc vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfci2n fcd fcb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfci2p fcd fcb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfcp vb fcd gp vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfcn vb fcd gn vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfcp vb fcd gp vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xfcn vb fcd gn vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xfap vaux fcd gauxp vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfan vaux fcd gauxn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AUXILIARY PAIR
 * The source is on vss, so the gate sees gp and not gp less sp. With the source on sp its
@@ -65,13 +68,15 @@ xmap dp gauxp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 
 xman dn gauxn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29 mult=48 m=48
 
 * AUXILIARY GATE COUPLING AND FEED
-* 3 pF, some fifteen times Ma's gate, because Ma's third-order current goes as the cube of
-* the divider: 1 pF lost 4 dB of the cancellation against 3 pF. The met3 plate is on gaux,
-* off the matched gate node. 5 kOhm with 3 pF settles in 15 ns
-xca_p gp gauxp sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
-xca_n gn gauxn sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
-xrf_p vaux gauxp vss sky130_fd_pr__res_high_po w=0.35 l=5.25
-xrf_n vaux gauxn vss sky130_fd_pr__res_high_po w=0.35 l=5.25
+* About 2 pF, ten times Ma's gate, because Ma's third-order current goes as the cube of the
+* divider. 3 pF gave 1.7 dB more cancellation, but in the normal mode Ca holds the whole gate
+* voltage and its charge left the input gates 60 mV short at release at ss_cold. The met3
+* plate is on gaux, off the matched gate node. 20 kOhm keeps the feed's noise off the gate
+* node, and the fast-charge bypass above settles it.
+xca_p gp gauxp sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+xca_n gn gauxn sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+xrf_p vaux gauxp vss sky130_fd_pr__res_high_po w=0.35 l=21
+xrf_n vaux gauxn vss sky130_fd_pr__res_high_po w=0.35 l=21
 
 * MUTE
 * The pair's current is steered to vdd through a second cascode a side while cg is low, so

@@ -3,8 +3,8 @@
 
 * INPUT MATCH
 * Lg and Ls resonate the gate-source capacitance in series with Cin at 2.44 GHz
-xlgp rfin_p lgp coil l=6.6n
-xlgn rfin_n lgn coil l=6.6n
+xlgp rfin_p lgp coil l=5.8n
+xlgn rfin_n lgn coil l=5.8n
 xlsp sp vss coil l=1n
 xlsn sn vss coil l=1n
 

@@ -208,7 +208,7 @@ module wake_seq_tb;
               $sformatf("release %0.3f ns, expected %0.3f ns", release_ns, expected_ns));
         check(near(fc_fall, ready_rise) && near(mute_fall, ready_rise),
               "fc and mute do not fall with the release");
-        check(near(ready_rise - boost_fall, PERIOD), "boost does not fall one clock before the release");
+        check(near(ready_rise - boost_fall, 2 * PERIOD), "boost does not fall two clocks before the release");
         check(bias_on === 1'b1, "bias_on fell while en is high");
 
         // SETTLED OUTPUT

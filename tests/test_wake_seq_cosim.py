@@ -101,7 +101,7 @@ def test_release_window(wave, case):
     for name in ("fc", "mute"):
         assert first_after(edges(wave, name, False), en_rise) == pytest.approx(ready, abs=0.1e-9)
     boost_fall = first_after(edges(wave, "boost", False), en_rise)
-    assert ready - boost_fall == pytest.approx(PERIOD, abs=0.1e-9)
+    assert ready - boost_fall == pytest.approx(2 * PERIOD, abs=0.1e-9)
 
 
 def test_controls_assert_with_enable(wave):

@@ -84,3 +84,20 @@ The level sweep of the mode at tt (`signoff sim signoff/nemwakelna.toml im3_leve
 We took the complex IM3 amplitudes at -32 dBm with and without Ma, each divided by the tones' phasors (A1^2 A2* for the lower product), so that a pure third-order term gives the same figure at both levels. Ma's part lies 171 and 173 degrees from the stage's own on the lower and upper products, and its size is 0.0053 and 0.0049 against the stage's 0.0068 and 0.0075. After cancellation the lower product's residue is at -180 degrees and the upper's at -135 degrees, so the two products need different settings and the worse one sets the figure. With Ma's size made exactly right, the 7 to 9 degrees of phase error alone would leave about -85 dBc.
 
 The limiting element is therefore Ma's path itself. Ma is memoryless and driven from gp, while the stage's third-order term comes from the pair's second-order products at the tone spacing and at twice the carrier acting back through Ls and the gate network, with a phase that differs between the two products. More Ma width buys about 1 dB for each 16 fingers and detunes the match, and lin_trim moves Ma's gm and g2 more than its g3. Reaching -90 dBc would need a cancelling path with the same memory as the stage's, which this mode does not have. The rows im3_lin, im3_lin_high and im3_lin_corners stay in signoff/pending with these figures.
+
+## Wake in the mode
+
+The sequencer takes lin and lin_trim while en is low, so the mode starts with the bias at every wake, and Ca charges through Rf. The wake_lin bench prints the auxiliary gates' distance from their settled level at release (`aux_gate_error_mv`), whose limit is 3 mV, about 10 % of Ma's current. The design gives 14.3 mV at tt (schematic, early enable, `signoff sim signoff/nemwakelna.toml wake_lin --corner tt --schematic`), with the wake itself at 168.4 ns and 11.26 mW in the mode.
+
+We traced the error in the late-enable record, with each node's mean over one carrier period less its settled value. At release the input gate is 3.3 mV low and the offset diode 0.5 mV low, while vaux is 7.4 mV high and gaux 12.2 mV high. In the same record of the last attempt below, vb is 2.3 mV low at release. The input gates step up by about 20 mV in common when the boost is removed, one clock cycle before release. Ca carries that step onto both auxiliary gates, and they recover through Rf (4.8 kOhm against 3.3 pF a side, 16 ns) and, in common mode, through the generator's 3 kOhm against both Ca, which is slower than the 31 ns cycle. The offset sinks, mirrored from vb, add a part of opposite sign to vb's own residue.
+
+| Attempt | aux_gate_error_mv at tt (schematic) | Other effect |
+|---|---|---|
+| The design | 14.3 | |
+| 5 pF MIM across vaux | 38.4 | vaux settles more slowly |
+| Offset sinks 0.5 um long and 1.5 um wide | 37.2 | the offset grew, so Ma was nearly off (9.75 mW in the mode, IM3 -68.6 dBc) |
+| Offset diode of one finger, two sinks always on | 3.3 | vaux rose, 16.1 mW in the mode and IM3 -64.2 dBc |
+| The same with five and six sinks always on, to restore the offset | 11.0 and 13.7 | 13.05 and 12.36 mW |
+| A 1 um nfet across each Rf while fc is high | 10.7 | gaux follows vaux within 1 mV at release, and vaux itself is 7.1 mV high |
+
+The row stays in signoff/pending. What limits it is the common-mode step of the input gates at the boost's removal against the recovery of vaux through the generator's impedance. Removing the boost a cycle earlier, or a vaux buffer of low output impedance in fast-charge, are the changes that would address it, and neither has been made. One code of lin_trim (14 mV) moves the settled IM3 at tt by at most 1.1 dB between codes 3 and 5 of the scan above, which bounds what an error of that size costs while it lasts.

@@ -5,11 +5,11 @@ The sequencer (rtl/wake_seq.sv) wakes the LNA from clk, en and tsel. En is async
 | Counter | boost | fc, mute | ready |
 |---|---|---|---|
 | 00 (start) | 1 | 1 | 0 |
-| 01 | 1 | 1 | 0 |
-| 11 (boost off) | 0 | 1 | 0 |
+| 01 (boost off) | 0 | 1 | 0 |
+| 11 | 0 | 1 | 0 |
 | 10 (release, held) | 0 | 0 | 1 |
 
-bias_on is en, and sel_det and sel_vb decode tsel (01 and 10) while en is high. The first counted edge is the first rising clk edge after en, and the release comes four edges later, so en to ready is 4 to 5 clock periods, 125 to 156.25 ns at 32 MHz. Boost falls one period before the release.
+bias_on is en, and sel_det and sel_vb decode tsel (01 and 10) while en is high. The first counted edge is the first rising clk edge after en, and the release comes four edges later, so en to ready is 4 to 5 clock periods, 125 to 156.25 ns at 32 MHz. Boost falls two periods before the release, 62.5 to 93.75 ns after en, so the reference (within 1 % of 50 uA by 60 ns after en) has settled when vb is left to its own diode. The second period lets the gate nodes and the auxiliary MIMs, which in the normal mode hold the whole gate voltage, follow vb's step at the boost's removal before the mute falls.
 
 ## Mode latch
 
@@ -84,7 +84,7 @@ tb/wake_seq_tb.sv runs the sequencer inside the real-number model (model/nemwake
 
 - every output low and unchanged with en low and the clock running, for every tsel code, and vout at 0
 - bias_on, boost, fc and mute high and ready low right after en rises, and vout at 0 while muted
-- the release within 4 to 5 periods of en and at exactly the edge that the phase gives, fc and mute falling with it, and boost falling one period before
+- the release within 4 to 5 periods of en and at exactly the edge that the phase gives, fc and mute falling with it, and boost falling two periods before
 - no output change after the release with en high, and the tsel decode there
 - the model's vout at the first clk edge after ready within 1 dB of its value twelve periods later
 - every output low and vout at 0 right after en falls, at a phase that differs from case to case
