@@ -167,7 +167,7 @@ built, made by hand arithmetic with no simulation.
        slip in lna_core would be caught by LVS rather than by S11 once the
        core is drawn.
      - medium
-     - The S11 fault is a slip in the parent (Ls given Lg's 6.6 nH). The
+     - The S11 fault is a slip in the parent (Ls given Lg's 5.8 nH). The
        layout fault drops one input-pair drain in layout/lna_core.py. The
        fault that moves a figure of the model ties the detector's follower
        gates to vdd in peak_det, which the model reads from its own block

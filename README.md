@@ -1,6 +1,6 @@
 # nemwakelna
 
-nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro in SKY130 for the receiver of a low-power radio SoC. Each side is an inductively degenerated nfet_01v8 cascode with an explicit MIM gate-source capacitor, so that Ls = 1 nH and Lg = 6.2 nH match 50 ohm. A tail mirror fed by the SoC's 50 uA reference sets 2.6 mA a side, a 4-bit binary MIM bank on each load tank is the production trim, and a source-follower peak detector with a transmission-gate mux lets a tester read the output level. A small sequencer wakes the stage within 250 ns of enable. The differential core (lna_core) and the trim bank (trim_bank) are drawn by klayout.db scripts in layout/, and every bench simulates them as extracted from their layouts.
+nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro in SKY130 for the receiver of a low-power radio SoC. Each side is an inductively degenerated nfet_01v8 cascode with an explicit MIM gate-source capacitor, so that Ls = 1 nH and Lg = 5.8 nH match 50 ohm. A tail mirror fed by the SoC's 50 uA reference sets 2.6 mA a side, a 4-bit binary MIM bank on each load tank is the production trim, and a source-follower peak detector with a transmission-gate mux lets a tester read the output level. A small sequencer wakes the stage within 250 ns of enable. The differential core (lna_core) and the trim bank (trim_bank) are drawn by klayout.db scripts in layout/, and every bench simulates them as extracted from their layouts.
 
 ```
  rfin_p -- Lg -- Rg -+                                +-- LL -- vdd

@@ -1,6 +1,6 @@
 # nemwakelna datasheet
 
-nemwakelna is a differential low-noise amplifier for 2.44 GHz, built as a hard macro in SKY130 for the receiver of a low-power radio SoC. It runs from 1.8 V and is duty-cycled: it draws no bias in power-down and gives its full gain within 250 ns of enable. Each side is an inductively degenerated cascode of nfet_01v8 devices. An explicit MIM capacitor across gate and source lowers wT, so that Ls = 1 nH and Lg = 6.6 nH match the 50 ohm half of the port. A tail mirror takes the SoC's 50 uA reference and runs 52.8 times that current in each input device. Each load tank carries a 4-bit binary MIM bank, which is set once on the tester. A peak detector and a test mux let the tester read the output level and the bias through one pad.
+nemwakelna is a differential low-noise amplifier for 2.44 GHz, built as a hard macro in SKY130 for the receiver of a low-power radio SoC. It runs from 1.8 V and is duty-cycled: it draws no bias in power-down and gives its full gain within 250 ns of enable. Each side is an inductively degenerated cascode of nfet_01v8 devices. An explicit MIM capacitor across gate and source lowers wT, so that Ls = 1 nH and Lg = 5.8 nH match the 50 ohm half of the port. A tail mirror takes the SoC's 50 uA reference and runs 52.8 times that current in each input device. Each load tank carries a 4-bit binary MIM bank, which is set once on the tester. A peak detector and a test mux let the tester read the output level and the bias through one pad.
 
 The coils (Lg, Ls and the 3 nH load coils, Q of 8) are outside the macro. The input pair and its cascodes (lna_core) and the trim bank (trim_bank, placed once a side) are drawn, and every figure below that comes from ngspice has those two blocks extracted from their layouts (capacitance only) and the other blocks as schematic. The README has the design's history and the layout pictures.
 
@@ -46,7 +46,7 @@ Unless a table says otherwise, the figures are taken at these conditions, which 
 |---|---|
 | Corner | tt, 1.8 V, 27 C, nominal resistors and capacitors |
 | RF source | 50 ohm a side at 290 K, gain from the differential source EMF to the differential output |
-| Coils | Lg 6.6 nH, Ls 1 nH, LL 3 nH, each with a Q of 8 at 2.44 GHz as a series resistance |
+| Coils | Lg 5.8 nH, Ls 1 nH, LL 3 nH, each with a Q of 8 at 2.44 GHz as a series resistance |
 | Output load | 150 fF a side |
 | atest load | 2 pF and 1 MOhm |
 | Reference | 50 uA with 10 MOhm of source impedance |

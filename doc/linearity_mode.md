@@ -1,13 +1,14 @@
 # Linearity mode
 
-In the linearity mode an auxiliary nfet on each side (Ma) adds a third-order current to the input pair's drain that opposes the stage's own. Ma's drain is on dp (dn), behind the cascode, and its gate takes gp (gn) through a 3 pF MIM (Ca) and its bias vaux through a 5 kOhm res_high_po feed (Rf). vaux comes from lna_bias, a fixed offset below vb set by lin_trim. The SoC selects the mode with lin, and the sequencer applies lin and lin_trim at the next wake.
+In the linearity mode an auxiliary nfet on each side (Ma) adds a third-order current to the input pair's drain that opposes the stage's own. Ma's drain is on dp (dn), behind the cascode, and its gate takes gp (gn) through a MIM of about 2 pF (Ca) and its bias vaux through a 20 kOhm res_high_po feed (Rf), which an nfet bypasses during fast-charge. vaux comes from lna_bias, a fixed offset below vb set by lin_trim. The SoC selects the mode with lin, and the sequencer applies lin and lin_trim at the next wake.
 
 | Device | Size | Reason |
 |---|---|---|
 | Ma (xmap, xman) | 48 fingers of 3 um / 0.15 um a side, source on vss | the pair's finger, so Ma's density tracks M1 over process |
-| Ca (xca_p, xca_n) | 38.5 um square MIM, about 3 pF | Ma's third-order current goes as the cube of the divider Ca / (Ca + Ma's gate) |
-| Rf (xrf_p, xrf_n) | res_high_po 0.35 x 5.25 um, about 5 kOhm | settles Ca in 15 ns |
-| Cgs (xcgs_p, xcgs_n) | 8 um square MIM | with Ma's gate load on gp, keeps the input match in both modes |
+| Ca (xca_p, xca_n) | 31.4 um square MIM, about 2 pF | Ma's third-order current goes as the cube of the divider Ca / (Ca + Ma's gate); in the normal mode Ca holds the whole gate voltage, which limits its size |
+| Rf (xrf_p, xrf_n) | res_high_po 0.35 x 21 um, about 20 kOhm | keeps its noise off the gate node |
+| Rf bypass (xfap, xfan) | 1 um nfet, gate fcd | charges Ca from vaux during fast-charge |
+| Cgs (xcgs_p, xcgs_n) | 7 um square MIM, with Lg of 5.8 nH | the input match on the extracted core with Ma's load on gp (doc/nf_margin.md) |
 
 In the mode the peak detector's leg is cut and det is held at vdd, because the detector's followers on the outputs added IM3 near -72.6 dBc at -32 dBm a tone, more than the mode's goal. The tester trims in the normal mode, so the detector is not needed in the mode.
 
@@ -32,21 +33,21 @@ The sweeps also show the limit of this law. g3 of Ma changes by 15 % from 50 to 
 
 lna_bias mirrors one finger at vb (25 uA) into a diode of four fingers at the same density, so the diode sits at vb, and pulls vaux below it through 2.8 kOhm with sinks mirrored from vb: two 0.5 um units always on and one, two and four more switched by lin_trim. A unit is about 5 uA, 14 mV of offset, about 1.5 times Ma's current in weak inversion. At tt the diode settles 22 mV below vb and code 4 puts vaux 95 mV below vb (the wake_lin run below). With lin low or bias_on low, the replica leg is cut and vaux is pulled to vss.
 
-`make lin-scan` runs the mode's two tones at -32 and -26 dBm at every code with the trim code held (bench lin_scan). The schematic scan (2026-12-24, every block as schematic, `signoff sim signoff/nemwakelna.toml lin_scan --corner C --schematic`) gives, in dBc at -32 dBm a tone:
+`make lin-scan` runs the mode's two tones at -32 and -26 dBm at every code with the trim code held (bench lin_scan). The scan of the committed sources as schematic (2026-12-24, every block as schematic, `signoff sim signoff/nemwakelna.toml lin_scan --corner C --schematic`) gives, in dBc at -32 dBm a tone:
 
 | Code | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0 | -68.59 | -71.42 | -57.06 | -65.45 |
-| 1 | -70.72 | -73.30 | -58.36 | -66.69 |
-| 2 | -72.79 | -74.99 | -59.65 | -67.66 |
-| 3 | -74.49 | -76.30 | -60.89 | -68.26 |
-| 4 | -75.57 | -77.10 | -62.04 | -68.49 |
-| 5 | -75.83 | -77.33 | -63.06 | -68.41 |
-| 6 | -75.39 | -77.04 | -63.93 | -68.12 |
-| 7 | -74.51 | -76.38 | -64.64 | -67.72 |
+| 0 | -67.30 | -69.38 | -55.95 | -64.49 |
+| 1 | -69.05 | -70.76 | -56.90 | -65.58 |
+| 2 | -70.65 | -71.91 | -57.82 | -66.41 |
+| 3 | -71.89 | -72.73 | -58.68 | -66.93 |
+| 4 | -72.62 | -73.17 | -59.44 | -67.15 |
+| 5 | -72.77 | -73.25 | -60.10 | -67.10 |
+| 6 | -72.45 | -73.03 | -60.65 | -66.87 |
+| 7 | -71.84 | -72.60 | -61.10 | -66.55 |
 | Trim code held | 9 | 5 | 5 | 15 |
 
-The table in benches/common.py takes code 4 at tt and ff (0.26 dB from the best at tt), code 5 for ss at 27 C and below, and code 7 for ss above 27 C. At ss_hot the best code lies beyond 7, and the mode gains only about 2 dB there over the normal mode.
+The table in benches/common.py takes code 4 at tt and ff (0.15 dB from the best at tt), code 5 for ss at 27 C and below, and code 7 for ss above 27 C. The scan with the 3 pF coupling MIM of attempts 1 to 5 put the best codes at the same places. At ss_hot the best code lies beyond 7, and there the mode is no better than the normal mode, whose IM3 at ss_hot lies near -62.6 dBc at -32 dBm (from -68.2 and -57.0 dBc at -35 and -29 dBm, iip3 bench, schematic, 3 pF design).
 
 ## Intermodulation in the mode
 
@@ -64,12 +65,14 @@ The mode's goal is IM3 of at most -90 dBc at -32 dBm a tone at tt. It is not met
 | 3a. the design: 48 fingers, Ca 3 pF, vaux from lna_bias at code 4 | -75.57 | `signoff sim signoff/nemwakelna.toml iip3_lin --corner tt --schematic` |
 | 3b. the design with 20 pF across vaux | -76.56 at code 4 | lin_scan, scratch copy |
 | 4. 64 and 80 fingers with lna_bias | -76.75 (code 5) and -77.26 (code 6) | lin_scan, scratch copies |
+| 5. Ma's source on a tap of Ls (0.1, 0.2 and 0.3 nH of the 1 nH to vss), Cgs 9 um and Lg 6.6 nH | -74.03, -72.68 and -71.70 at code 5, against -75.98 without the tap | lin_scan, scratch copies |
+| 6. The design after the normal mode's repair: Ca of about 2 pF, Rf 20 kOhm, Cgs 7 um, Lg 5.8 nH | -72.62 at code 4 (best -72.77 at code 5) | lin_scan, scratch copy of the committed sources |
 
-At -26 dBm the design gives -61.77 dBc against a goal of -78 dBc.
+Attempts 1 to 5 kept Ca at 3 pF. In the normal mode Ca holds the whole gate voltage, and with 3 pF the input gates were still 62.7 mV short at release at ss_cold (wake bench, extracted), against the 10 mV that the wake sequence allows. The design therefore takes about 2 pF, with the repairs described under the wake below, and gives up about 3 dB of the mode's IM3 for it.
 
 ## What limits it
 
-We removed one element at a time in scratch copies (tt, schematic, `iip3_lin`):
+We removed one element at a time in scratch copies of attempt 3a (tt, schematic, `iip3_lin`):
 
 | Element removed | IM3 at -32 dBm (dBc) | Trim code | Reading |
 |---|---|---|---|
@@ -87,17 +90,47 @@ The limiting element is therefore Ma's path itself. Ma is memoryless and driven 
 
 ## Wake in the mode
 
-The sequencer takes lin and lin_trim while en is low, so the mode starts with the bias at every wake, and Ca charges through Rf. The wake_lin bench prints the auxiliary gates' distance from their settled level at release (`aux_gate_error_mv`), whose limit is 3 mV, about 10 % of Ma's current. The design gives 14.3 mV at tt (schematic, early enable, `signoff sim signoff/nemwakelna.toml wake_lin --corner tt --schematic`), with the wake itself at 168.4 ns and 11.26 mW in the mode.
+The sequencer takes lin and lin_trim while en is low, so the mode starts with the bias at every wake. During fast-charge an nfet across each Rf ties the auxiliary gate to vaux, as the gate bypass ties gp to vb, so Ca charges with the input gates.
 
-We traced the error in the late-enable record, with each node's mean over one carrier period less its settled value. At release the input gate is 3.3 mV low and the offset diode 0.5 mV low, while vaux is 7.4 mV high and gaux 12.2 mV high. In the same record of the last attempt below, vb is 2.3 mV low at release. The input gates step up by about 20 mV in common when the boost is removed, one clock cycle before release. Ca carries that step onto both auxiliary gates, and they recover through Rf (4.8 kOhm against 3.3 pF a side, 16 ns) and, in common mode, through the generator's 3 kOhm against both Ca, which is slower than the 31 ns cycle. The offset sinks, mirrored from vb, add a part of opposite sign to vb's own residue.
+### The normal mode's wake
 
-| Attempt | aux_gate_error_mv at tt (schematic) | Other effect |
+Ca stays on the gate node in the normal mode with vaux at vss, so each Ca then holds the whole gate voltage, and fast-charge has to bring its charge in as well. With the first cut (3 pF, a 5 kOhm feed with no bypass, the 2 um gate bypass, the boost removed one cycle before release) the input gates were 62.7 mV short at release at ss_cold and the wake took 223.8 ns (wake bench, extracted, `signoff run signoff/nemwakelna.toml`, 2026-12-24), against 6.3 mV and 158.6 ns before the auxiliary pair. We repaired it step by step on scratch copies, with the wake bench at ss_cold as schematic (`signoff sim signoff/nemwakelna.toml wake --corner ss_cold --schematic`), reading the gate error at release for early enable:
+
+| Change | Gate error (mV) | Wake (ns) |
 |---|---|---|
-| The design | 14.3 | |
-| 5 pF MIM across vaux | 38.4 | vaux settles more slowly |
-| Offset sinks 0.5 um long and 1.5 um wide | 37.2 | the offset grew, so Ma was nearly off (9.75 mW in the mode, IM3 -68.6 dBc) |
-| Offset diode of one finger, two sinks always on | 3.3 | vaux rose, 16.1 mW in the mode and IM3 -64.2 dBc |
-| The same with five and six sinks always on, to restore the offset | 11.0 and 13.7 | 13.05 and 12.36 mW |
-| A 1 um nfet across each Rf while fc is high | 10.7 | gaux follows vaux within 1 mV at release, and vaux itself is 7.1 mV high |
+| Before the auxiliary pair | 5.2 | 165.6 |
+| First cut | 61.6 | 216.8 |
+| Rf bypassed during fast-charge | 39.8 | 165.6 |
+| and the gate bypass of 6 um | 23.6 | 165.2 |
+| and of 12 um | 18.1 | 165.2 |
+| 6 um, with the boost's feed and diode doubled | 25.5 | 165.2 |
+| 6 um, with the vaux pulldown of 4 um | 21.5 | 165.2 |
+| 6 um, with the boost removed two cycles before release | 19.4 | 165.2 |
+| 12 um, boost two cycles before release | 13.4 | 164.8 |
+| and the vaux pulldown of 4 um | 11.0 | 164.8 |
+| and Ca of about 2 pF | 7.0 | 164.8 |
+| the same, with the boost removed one cycle before release | 13.8 | 165.2 |
+| and Rf of 20 kOhm | 6.9 | 173.0 |
+| and Cgs 7 um with Lg 5.8 nH: the design | 7.1 | 173.4 |
+| Rf bypass and 6 um gate bypass with Ca of a few fF, for comparison | 4.0 | 171.3 |
 
-The row stays in signoff/pending. What limits it is the common-mode step of the input gates at the boost's removal against the recovery of vaux through the generator's impedance. Removing the boost a cycle earlier, or a vaux buffer of low output impedance in fast-charge, are the changes that would address it, and neither has been made. One code of lin_trim (14 mV) moves the settled IM3 at tt by at most 1.1 dB between codes 3 and 5 of the scan above, which bounds what an error of that size costs while it lasts.
+The design carries every change of the table except the doubled boost. A trace of the first cut (extracted, late enable) showed the input gates 230 mV short early in fast-charge and still 70 mV short at its end, and a trace with the Rf bypass and the 6 um gate bypass showed the auxiliary gates and vaux pushed up to 0.36 and 0.23 V by Ca's charge before they returned to vss.
+
+### The auxiliary gates at release
+
+The wake_lin bench prints the auxiliary gates' distance from their settled level at release (`aux_gate_error_mv`), whose limit is 3 mV, about 10 % of Ma's current. The design gives 3.84, 11.37, 14.39 and 1.39 mV at tt, ss_cold, ss_hot and ff_hot (schematic, early enable, `signoff sim signoff/nemwakelna.toml wake_lin --corner C --schematic`), so the row stays in signoff/pending.
+
+A trace at ss_hot shows the cause. During fast-charge the boost holds vb 40 mV below its final level and vaux sits 15 mV above its own. When the boost is removed, vb steps up, vaux follows the offset diode up, and then recovers through the generator's 3 kOhm against both Ca on the bypass, with a time constant near 30 ns. At release it is still 11.5 mV high, and the auxiliary gates 14.6 mV.
+
+| Attempt | aux_gate_error_mv (schematic) | Other effect |
+|---|---|---|
+| 3 pF design, 5 kOhm feed, no bypass | 14.3 at tt | |
+| 5 pF MIM across vaux | 38.4 at tt | vaux settles more slowly |
+| Offset sinks 0.5 um long and 1.5 um wide | 37.2 at tt | the offset grew, so Ma was nearly off (9.75 mW, IM3 -68.6 dBc) |
+| Offset diode of one finger, two sinks always on | 3.3 at tt | vaux rose, 16.1 mW in the mode and IM3 -64.2 dBc |
+| The same with five and six sinks always on, to restore the offset | 11.0 and 13.7 at tt | 13.05 and 12.36 mW |
+| A 1 um nfet across each Rf while fc is high | 10.7 at tt | gaux follows vaux within 1 mV at release |
+| The design (about 2 pF, 20 kOhm, bypass, boost two cycles early) | 3.84 at tt, 14.39 at ss_hot | |
+| The design with each offset sink degenerated by 8 kOhm | 3.68 at tt, 15.80 at ss_hot | 10.76 mW at tt |
+
+What limits the row is the boost's error at the slow corners against the recovery of vaux through the generator's impedance. A buffer of low output impedance on vaux during fast-charge, or a boost that holds vb's final level at the slow corners, are the changes that would address it, and neither has been made. One code of lin_trim (14 mV) moves the settled IM3 at tt by at most 0.9 dB between codes 3 and 5 of the scan above, which bounds what an error of that size costs while it lasts.

@@ -17,14 +17,20 @@ Fix: the MIM is 13 um square and Lg is 6.2 nH. The noise figure is now 3.79 dB a
 
 ## Match with the auxiliary pair
 
-The linearity mode's auxiliary pair loads each gate node through its 3 pF coupling MIM, in both modes. With the Cgs MIM at 8 um and Lg at 6.2 nH, the drawn core gave S11 of -15.6 dB in the normal mode and -13.0 dB in the mode at tt, against -24.6 dB before the pair, with the noise figure 0.18 dB higher. The schematic gives the same loss of match, so it comes from the circuit and not the drawing. We scanned the MIM and Lg with the rf and rf_lin benches at tt (`signoff sim signoff/nemwakelna.toml rf --corner tt --schematic`, scratch copies, 2026-12-24):
+The linearity mode's auxiliary pair loads each gate node through its coupling MIM in both modes, and adds its drain wiring to dp. With the first drawing (3 pF coupling MIM, 5 kOhm feed, Cgs MIM of 8 um, Lg 6.2 nH) the extracted core gave S11 of -15.6 dB and a noise figure of 3.15 dB in the normal mode at tt, against -24.6 dB and 2.97 dB before the pair. The schematic alone put the best match at a 9 um MIM and 6.6 nH, but on the extracted core that pair gave -12.9 dB at tt and 4.44 dB of noise figure at ss_hot, 0.06 dB under the limit (`signoff run signoff/nemwakelna.toml`, 2026-12-24). We therefore scanned the MIM and Lg on the extracted core, with the rf and rf_lin benches at tt (`signoff sim signoff/nemwakelna.toml rf --corner tt --samples 0`, scratch copies with each layout rebuilt, 2026-12-24):
 
-| Cgs MIM (um) | Lg (nH) | S11 normal (dB) | S11 mode (dB) | NF normal (dB) | NF mode (dB) | Trim codes, normal and mode |
+| Coupling MIM | Feed | Cgs MIM (um) | Lg (nH) | S11 normal (dB) | S11 mode (dB) | NF normal (dB) |
 |---|---|---|---|---|---|---|
-| 8 | 6.2 | -16.4 | -18.9 | 2.74 | 2.65 | 9, 9 |
-| 9 | 6.2 | -19.4 | -21.6 | 2.78 | 2.70 | 9, 9 |
-| 10 | 6.2 | -24.4 | -23.5 | 2.84 | 2.77 | 10, 9 |
-| 8 | 5.8 | -13.5 | -15.1 | 2.72 | 2.63 | 9, 9 |
-| 9 | 6.6 | -26.7 | -26.1 | 2.82 | 2.75 | 9, 9 |
+| 3 pF | 5 kOhm | 8 | 6.2 | -15.6 | -13.0 | 3.15 |
+| 3 pF | 5 kOhm | 9 | 6.6 | -12.9 | -11.0 | 3.35 |
+| 3 pF | 5 kOhm | 10 | 6.2 | -13.6 | -11.7 | 3.37 |
+| 3 pF | 5 kOhm | 10 | 5.8 | -15.0 | -12.8 | 3.27 |
+| 3 pF | 5 kOhm | 11 | 6.2 | -12.6 | -10.9 | 3.50 |
+| 3 pF | 20 kOhm | 8 | 6.2 | -15.4 | | 3.08 |
+| 3 pF | 20 kOhm | 8 | 5.8 | -15.8 | | 3.01 |
+| 2 pF | 20 kOhm | 8 | 5.8 | -16.3 | -14.1 | 2.99 |
+| 2 pF | 20 kOhm | 7 | 5.8 | -16.2 | -14.3 | 2.92 |
+| 2 pF | 20 kOhm | 7 | 5.4 | -14.4 | -13.4 | 2.88 |
+| 2 pF | 20 kOhm | 6 | 5.4 | -13.7 | -13.1 | 2.84 |
 
-A 10 um MIM moves the trimmed code between the modes at tt, so one trim would not serve both. We took 9 um and 6.6 nH. In the normal mode at the other corners (schematic) this gives S11 of -35.8, -32.6 and -23.6 dB and noise figures of 2.47, 3.62 and 3.03 dB at ss_cold, ss_hot and ff_hot. At ss_hot the noise figure is 0.12 dB over the 8 um MIM's 3.50 dB.
+We took the 7 um MIM and 5.8 nH. At the other corners this gives S11 of -16.3, -15.1 and -16.3 dB and noise figures of 2.57, 3.83 and 3.11 dB at ss_cold, ss_hot and ff_hot in the normal mode, with the same trimmed code in both modes at every corner (the same scratch copy, first drawing's parasitics). The 20 kOhm feed takes about 0.07 dB off the noise figure against 5 kOhm. Within this scan the match does not return to its former -24.6 dB, and S11 of -16 dB leaves 9 dB to the limit.
