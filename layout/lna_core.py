@@ -532,7 +532,7 @@ def drivers():
 CIN = 22.2
 CIN_X = 26.14
 CIN_Y = 16.0
-CGS = 9.0
+CGS = 7.0
 CGS_Y = 1.0
 CCG = 15.0
 
@@ -627,10 +627,12 @@ def feeds(side):
             rect("mcon", a, y, b, y + 0.17)
         box("m1", -23.2, y1 - 0.04, -22.85, y1 + 2.04)
 
-    # fast-charge switch, its outer strip on gp and its inner one on vb
-    x0 = -23.4 if side == "A" else 22.72
-    fet(x0, CY + 2.5, 2.0, 0.15, 1, bars=("top",))
-    rect("nsdm", x0 - 0.125, CY + 2.375, x0 + 0.805, CY + 4.625)
+    # fast-charge switch, its outer strips on gp, joined under the row, and its middle one on vb
+    x0 = -23.4 if side == "A" else 22.29
+    under = (CY - 2.0, CY - 1.7)
+    fet(x0, CY - 1.5, 6.0, 0.15, 2, bars=("top",), reach={0: under, 2: under})
+    rect("nsdm", x0 - 0.125, CY - 1.625, x0 + 1.235, CY + 4.625)
+    rect("m1", x0 - 0.005, under[0], x0 + 1.115, under[1])
 
     # gp to the input cap's top plate
     for y1, y2 in ((CY + 3.1, CY + 3.9), (RB_Y - 1.4, RB_Y - 0.6)):
@@ -640,14 +642,22 @@ def feeds(side):
     box("m1", -23.9, RB_Y - 1.2, -22.85, RB_Y - 0.8)
 
     # vb and fcd
-    box("m1", -22.845 - 0.13, CY + 2.9, -21.2, CY + 3.3)
-    vias(-21.6, CY + 2.8, -21.2, CY + 3.4, "m1", "m3")
+    middle = -22.845 if side == "A" else 22.845
+    via1(middle, CY + 3.1)
+    box("m2", -22.975, CY + 2.94, -21.2, CY + 3.26)
+    vias(-21.6, CY + 2.8, -21.2, CY + 3.4, "m2", "m3")
     box("m1", -23.2, RB_Y + RB_L + 0.8, -21.2, RB_Y + RB_L + 1.2)
     vias(-21.6, RB_Y + RB_L + 0.7, -21.2, RB_Y + RB_L + 1.3, "m1", "m3")
     box("m3", -21.6, CY + 2.8, -21.2, VB_Y + 0.5)
-    box("m1", -22.9, CY + 4.63, -22.0, CY + 4.92)
-    vias(-22.4, CY + 4.5, -22.0, CY + 5.1, "m1", "m3")
-    box("m3", -22.4, CY + 4.5, -22.0, FCD_Y + 0.5)
+    box("m1", -25.3, CY + 4.63, -22.0, CY + 4.92)
+    vias(-22.4, CY + 4.6, -22.0, CY + 5.2, "m1", "m3")
+    box("m3", -22.4, CY + 4.6, -22.0, FCD_Y + 0.5)
+
+    # fcd on down to the Rf bypass, around the switch and then beside Rf
+    box("m1", -25.3, CY - 3.0, -25.0, CY + 4.92)
+    box("m1", -25.3, CY - 3.0, -22.7, CY - 2.7)
+    box("m1", -23.0, FA_Y + 1.13, -22.7, CY - 2.7)
+    box("m1", -23.0, FA_Y + 1.13, -22.5, FA_Y + 1.42)
 
 
 # STRAPS AND PORTS
@@ -682,12 +692,13 @@ AUX_BOTTOM = AUX_AY - GATE_GAP
 AUX_TOP = AUX_AY + (ROWS - 1) * ROW_PITCH + 3.0 + GATE_GAP
 AUX_LEFT = (-AUX_UNITS / 2) * PITCH + 0.135 - 0.81
 AUX_STRAPS = {"d": STRAPS["d"], "s": (-15.4, -14.2), "g": (-26.14, -25.14)}
-CA = 38.5
-CA_Y = -40.7
+CA = 31.4
+CA_Y = -2.2 - CA
 CA_ROW = CA_Y + CA / 2
 RF_X = -24.0
-RF_Y = -24.0
-RF_L = 5.25
+RF_Y = -26.0
+RF_L = 21.0
+FA_Y = -28.0
 VAUX_Y = AUX_BOTTOM - 1.4
 
 
@@ -785,7 +796,7 @@ def aux_pair():
 
 def aux_gate(side):
     """Ca with its top plate on the gate strap and its met3 plate on the aux gate bar, and
-    Rf from the bar down to the vaux line."""
+    Rf and its fast-charge switch from the bar down to the vaux line."""
     sign = -1 if side == "A" else 1
 
     def mirrored(x1, x2):
@@ -832,6 +843,17 @@ def aux_gate(side):
     box("m1", RF_X, VAUX_Y, RF_X + 0.35, RF_Y - 1.0)
     a, b = mirrored(RF_X - 0.1, RF_X + 0.45)
     stack(a, VAUX_Y, b, VAUX_Y + 0.6, "m1", "m3")
+
+    # fast-charge switch across Rf, its drain on the vaux line and its source up in met2 to
+    # the side's lowest gate bus
+    x0 = -22.6 if side == "A" else 21.92
+    drain, source = (x0 + 0.125, x0 + 0.555) if side == "A" else (x0 + 0.555, x0 + 0.125)
+    fet(x0, FA_Y, 1.0, 0.15, 1, bars=("top",), reach={0 if side == "A" else 1: (VAUX_Y, FA_Y + 0.5)})
+    rect("nsdm", x0 - 0.125, FA_Y - 0.125, x0 + 0.805, FA_Y + 1.125)
+    stack(drain - 0.3, VAUX_Y, drain + 0.3, VAUX_Y + 0.6, "m1", "m3")
+    via1(source, FA_Y + 0.5)
+    buses = [span for region in range(ROWS + 1) for net, span in aux_gate_buses(region) if net == "g" + side]
+    rect("m2", source - 0.13, FA_Y + 0.34, source + 0.13, min(y2 for y1, y2 in buses))
 
 
 def aux_straps():

@@ -12,3 +12,4 @@ These were caught by `signoff extract signoff/lna_core.toml lna_core` (LVS) and 
 | LVS: most of the sn sources on a net apart from the sn port | The extension of the sB strap down to the Cgs plate stopped below the first sB bus, because B's rows start higher than A's. | The strap extensions run up past both sides' lowest bus. |
 | LVS: the gn Cgs top plate alone | The same gap, between the link to the Cgs plate and the gB strap. | As above. |
 | KLayout capm.2b and Magic capm.11 near ccg | The vb and fcd lines came within 0.66 um of ccg's met3 plate, where 1.2 um (1.34 um to the capm) is needed. | The feed lines moved out, and ccg stays 1.4 um from every other met3. |
+| KLayout m1.2 and Magic met1.2 at the fast-charge switches once they had two fingers of 6 um | The new outer strip's met1 ended 0.135 um below the met1 of the fcd via stack, which had cleared the single finger. | The fcd stack moved up 0.1 um, onto the met1 line over the gate bar. |
