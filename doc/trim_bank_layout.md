@@ -13,7 +13,7 @@ Units of one bit that touch share one met3 bottom plate, so most of each bK node
 | 1 | b3 | b1 | b0 | b3 |
 | 0 | b3 | b2 | b2 | b3 |
 
-Every MIM has its top plate (capm, met4) on out. A unit's bottom plate (met3) is on its bK, where its capacitance to substrate is switched with the unit, and xc0's bottom plate is on vss. The schematic lists out first on each MIM to match. Out runs on met4 only, as strips over the upper part of each unit to xc0's top plate, clear of the tabs that bring bits 1 and 0 down their channels.
+Every MIM has its top plate (capm, met4) on out. A unit's bottom plate (met3) is on its bK, where its capacitance to substrate is switched with the unit, and xc0's bottom plate is on vss. The schematic lists out first on each MIM to match. Out runs on met4 only, as strips over the upper part of each unit to xc0's top plate, clear of the tabs that bring bits 1 and 0 down their channels. Over every MIM, met4 is drawn only as strips over the via3 rows that the top plate needs (four 0.6 um strips on xc0), because the extraction counts met4 over a top plate as capacitance to the bottom plate beside the MIM's own.
 
 Each unit's switch is two 4 um fingers on both sides of a drain of its own, so every unit sees the same junction, and neighbouring units of a bit share a source. The drain is 0.4 um wide, as it was under the one-finger switch, so the drain junction on bK did not grow with the width. A bit's switches sit directly under its plate or its channel line. The two halves of bit 3 are tied by one met3 strip under the array. Each 50 um res_high_po is drawn as two 25 um halves joined by li at the far end, so that both heads sit under the bit's switches, and bit 0's resistor is the nearest to its switch.
 
@@ -21,7 +21,7 @@ xc0 is the named value XC0_SIZE at the top of the script, and the schematic's xc
 
 ## Results
 
-DRC (KLayout and Magic) and LVS pass, from `signoff run signoff/trim_bank.toml` of 2026-12-24 with xc0 at 19.15 um, which ends SIGNOFF PASS. The extracted netlist has 79 devices: 16 MIM units (the dummy among them), xc0, 30 switch fingers, 16 small nfets, 8 pfets and 8 resistor halves. LVS merges each unit's two fingers into the schematic's w=8 nf=2 switch. The block row's bench (benches/bank_step.sp) holds out at vdd, drives each of the 16 codes through 1 kOhm, and reads Im(Y)/w at 2.44 GHz.
+The figures of this section were taken before the met4 strips, with xc0 at 19.15 um. The README gives the block's own rows from the run after the change. DRC (KLayout and Magic) and LVS pass, from `signoff run signoff/trim_bank.toml` of 2026-12-24 with xc0 at 19.15 um, which ends SIGNOFF PASS. The extracted netlist has 79 devices: 16 MIM units (the dummy among them), xc0, 30 switch fingers, 16 small nfets, 8 pfets and 8 resistor halves. LVS merges each unit's two fingers into the schematic's w=8 nf=2 switch. The block row's bench (benches/bank_step.sp) holds out at vdd, drives each of the 16 codes through 1 kOhm, and reads Im(Y)/w at 2.44 GHz.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -57,5 +57,5 @@ What remains of the extracted DNL is wiring that does not scale with the bit: bi
 
 ## Extraction notes
 
-- Magic counts met4 over a MIM's top plate as met4-to-met3 overlap, although capm shields it. On xc0 this is about 37 fF of the 41 fF from out to vss, and about 1.6 fF from out to bK for each unit. It raises code 0 by that much in every extracted figure above, and xc0's re-centre absorbs it.
+- Magic counts met4 over a MIM's top plate as met4-to-met3 overlap, although capm shields it. With met4 over the whole of xc0 this was about 37 fF of the 41 fF from out to vss. With the strips, 55.9 um^2 of met4 lies over xc0, which at 84 aF/um^2 is an estimate of 4.7 fF, and 115.3 um^2 over all of the bank's MIMs (9.7 fF). The extraction now gives 21.7 fF from out to vss with the wiring (`signoff extract signoff/trim_bank.toml trim_bank`, 2026-12-24). xc0 went from 19.15 to 19.45 um to put back what the extraction no longer counts, so silicon would sit at most about 0.2 of a code step above the extracted figures, from the 4.7 fF that remains.
 - res_high_po is 317 ohm per square, so each 50 um resistor is about 46 kOhm. The kit's model puts half of each device's substrate capacitance at each head, about 2 fF on bK for a 25 um half.
