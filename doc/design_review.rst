@@ -224,7 +224,7 @@ built, made by hand arithmetic with no simulation.
        nothing left across the outputs (doc/mute_steering.md).
      - ``make mute-floor``: the mute's off devices add -109.7 dBc at
        -32 dBm (tt, extracted); the iip3_lin rows im3_lin and im3_lin_high
-       at tt, which stay unmet (doc/linearity_mode.md)
+       at tt, -72.6 and -59.9 dBc, which stay unmet (doc/linearity_mode.md)
    * - 21
      - One default bias code could not hold the cancellation at every
        corner, because a weak-inversion device's g3 at a fixed current falls
@@ -244,8 +244,9 @@ built, made by hand arithmetic with no simulation.
        while en is high. The wake bench in the mode prints the auxiliary
        gates' error at release, which must be within 3 mV.
      - seq bench (a change while enabled changes no output); wake_lin's
-       ``aux_gate_error_mv``, 14.3 mV at tt (schematic), which stays unmet
-       with its attempts in doc/linearity_mode.md
+       ``aux_gate_error_mv``, 3.48 to 12.77 mV over the corners
+       (extracted, runs datasheet_wake_lin_CORNER), which stays unmet with
+       its attempts in doc/linearity_mode.md
    * - 23
      - One pair of two-tone levels for both modes would break the normal
        mode's iip3_slope row (slope 4.75 at -26 and -20 dBm).

@@ -33,6 +33,8 @@ The coils (Lg, Ls and the 3 nH load coils, Q of 8) are outside the macro. The in
 | en | in | enable, active high, asynchronous to clk |
 | trim[3:0] | in | load tank code, 0 is the least capacitance and the highest tuning |
 | tsel[1:0] | in | atest source while en is high: 00 off, 01 detector, 10 vb, 11 off |
+| lin | in | linearity mode, taken while en is low and held while en is high |
+| lin_trim[2:0] | in | auxiliary bias code of the linearity mode, taken with lin |
 | atest | out | test pad for the tester's meter |
 | ready | out | high once the mute is released after enable |
 
@@ -94,7 +96,7 @@ Min and max are taken over the four corners, or over the mismatch samples where 
 Generated from `make datasheet` on commit b8fd70d of 2026-12-24, with uncommitted changes in doc/trim_bank_layout.md flow/sequencer_cells.toml, which changed while the runs went on.
 <!-- end of table specification -->
 
-The power-down current is the whole macro's, with the analog blocks on vdd and the routed sequencer, as the kit's cells extracted from their layouts, on a supply of its own, and clk running at 32 MHz. At ff_hot it splits into 0.0045 uA for the analog part and 0.0029 uA for the logic (run datasheet_pd_ff_hot). The model_gain and tester_pick rows come from the real-number model, whose parameters the model bench takes from block runs at each corner with lna_core and trim_bank extracted, against a transistor sweep of the 16 codes in the same run. The iip3 deck holds code 7, the trimmed code of tt, so it runs at tt alone.
+The power-down current is the whole macro's, with the analog blocks on vdd and the routed sequencer, as the kit's cells extracted from their layouts, on a supply of its own, and clk running at 32 MHz. At ff_hot it splits into 0.0060 uA for the analog part and 0.0039 uA for the logic, with lin and lin_trim high at the sequencer (run datasheet_pd_ff_hot). The model_gain and tester_pick rows come from the real-number model, whose parameters the model bench takes from block runs at each corner with lna_core and trim_bank extracted, against a transistor sweep of the 16 codes in the same run. The iip3 bench runs the trim search first, so each corner runs at its own trimmed code, and its rows are judged at tt.
 
 The project's own rows, including those of the drawn blocks, are these.
 
@@ -148,28 +150,62 @@ The tester program (model/trim_tester.sv) uses these settings.
 
 A tie between two readings keeps the lower code. On the model, at every corner, the program picks the transistor sweep's highest-gain code (runs datasheet_model_CORNER, pick_err_steps 0). A part with no reference current fails on its vb, and a part with a flat detector fails on its spread (tests/test_trim_tester.py, and the planted fault that ties the detector's follower gates to vdd).
 
-The transistor trim search of the rf bench keeps the code with the highest gain at 2.44 GHz, which is the quantity that the tester reads through the detector. It picks code 7 at tt, 3 at both slow corners and 13 at ff_hot, and code 7 in each of the ten mismatch samples at tt (runs datasheet_rf_CORNER and datasheet_rf_mismatch). Near the best code, neighbouring codes differ by only 0.06 to 0.19 dB at 2.44 GHz (19.01, 19.17 and 19.08 dB for codes 6, 7 and 8 at tt), so the detector must resolve that much at the tester's tone level. At -35 dBm, 0.1 dB more output moves the pad by 0.17 to 0.23 mV over the corners (det_mv_per_0p1db of the model bench), five to seven counts of the meter. The tester's meter noise is not modelled, so a production program should average several readings a code.
+The transistor trim search of the rf bench keeps the code with the highest gain at 2.44 GHz, which is the quantity that the tester reads through the detector. It picks code 7 at tt, 3 at ss_cold, 2 at ss_hot and 13 at ff_hot, and code 7 in each of the ten mismatch samples at tt (runs datasheet_rf_CORNER and datasheet_rf_mismatch). Near the best code, neighbouring codes differ by only 0.11 to 0.15 dB at 2.44 GHz (19.16, 19.27 and 19.13 dB for codes 6, 7 and 8 at tt, run datasheet_model_tt), so the detector must resolve that much at the tester's tone level. At -35 dBm, 0.1 dB more output moves the pad by 0.18 to 0.22 mV over the corners (det_mv_per_0p1db of the model bench), five to seven counts of the meter. The program averages 16 readings a code, and its picks against a meter noise of one count rms are given in doc/model.md.
 
-Because the coils have a fixed series loss, the code with the highest gain at 2.44 GHz resonates above 2.44 GHz, by 28.7 MHz at tt, 21.7 MHz at ss_cold, 19.4 MHz at ss_hot and 14.6 MHz at ff_hot (the same rf runs). Over the tuning phase that process can give, ss_hot reaches 2.4814 GHz in a narrow sliver, 1.4 MHz over the 2.48 GHz limit (doc/peak_offset.md). This is listed in signoff/pending. The extraction also counts met4 over each MIM's top plate as capacitance, about 37 fF on each fixed tank MIM, and the fixed MIM is centred on the extracted figure. Silicon would therefore pick about one code higher than the runs here (doc/trim_bank_layout.md).
+Because the coils have a fixed series loss, the code with the highest gain at 2.44 GHz resonates above 2.44 GHz, by 23.1 MHz at tt, 7.5 MHz at ss_cold, 33.5 MHz at ss_hot and 17.1 MHz at ff_hot (the same rf runs). Before the auxiliary pair, a sweep over the tuning phase that process can give found ss_hot reaching 2.4814 GHz in a narrow sliver, 1.4 MHz over the 2.48 GHz limit (doc/peak_offset.md). That sweep has not been repeated on the present core, whose ss_hot offset is larger, and the item is listed in signoff/pending. The extraction also counts met4 over each MIM's top plate as capacitance. With met4 drawn only as strips over the via3 rows, the estimate on each fixed tank MIM is 4.7 fF, about a fifth of a code step, and the fixed MIM is centred on the extracted figure, so silicon would pick at most that much higher than the runs here (doc/trim_bank_layout.md).
 
 ## Power-down and wake
 
 With en low the sequencer holds bias, boost, fast-charge, mute and both mux selects off and ready low. Its clock gate is one or2b cell that forms clk | ~en, so the gated clock is held high and clk moves only that gate's input. No flop or clock buffer toggles (doc/sequencer.md). The reference may be off. The macro then draws only leakage (the power-down row above).
 
-When en rises, the sequencer turns on the bias and asserts fast-charge and mute at once. During fast-charge each gate feed resistor Rb is bypassed, and a boost diode of ten times the reference's width, fed about 0.5 mA from vdd, drives vb, so the 9.6 pF of gate nodes charge within a few ns. A two-flop synchroniser then starts a counter on the gated clock. The boost is removed one clock cycle before release, and after 3 counted cycles fast-charge and mute fall and ready rises. Release falls 125 to 156 ns after en at 32 MHz, and the output is within 1 dB of its settled level a few ns after release.
+When en rises, the sequencer turns on the bias and asserts fast-charge and mute at once. During fast-charge each gate feed resistor Rb is bypassed by two 6 um fingers, each auxiliary feed Rf by a 1 um nfet, and a boost diode of ten times the reference's width, fed about 0.5 mA from vdd, drives vb. The gate nodes carry 9.6 pF, and in the normal mode the two auxiliary coupling MIMs (about 2 pF each) hold the whole gate voltage as well, since vaux is at vss. A two-flop synchroniser then starts a counter on the gated clock. The boost is removed two clock cycles before release, after the reference has settled, and after 3 counted cycles fast-charge and mute fall and ready rises. Release falls 125 to 156 ns after en at 32 MHz, and the output is within 1 dB of its settled level 5 to 20 ns after release.
 
 The wake runs (datasheet_wake_CORNER) give these figures at the trimmed code, for en 1 ns before a rising clock edge (early, the earliest release) and 1 ns after it (late, the latest release). The gate error is the larger difference of the two input gates from their settled level at release.
 
 | Corner | Release, early and late (ns) | Wake, early and late (ns) | Gate error, early and late (mV) | Gain after wake (dB) | Enabled power (mW) |
 |---|---|---|---|---|---|
-| tt | 126.3, 155.6 | 128.7, 158.2 | 2.39, 0.94 | 19.20 | 10.00 |
-| ss_cold | 126.4, 155.6 | 129.1, 158.6 | 6.28, 4.76 | 18.82 | 7.47 |
-| ss_hot | 126.3, 155.6 | 129.1, 158.2 | 4.74, 2.60 | 17.87 | 8.11 |
-| ff_hot | 126.4, 155.6 | 128.7, 158.2 | 1.95, 0.41 | 19.45 | 13.21 |
+| tt | 126.4, 155.6 | 137.7, 167.2 | 2.07, 0.63 | 19.26 | 9.98 |
+| ss_cold | 126.4, 155.6 | 145.5, 175.0 | 7.51, 5.36 | 19.01 | 7.42 |
+| ss_hot | 126.4, 155.6 | 141.4, 170.9 | 4.21, 2.42 | 18.19 | 8.07 |
+| ff_hot | 126.4, 155.6 | 131.6, 161.1 | 1.51, 0.30 | 19.32 | 13.19 |
 
 Enabled power at ff_hot (1.98 V) is over 12 mW, which the specification sets at tt alone.
 
-Note that during fast-charge the gates sit below their final level, by 17 mV at tt, 33 mV at ss_cold and 40 mV at ss_hot (2 mV above it at ff_hot, from the same wake runs), so the boost holds vb near its final value rather than at it. They settle through Rb in the clock cycle between the removal of the boost and the release, which is why the gate error at release stays within the 10 mV that the sequence allows.
+The gate error at release stays within the 10 mV that the wake sequence allows. In the linearity mode the wake_lin runs give the same release times, wakes of 161.1 to 177.5 ns and input gate errors of at most 5.0 mV, and the auxiliary gates' error is given in the mode's table below.
+
+## Linearity mode
+
+With lin high at enable, an auxiliary nfet on each side, biased below vb by an offset that lin_trim sets, adds a third-order current that opposes the stage's own, and the peak detector is parked. The sequencer takes lin and lin_trim while en is low, so a change applies at the next wake. The trimmed code is the same in both modes, so the tester trims once, in the normal mode. The SoC sets lin_trim from this table.
+
+| Process | Temperature | lin_trim |
+|---|---|---|
+| tt, and where the process is not known | any | 4 |
+| ss | 27 C and below | 5 |
+| ss | above 27 C | 7 |
+| ff | any | 4 |
+
+The codes come from a two-tone scan of all eight codes at each corner (doc/linearity_mode.md). The mode's figures at each corner's code are these, from the runs datasheet_BENCH_CORNER of the benches rf_lin, iip3_lin, wake_lin and model_lin, with lna_core and trim_bank extracted.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| lin_trim code | 4 | 5 | 7 | 4 |
+| IM3 at -32 dBm a tone, mode (dBc) | -72.6 | -72.7 | -67.6 | -68.4 |
+| IM3 at -26 dBm a tone, mode (dBc) | -59.9 | -61.7 | -56.3 | -58.4 |
+| IIP3 from -32 and -26 dBm, mode (dBm) | 4.31 | 4.35 | 1.80 | 2.18 |
+| IM3 at -35 and -29 dBm a tone, normal mode (dBc) | -73.8, -62.5 | -73.5, -61.8 | -71.7, -59.4 | -74.7, -62.5 |
+| IIP3 from -35 and -29 dBm, normal mode (dBm) | 1.92 | 1.74 | 0.85 | 2.36 |
+| Gain at 2.44 GHz, mode (dB) | 20.21 | 19.97 | 18.73 | 20.29 |
+| Noise figure, mode (dB) | 2.87 | 2.53 | 3.80 | 3.06 |
+| S11, mode (dB) | -13.9 | -13.9 | -13.3 | -14.1 |
+| Gain and noise figure change from the normal mode (dB) | +0.94, -0.07 | +0.83, -0.06 | +0.56, -0.07 | +0.94, -0.07 |
+| Trimmed code, mode and normal | 7, 7 | 3, 3 | 2, 2 | 13, 13 |
+| Gain peak at the trimmed code, mode (GHz) | 2.4604 | 2.4458 | 2.4726 | 2.4536 |
+| Wake, en to within 1 dB, mode (ns) | 168.4 | 177.5 | 172.5 | 161.1 |
+| Auxiliary gates' error at release (mV) | 3.48 | 7.30 | 12.77 | 1.31 |
+| Enabled power, mode (mW) | 11.36 | 8.30 | 8.72 | 15.15 |
+| Model gain error over 16 codes, mode (dB) | 0.128 | 0.124 | 0.126 | 0.061 |
+
+The mode lowers IM3 by about 4.4 dB at tt at -32 dBm against the normal mode (-68.2 dBc, between the normal mode's two levels). It misses its goals of -90 dBc at -32 dBm and -78 dBc at -26 dBm at tt, and of -80 dBc at -32 dBm at every corner, and the auxiliary gates settle to within 3 mV at release only at ff_hot. These rows stand in signoff/pending, and doc/linearity_mode.md gives the attempts and what limits each.
 
 ## Curves
 
@@ -195,10 +231,16 @@ S11 at the 100 ohm port at the trimmed code of each corner (the same four rf run
 
 Wake at ss_cold, the corner with the largest gate error at release (run datasheet_wake_ss_cold). The upper plot gives the 2.44 GHz amplitude of the differential output, one point a carrier period, for en 1 ns before a rising clock edge (early) and 1 ns after it (late), with the 1 dB band around the settled level and the 250 ns limit. The lower plot gives each input gate's mean over a carrier period less its settled value (solid p, dashed n), with the 10 mV band.
 
+![IM3 against input level at tt](im3_levels.png)
+
+The fundamental and the worse IM3 product at the differential output against the available level of each tone at tt, in the normal mode (solid) and the linearity mode at lin_trim 4 (dashed), from -41 to -23 dBm (runs levels_im3_levels_tt and levels_im3_levels_lin_tt of `make im3-levels`).
+
 ## Open items
 
 These items are open, and signoff/pending carries them:
 
-- The trimmed peak can pass 2.48 GHz by up to 1.4 MHz in a sliver of tuning phase at ss_hot (peak_tuning_phase).
-- The extraction's met4-over-MIM capacitance shifts the trimmed code by about one (pex_mim_overlap).
+- The trimmed peak could pass 2.48 GHz by up to 1.4 MHz in a sliver of tuning phase at ss_hot on the core before the auxiliary pair, and the sweep has not been repeated on the present core (peak_tuning_phase).
+- The extraction's met4-over-MIM capacitance, now drawn as strips, shifts the trimmed code by about a fifth of a step (pex_mim_overlap).
 - The mid-code peak, a stretch row that is only reported, lies outside 2.40 to 2.48 GHz at the slow and fast corners, as a trimmed design expects (mid_peak).
+- The linearity mode's IM3 misses -90 dBc at -32 dBm and -78 dBc at -26 dBm at tt, and -80 dBc at -32 dBm at every corner (im3_lin, im3_lin_high, im3_lin_corners).
+- The auxiliary gates are up to 12.8 mV from their settled level at release, against 3 mV (aux_gate_error).

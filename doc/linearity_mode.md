@@ -12,6 +12,22 @@ In the linearity mode an auxiliary nfet on each side (Ma) adds a third-order cur
 
 In the mode the peak detector's leg is cut and det is held at vdd, because the detector's followers on the outputs added IM3 near -72.6 dBc at -32 dBm a tone, more than the mode's goal. The tester trims in the normal mode, so the detector is not needed in the mode.
 
+## Results
+
+From the runs datasheet_BENCH_CORNER of `make datasheet` (2026-12-24, benches iip3, iip3_lin, rf_lin and wake_lin), lna_core and trim_bank extracted, at each corner's trimmed code and its lin_trim code from the table below:
+
+| Figure | Goal | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| lin_trim code | | 4 | 5 | 7 | 4 |
+| IM3 at -32 dBm a tone, mode (dBc) | -90 at tt, -80 at every corner | -72.6 | -72.7 | -67.6 | -68.4 |
+| IM3 at -26 dBm a tone, mode (dBc) | -78 at tt | -59.9 | -61.7 | -56.3 | -58.4 |
+| IM3 at -32 dBm, normal mode, from its -35 and -29 dBm runs (dBc) | | -68.2 | -67.6 | -65.6 | -68.6 |
+| Gain and noise figure against the normal mode (dB) | at most +1 and +0.3 at tt | +0.94, -0.07 | +0.83, -0.06 | +0.56, -0.07 | +0.94, -0.07 |
+| Auxiliary gates' error at release (mV) | 3 | 3.48 | 7.30 | 12.77 | 1.31 |
+| Enabled power (mW) | 12 at tt | 11.36 | 8.30 | 8.72 | 15.15 |
+
+The mode lowers IM3 at -32 dBm by 4.4 dB at tt, 5.1 dB at ss_cold and 2.0 dB at ss_hot, and not at all at ff_hot. The mode's gain, noise figure, S11, wake and trimmed code meet their rows at every corner (README). The mute floor, the IM3 that the mute's off devices add at -32 dBm a tone, is -109.7 dBc at tt (`make mute-floor`, extracted, on the core before the auxiliary pair, doc/mute_steering.md).
+
 ## Bias law
 
 The DC sweeps of `make g3` (sweeps/g3.toml, one finger of the pair and 1 um candidates at 0.15 and 0.5 um, drains at the cascode's level, 2026-12-24, kit devices as schematic) give the pair's terms at vb and the candidates' g3 against their offset below vb.

@@ -108,34 +108,47 @@ tests/test_trim_tester.py runs it in Icarus on the model and on tables of readin
 
 ## Results
 
-From `signoff sim signoff/nemwakelna.toml model --corner X --samples 0 --out build/signoff/model_X` on 2026-12-24, lna_core and trim_bank extracted, the other blocks as schematic, with the trim program averaging 16 readings a code on a meter of one count rms. The transistor noise figures are the rf bench's, from the README's results table (tt rerun on the same day: 2.971 dB).
+From the runs datasheet_model_X and datasheet_model_lin_X of `make datasheet` on 2026-12-24 (`signoff sim signoff/nemwakelna.toml model --corner X --samples 0`, and `model_lin` for the mode at the corner's lin_trim code), lna_core and trim_bank extracted, the other blocks as schematic, with the trim program averaging 16 readings a code on a meter of one count rms. The transistor noise figures are the rf and rf_lin benches' of the same make run.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain_err_db (worst code) | 0.132 (15) | 0.120 (15) | 0.122 (15) | 0.070 (15) |
-| Trim program's pick on the model | 7 | 3 | 3 | 13 |
-| Transistors' highest-gain code | 7 | 3 | 3 | 13 |
+| gain_err_db (worst code) | 0.135 (15) | 0.128 (15) | 0.129 (15) | 0.067 (15) |
+| Trim program's pick on the model | 7 | 3 | 2 | 13 |
+| Transistors' highest-gain code | 7 | 3 | 2 | 13 |
 | pick_err_steps | 0 | 0 | 0 | 0 |
-| Largest peak difference, model to transistors (MHz) | 3.2 | 3.6 | 4.6 | 2.7 |
-| nf_db, model (transistors) | 2.974 (2.97) | 2.708 (2.71) | 4.006 (4.00) | 3.095 (3.09) |
-| wake_ns, model (early case) | 157.22 (127.97) | 157.29 (128.04) | 157.28 (128.03) | 157.17 (127.92) |
-| Detector spread over 16 codes, mean of 16 noisy readings (mV) | 5.65 | 10.98 | 7.98 | 7.48 |
-| det_mv_per_0p1db | 0.211 | 0.230 | 0.166 | 0.200 |
+| Largest peak difference, model to transistors (MHz) | 4.1 | 4.7 | 5.9 | 4.1 |
+| nf_db, model (transistors) | 2.942 (2.939) | 2.597 (2.595) | 3.870 (3.868) | 3.135 (3.132) |
+| wake_ns, model (early case) | 157.17 (127.92) | 157.26 (128.01) | 157.24 (127.99) | 157.09 (127.84) |
+| Detector spread over 16 codes, mean of 16 noisy readings (mV) | 5.89 | 11.87 | 8.56 | 7.29 |
+| det_mv_per_0p1db | 0.223 | 0.248 | 0.178 | 0.206 |
 
-The model's wake is about 1 ns shorter than the transistors' 158.2 ns. It holds only the release and the tank's envelope, with no term for the stage's own settling. A 0.1 dB step of the output moves the pad by 0.17 to 0.23 mV, five to seven counts of the 16-bit meter.
+In the linearity mode the model takes the mode's own block runs (the core with the auxiliary pair biased at the corner's lin_trim code):
+
+| Figure, linearity mode | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| lin_trim code | 4 | 5 | 7 | 4 |
+| gain_err_db (worst code), row model_gain_lin | 0.128 (15) | 0.124 (15) | 0.126 (15) | 0.061 (15) |
+| Transistors' highest-gain code in the mode, and in the normal mode | 7, 7 | 3, 3 | 2, 2 | 13, 13 |
+| Mode's gain peak at the trimmed code, transistors (GHz) | 2.4604 | 2.4458 | 2.4726 | 2.4536 |
+| Largest peak difference, model to transistors (MHz) | 4.5 | 4.9 | 6.0 | 3.9 |
+| nf_db, model (transistors) | 2.867 (2.865) | 2.533 (2.532) | 3.804 (3.803) | 3.064 (3.062) |
+
+The trimmed code is the same in both modes at every corner, so the tester trims once in the normal mode. The model's wake is 4 to 18 ns shorter than the transistors' (131.6 to 175.0 ns). It holds only the release and the tank's envelope, with no term for the stage's own settling after release. A 0.1 dB step of the output moves the pad by 0.18 to 0.25 mV, five to eight counts of the 16-bit meter.
 
 ## Meter noise
 
-The model bench runs the trim program 50 more times on the corner's model for each count of readings a code (1, 2, 4, 8, 16 and 32), each run on fresh noise of one count rms from the testbench's seed 1. It prints the runs whose pick lies within one step of the transistors' highest-gain code (`noise_within_one_rN`), the runs that pick that code itself (`noise_exact_rN`), and the fewest readings from which every larger count keeps all 50 runs within one step (`noise_readings`).
+The meter-noise bench (sweeps/meter_noise.toml, `make meter-noise`, outside CI) runs the trim program 50 times on the corner's model for each count of readings a code (1, 2, 4, 8, 16 and 32), each run on fresh noise of one count rms from the testbench's seed 1. It prints the runs whose pick lies within one step of the transistors' highest-gain code (`noise_within_one_rN`), the runs that pick that code itself (`noise_exact_rN`), and the fewest readings from which every larger count keeps all 50 runs within one step (`noise_readings`).
 
-| Runs of 50, same runs as the results above | tt | ss_cold | ss_hot | ff_hot |
+| Runs of 50 (`make meter-noise`, 2026-12-24, extracted, runs meter_noise_CORNER) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Within one step, 1 reading a code | 50 | 50 | 50 | 50 |
-| On the best code, 1 reading a code | 50 | 50 | 50 | 43 |
-| On the best code, 2 to 32 readings a code | 50 | 50 | 50 | 50 |
+| Within one step, 1 to 32 readings a code | 50 | 50 | 50 | 50 |
+| On the best code, 1 reading a code | 50 | 44 | 47 | 46 |
+| On the best code, 2 readings a code | 50 | 48 | 45 | 50 |
+| On the best code, 4 readings a code | 50 | 50 | 49 | 50 |
+| On the best code, 8 to 32 readings a code | 50 | 50 | 50 | 50 |
 | noise_readings | 1 | 1 | 1 | 1 |
 
-At one count rms a single reading a code already keeps every pick within one step at every corner. At ff_hot, where the best code leads its neighbours by only 0.06 to 0.07 dB on the model, seven single-reading picks land on a neighbour, and two readings put every pick on the best code. The program averages 16 readings a code, which cuts the noise by four, so a meter four times noisier than the one taken here still sees less noise per code than the single readings above. The 16 readings add 240 tester clocks (24 us at 10 MHz) to the sweep. Noise of the detector itself and of the RF source was not modelled.
+At one count rms a single reading a code already keeps every pick within one step at every corner. At ss_cold, ss_hot and ff_hot, where the best code leads a neighbour by little on the model, some single-reading picks land on that neighbour, and eight readings put every pick on the best code at every corner. The program averages 16 readings a code, which cuts the noise by four, so a meter four times noisier than the one taken here still sees less noise per code than the single readings above. The 16 readings add 240 tester clocks (24 us at 10 MHz) to the sweep. Noise of the detector itself and of the RF source was not modelled.
 
 ## Planted faults
 

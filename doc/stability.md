@@ -32,7 +32,7 @@ In a probe run outside the bench, the same deck swept from 1 to 40 GHz at tt, mu
 
 ## Not covered
 
-- Only the differential mode is analysed. The common-mode two-port and the conversion between modes were not run.
+- The conversion between the differential and the common mode was not run.
 - Codes 0, 8 and 15 only, with no mismatch.
 - The extracted core is not in these figures. The bench probes only top-level nodes, so it runs unchanged once lna_core and trim_bank carry their layout keys.
 
@@ -41,3 +41,16 @@ In a probe run outside the bench, the same deck swept from 1 to 40 GHz at tt, mu
 With lna_core and trim_bank extracted (the other blocks schematic), `make test` of 2026-12-24 gave a least mu of 1.0013 at tt, 1.0008 at ss_cold, 1.0006 at ss_hot and 1.0020 at ff_hot, each at 10 GHz and code 0. The extraction adds capacitance with no loss to the outputs, so the output port comes closer still to a lossless capacitor. At ss_hot and code 0 the differential output impedance at 10 GHz is 0.035 - 26.9j ohm, against 2.2 - 23.3j ohm at code 8 and 3.3 - 20.7j ohm at code 15.
 
 To see whether the real part turns negative above the row's band, we ran a copy of that run's stability deck at ss_hot from 1 to 60 GHz. The real part of the output impedance at code 0 fell to 4.5 mohm at 17.9 GHz and rose again above it, and mu fell to 1.00005 at 17 GHz without crossing 1. At codes 8 and 15 it stayed above 1.0036 up to 60 GHz. This wider sweep is not part of the bench.
+
+## Common mode and the linearity mode
+
+The bench now also drives both inputs in phase and takes the common-mode two-port (each port referred to 25 ohm, the two sides in parallel), and it runs both two-ports in the normal mode and in the linearity mode at the corner's lin_trim code, at codes 0, 8 and 15. `stability_mu` takes the least of the four. With lna_core and trim_bank extracted (runs datasheet_stability_CORNER of `make datasheet`, 2026-12-24):
+
+| Corner | Differential, normal | Common, normal | Differential, mode | Common, mode | Least mu |
+|---|---|---|---|---|---|
+| tt | 1.0024 | 1.0133 | 1.0031 | 1.0153 | 1.0024 |
+| ss_cold | 1.0016 | 1.0110 | 1.0020 | 1.0121 | 1.0016 |
+| ss_hot | 1.0015 | 1.0109 | 1.0018 | 1.0116 | 1.0015 |
+| ff_hot | 1.0036 | 1.0160 | 1.0047 | 1.0193 | 1.0036 |
+
+Every least value falls at 10 GHz and code 0, as in the differential runs above. The common-mode two-port keeps more margin at every corner.
