@@ -263,5 +263,7 @@ built, made by hand arithmetic with no simulation.
        replica finger drawn twice as wide.
      - ``aux_replica_wide`` in signoff/nemwakelna.toml. It is aimed at
        power_lin, because im3_lin misses without the fault. The patched
-       copy draws 13.43 mW against 11.26 mW at tt and moves IM3 at -32 dBm
-       from -75.6 to -69.9 dBc (schematic, scratch copies)
+       copy draws 13.48 mW against 11.36 mW at tt (extracted, the faults
+       check of ``signoff run signoff/nemwakelna.toml``, 2026-12-24). On
+       the schematic of the 3 pF design it also moved IM3 at -32 dBm from
+       -75.6 to -69.9 dBc
