@@ -222,8 +222,8 @@ built, made by hand arithmetic with no simulation.
      - The normal mode keeps -35 and -29 dBm. The mode is judged at -32 and
        -26 dBm. The stage mutes by steering the pair's current to vdd, with
        nothing left across the outputs (doc/mute_steering.md).
-     - ``make mute-floor``: the mute's off devices add -109.7 dBc at
-       -32 dBm (tt, extracted); the iip3_lin rows im3_lin and im3_lin_high
+     - ``make mute-floor``: the mute's off devices add -104.5 dBc at
+       -32 dBm (tt, extracted, the final core); the iip3_lin rows im3_lin and im3_lin_high
        at tt, -72.6 and -59.9 dBc, which stay unmet (doc/linearity_mode.md)
    * - 21
      - One default bias code could not hold the cancellation at every

@@ -26,7 +26,7 @@ From the runs datasheet_BENCH_CORNER of `make datasheet` (2026-12-24, benches ii
 | Auxiliary gates' error at release (mV) | 3 | 3.48 | 7.30 | 12.77 | 1.31 |
 | Enabled power (mW) | 12 at tt | 11.36 | 8.30 | 8.72 | 15.15 |
 
-The mode lowers IM3 at -32 dBm by 4.4 dB at tt, 5.1 dB at ss_cold and 2.0 dB at ss_hot, and not at all at ff_hot. The mode's gain, noise figure, S11, wake and trimmed code meet their rows at every corner (README). The mute floor, the IM3 that the mute's off devices add at -32 dBm a tone, is -109.7 dBc at tt (`make mute-floor`, extracted, on the core before the auxiliary pair, doc/mute_steering.md).
+The mode lowers IM3 at -32 dBm by 4.4 dB at tt, 5.1 dB at ss_cold and 2.0 dB at ss_hot, and not at all at ff_hot. The mode's gain, noise figure, S11, wake and trimmed code meet their rows at every corner (README). The mute floor, the IM3 that the mute's off devices add at -32 dBm a tone, is -104.5 dBc at tt on the final core, with a mute depth of 35.8 dB (`make mute-floor`, extracted, run mute_floor, 2026-12-24), against -109.7 dBc on the core before the auxiliary pair (doc/mute_steering.md).
 
 ## Bias law
 
@@ -98,11 +98,21 @@ We removed one element at a time in scratch copies of attempt 3a (tt, schematic,
 | junctions of the trim bank's switches | -76.98 | 10 | 1.4 dB, partly the code's move |
 | the cascode, as an ideal current follower with dp held at 0.91 V | -70.71 | 14 | worse: the drain node's swing is part of Ma's cancellation |
 
-The level sweep of the mode at tt (`signoff sim signoff/nemwakelna.toml im3_levels_lin --corner tt --schematic`) gives -88.96, -81.14, -75.57, -69.30, -61.77 and -52.25 dBc at -41, -35, -32, -29, -26 and -23 dBm. Below -32 dBm the product grows by less than 2 dB per dB relative to the tone, and above it by more, so Ma's own fifth order (and the pair's) helps near -32 dBm and then takes over, as the review of the mode expected near -23 dBm. The intercept read at -41 dBm is 3.5 dBm, against 1.9 dBm for the stage without Ma at -32 dBm.
+The level sweep of the 3 pF design at tt (`signoff sim signoff/nemwakelna.toml im3_levels_lin --corner tt --schematic`) gave -88.96, -81.14, -75.57, -69.30, -61.77 and -52.25 dBc at -41, -35, -32, -29, -26 and -23 dBm. Below -32 dBm the product grew by less than 2 dB per dB relative to the tone, and above it by more, so Ma's own fifth order (and the pair's) helped near -32 dBm and then took over, as the review of the mode expected near -23 dBm. The intercept read at -41 dBm was 3.5 dBm, against 1.9 dBm for the stage without Ma at -32 dBm.
+
+The design, extracted (`make im3-levels`, runs levels_im3_levels_tt and levels_im3_levels_lin_tt, doc/im3_levels.png), gives these figures at tt:
+
+| Level, each tone (dBm) | -41 | -35 | -32 | -29 | -26 | -23 |
+|---|---|---|---|---|---|---|
+| IM3, normal mode (dBc) | -85.2 | -73.8 | -68.2 | -62.5 | -56.4 | -49.3 |
+| IM3, linearity mode (dBc) | -95.4 | -78.7 | -72.6 | -66.4 | -59.9 | -52.0 |
+| IIP3 read at the level, mode (dBm) | 6.7 | 4.4 | 4.3 | 4.2 | 4.0 | 3.0 |
+
+Here the mode's product grows faster than the third order from -41 to -35 dBm (16.7 dB relative to the tone over 6 dB), so the cancellation of the third-order term holds at the lowest level and the higher orders set the figure from -35 dBm up. The goal of -90 dBc at -32 dBm is an intercept of 13 dBm, 6.3 dB above even the 6.7 dBm read at -41 dBm.
 
 We took the complex IM3 amplitudes at -32 dBm with and without Ma, each divided by the tones' phasors (A1^2 A2* for the lower product), so that a pure third-order term gives the same figure at both levels. Ma's part lies 171 and 173 degrees from the stage's own on the lower and upper products, and its size is 0.0053 and 0.0049 against the stage's 0.0068 and 0.0075. After cancellation the lower product's residue is at -180 degrees and the upper's at -135 degrees, so the two products need different settings and the worse one sets the figure. With Ma's size made exactly right, the 7 to 9 degrees of phase error alone would leave about -85 dBc.
 
-The limiting element is therefore Ma's path itself. Ma is memoryless and driven from gp, while the stage's third-order term comes from the pair's second-order products at the tone spacing and at twice the carrier acting back through Ls and the gate network, with a phase that differs between the two products. More Ma width buys about 1 dB for each 16 fingers and detunes the match, and lin_trim moves Ma's gm and g2 more than its g3. Reaching -90 dBc would need a cancelling path with the same memory as the stage's, which this mode does not have. The rows im3_lin, im3_lin_high and im3_lin_corners stay in signoff/pending with these figures.
+The main pair's fifth order and Ma's own higher orders were not taken out as elements, because neither can be removed from the kit's model without removing the device. Their share is read from the level sweeps above instead. In the design they take over from -35 dBm up, and even at -41 dBm, where the third order still rules, the intercept is 6.3 dB short. The limiting element of the third-order cancellation is Ma's path itself. Ma is memoryless and driven from gp, while the stage's third-order term comes from the pair's second-order products at the tone spacing and at twice the carrier acting back through Ls and the gate network, with a phase that differs between the two products. More Ma width buys about 1 dB for each 16 fingers and detunes the match, and lin_trim moves Ma's gm and g2 more than its g3. Reaching -90 dBc would need a cancelling path with the same memory as the stage's, which this mode does not have. The rows im3_lin, im3_lin_high and im3_lin_corners stay in signoff/pending with these figures.
 
 ## Wake in the mode
 

@@ -60,3 +60,5 @@ Both columns come from `signoff extract signoff/lna_core.toml lna_core`, read in
 ## What was not run
 
 The floor was read at tt alone, in the normal mode. The wake and pd rows were run at the corners named above and not at the others.
+
+With the linearity mode's auxiliary pair drawn, `make mute-floor` on the final core (2026-12-24, tt, extracted) gives a depth of 35.8 dB and an added IM3 of -104.5 dBc at -32 dBm a tone, still under the -100 dBc that the mode needs.
