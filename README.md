@@ -130,9 +130,10 @@ The wake bench drives lin and lin_trim at the sequencer, low in the normal mode.
 | model/ | the real-number model, the trim tester program and the model bench's testbench |
 | tb/ | the sequencer's testbench around the model, and its reset test |
 | flow/ | the stock OpenROAD flow's script, configuration and SDC, its report reader and the writer of the routed sequencer's cell netlist |
-| benches/ | ngspice decks and the command benches (rf, wake, iip3, stability, swing, mute, model, seq) and the blocks' own decks |
+| benches/ | ngspice decks and the command benches (rf, wake, iip3, stability, swing, mute, model, seq, each with its linearity-mode run where it has one) and the blocks' own decks |
 | tools/ | gain, peak, code pick, reflection, noise figure, wake, IIP3, stability, bank step and switch voltage measurements, the model's parameter fits, and the datasheet's table and plot writers |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings runs, which is not a signoff configuration |
+| sweeps/ | the configurations and decks of the g3 sweeps and the meter-noise study, which are not signoff configurations |
 | doc/ | design review findings, run records and notes on design failures |
