@@ -49,7 +49,7 @@ The sweeps also show the limit of this law. g3 of Ma changes by 15 % from 50 to 
 
 lna_bias mirrors one finger at vb (25 uA) into a diode of four fingers at the same density, so the diode sits at vb, and pulls vaux below it through 2.8 kOhm with sinks mirrored from vb: two 0.5 um units always on and one, two and four more switched by lin_trim. A unit is about 5 uA, 14 mV of offset, about 1.5 times Ma's current in weak inversion. At tt the diode settles 22 mV below vb and code 4 puts vaux 95 mV below vb (the wake_lin run below). With lin low or bias_on low, the replica leg is cut and vaux is pulled to vss.
 
-`make lin-scan` runs the mode's two tones at -32 and -26 dBm at every code with the trim code held (bench lin_scan). The scan of the committed sources as schematic (2026-12-24, every block as schematic, `signoff sim signoff/nemwakelna.toml lin_scan --corner C --schematic`) gives, in dBc at -32 dBm a tone:
+`make lin-scan` runs the mode's two tones at -32 and -26 dBm at every code with the trim code held (bench lin_scan), with the drawn blocks extracted. It has not been run on the final core. The scan of the committed sources as schematic (2026-12-24, every block as schematic, `signoff sim signoff/nemwakelna.toml lin_scan --corner C --schematic`) gives, in dBc at -32 dBm a tone:
 
 | Code | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
