@@ -209,23 +209,23 @@ AY = 3.0 + GATE_GAP
 PAIR_PIECES = {0: ((0.165, 1.0), (2.0, 2.835)), 1: ((1.0, 2.0),)}
 
 
-def unit_x(k):
-    return (k - UNITS / 2) * PITCH + 0.135
+def unit_x(k, units=UNITS):
+    return (k - units / 2) * PITCH + 0.135
 
 
-def row_y(row):
-    return AY + row * ROW_PITCH
+def row_y(row, ay=AY):
+    return ay + row * ROW_PITCH
 
 
-def sd_buses(row):
-    y = row_y(row)
+def sd_buses(row, ay=AY):
+    y = row_y(row, ay)
     side = ROW_SIDES[row]
     return [("s" + side, (y, y + 0.9)), ("d" + side, (y + 1.2, y + 1.8)), ("s" + side, (y + 2.1, y + 3.0))]
 
 
-def gate_buses(region):
+def gate_buses(region, ay=AY):
     """The gate buses between row region - 1 and row region, from the bottom, each beside its row."""
-    lower = AY + (region - 1) * ROW_PITCH + 3.0
+    lower = ay + (region - 1) * ROW_PITCH + 3.0
     upper = lower + GATE_GAP
     found = []
     if region > 0:
@@ -242,26 +242,27 @@ PAIR_BOTTOM = AY - GATE_GAP
 PAIR_TOP = row_y(ROWS - 1) + 3.0 + GATE_GAP
 
 
-def strap_x(net):
-    x1, x2 = STRAPS[net[0]]
+def strap_x(net, straps=STRAPS):
+    x1, x2 = straps[net[0]]
     return (x1, x2) if net[1] == "A" else (-x2, -x1)
 
 
-def bus(net, y1, y2):
-    x1, x2 = strap_x(net)
+def bus(net, y1, y2, units=UNITS, straps=STRAPS, strapped=True):
+    x1, x2 = strap_x(net, straps)
     if net[1] == "A":
-        x2 = unit_x(UNITS - 2) + 1.2
+        x2 = unit_x(units - 2, units) + 1.2
     else:
-        x1 = unit_x(1) - 0.09
+        x1 = unit_x(1, units) - 0.09
     rect("m2", x1, y1, x2, y2)
     rect("m3", x1, y1, x2, y2)
     middle = snap((y1 + y2) / 2)
-    for k in range(UNITS - 1):
-        centre = unit_x(k) + 1.245
+    for k in range(units - 1):
+        centre = unit_x(k, units) + 1.245
         if x1 + 0.2 < centre < x2 - 0.2:
             rect("via2", centre - 0.1, middle - 0.1, centre + 0.1, middle + 0.1)
-    sx1, sx2 = strap_x(net)
-    stack(sx1, y1, sx2, y2, "m3", "m4")
+    if strapped:
+        sx1, sx2 = strap_x(net, straps)
+        stack(sx1, y1, sx2, y2, "m3", "m4")
 
 
 def pair():
@@ -690,7 +691,7 @@ AUX_UNITS = 14
 AUX_AY = -25.3
 AUX_BOTTOM = AUX_AY - GATE_GAP
 AUX_TOP = AUX_AY + (ROWS - 1) * ROW_PITCH + 3.0 + GATE_GAP
-AUX_LEFT = (-AUX_UNITS / 2) * PITCH + 0.135 - 0.81
+AUX_LEFT = unit_x(0, AUX_UNITS) - 0.81
 AUX_STRAPS = {"d": STRAPS["d"], "s": (-15.4, -14.2), "g": (-26.14, -25.14)}
 CA = 31.4
 CA_Y = -2.2 - CA
@@ -702,68 +703,20 @@ FA_Y = -28.0
 VAUX_Y = AUX_BOTTOM - 1.4
 
 
-def aux_unit_x(k):
-    return (k - AUX_UNITS / 2) * PITCH + 0.135
-
-
-def aux_row_y(row):
-    return AUX_AY + row * ROW_PITCH
-
-
-def aux_sd_buses(row):
-    y = aux_row_y(row)
-    side = ROW_SIDES[row]
-    return [("s" + side, (y, y + 0.9)), ("d" + side, (y + 1.2, y + 1.8)), ("s" + side, (y + 2.1, y + 3.0))]
-
-
-def aux_gate_buses(region):
-    lower = AUX_AY + (region - 1) * ROW_PITCH + 3.0
-    upper = lower + GATE_GAP
-    found = []
-    if region > 0:
-        found.append(("g" + ROW_SIDES[region - 1], (lower + 0.56, lower + 1.06)))
-    if region < ROWS:
-        found.append(("g" + ROW_SIDES[region], (upper - 1.06, upper - 0.56)))
-    return found
-
-
-def aux_strap_x(net):
-    x1, x2 = AUX_STRAPS[net[0]]
-    return (x1, x2) if net[1] == "A" else (-x2, -x1)
-
-
-def aux_bus(net, y1, y2):
-    x1, x2 = aux_strap_x(net)
-    if net[1] == "A":
-        x2 = aux_unit_x(AUX_UNITS - 2) + 1.2
-    else:
-        x1 = aux_unit_x(1) - 0.09
-    rect("m2", x1, y1, x2, y2)
-    rect("m3", x1, y1, x2, y2)
-    middle = snap((y1 + y2) / 2)
-    for k in range(AUX_UNITS - 1):
-        centre = aux_unit_x(k) + 1.245
-        if x1 + 0.2 < centre < x2 - 0.2:
-            rect("via2", centre - 0.1, middle - 0.1, centre + 0.1, middle + 0.1)
-    if net[0] != "g":
-        sx1, sx2 = aux_strap_x(net)
-        stack(sx1, y1, sx2, y2, "m3", "m4")
-
-
 def aux_pair():
     for row, side in enumerate(ROW_SIDES):
-        y = aux_row_y(row)
-        up = aux_gate_buses(row + 1)[0][1]
-        down = aux_gate_buses(row)[-1][1]
+        y = row_y(row, AUX_AY)
+        up = gate_buses(row + 1, AUX_AY)[0][1]
+        down = gate_buses(row, AUX_AY)[-1][1]
         for k in range(AUX_UNITS):
-            x = aux_unit_x(k)
+            x = unit_x(k, AUX_UNITS)
             strips = fet(x, y, 3.0, 0.15, 2, bars=("top", "bottom"), pieces=PAIR_PIECES)
             if k in (0, AUX_UNITS - 1):
                 rect("m1", AUX_LEFT + 0.06 if k == 0 else x - 0.005, y - 0.42,
                      x + 1.115 if k == 0 else -AUX_LEFT - 0.06, y + 3.42)
                 continue
             source, drain = strips[0::2], strips[1]
-            for net, (y1, y2) in aux_sd_buses(row):
+            for net, (y1, y2) in sd_buses(row, AUX_AY):
                 for centre in (source if net[0] == "s" else [drain]):
                     via1(centre, (y1 + y2) / 2)
             left, right = x + 0.23, x + 0.88
@@ -774,23 +727,24 @@ def aux_pair():
             via1(right, via_down)
 
     for row in range(ROWS):
-        for net, (y1, y2) in aux_sd_buses(row):
-            aux_bus(net, y1, y2)
+        for net, (y1, y2) in sd_buses(row, AUX_AY):
+            bus(net, y1, y2, AUX_UNITS, AUX_STRAPS)
     for region in range(ROWS + 1):
-        for net, (y1, y2) in aux_gate_buses(region):
-            aux_bus(net, y1, y2)
+        for net, (y1, y2) in gate_buses(region, AUX_AY):
+            bus(net, y1, y2, AUX_UNITS, AUX_STRAPS, strapped=False)
 
-    rect("nsdm", aux_unit_x(0) - 0.125, AUX_AY - 0.125, -aux_unit_x(0) + 0.125, aux_row_y(ROWS - 1) + 3.125)
+    first = unit_x(0, AUX_UNITS)
+    rect("nsdm", first - 0.125, AUX_AY - 0.125, -first + 0.125, row_y(ROWS - 1, AUX_AY) + 3.125)
     tap_ring(AUX_LEFT, AUX_BOTTOM, -AUX_LEFT, AUX_TOP)
 
     # the ring joins the pair's, and each source strap joins the pair's ring through a stack
     for x in (-4.0, 3.7):
         rect("m1", x, AUX_TOP - 0.35, x + 0.3, PAIR_BOTTOM + 0.35)
     for side in "AB":
-        x1, x2 = aux_strap_x("s" + side)
+        x1, x2 = strap_x("s" + side, AUX_STRAPS)
         rect("m4", x1, AUX_BOTTOM + 0.5, x2, PAIR_BOTTOM + 0.41)
         stack(x1, PAIR_BOTTOM, x2, PAIR_BOTTOM + 0.41, "m1", "m4")
-        dx1, dx2 = aux_strap_x("d" + side)
+        dx1, dx2 = strap_x("d" + side, AUX_STRAPS)
         rect("m4", dx1, AUX_BOTTOM + 0.5, dx2, AY + ROW_PITCH + 1.8)
 
 
@@ -816,7 +770,7 @@ def aux_gate(side):
 
     # aux gate bar in met3, joined to the Ca plate
     gaux = "gauxp" if side == "A" else "gauxn"
-    bx1, bx2 = aux_strap_x("g" + side)
+    bx1, bx2 = strap_x("g" + side, AUX_STRAPS)
     rect("m3", bx1, AUX_BOTTOM + 0.3, bx2, AUX_TOP - 1.0)
     label = layout.layer(*LABELS["m3"])
     top.shapes(label).insert(db.Text(gaux, db.Trans(nm((bx1 + bx2) / 2), nm(CA_Y + CA / 2))))
@@ -852,7 +806,7 @@ def aux_gate(side):
     rect("nsdm", x0 - 0.125, FA_Y - 0.125, x0 + 0.805, FA_Y + 1.125)
     stack(drain - 0.3, VAUX_Y, drain + 0.3, VAUX_Y + 0.6, "m1", "m3")
     via1(source, FA_Y + 0.5)
-    buses = [span for region in range(ROWS + 1) for net, span in aux_gate_buses(region) if net == "g" + side]
+    buses = [span for region in range(ROWS + 1) for net, span in gate_buses(region, AUX_AY) if net == "g" + side]
     rect("m2", source - 0.13, FA_Y + 0.34, source + 0.13, min(y2 for y1, y2 in buses))
 
 
