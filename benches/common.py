@@ -101,13 +101,14 @@ def trim_levels(code):
     return {f"trim{bit}": value for bit, value in enumerate(bits(code))}
 
 
-def lin_levels(lin_code=None):
-    """The held mode pins: the linearity mode at lin_code, or the normal mode for None."""
+def lin_levels(lin_code=None, mode="lin_on", code="lin_code"):
+    """Mode pin levels: the linearity mode at lin_code, or the normal mode for None. The
+    names default to the macro's pins; the sequencer's are lin and lin_trim."""
     if lin_code is None:
-        return {"lin_on": 0, **{f"lin_code{bit}": 0 for bit in range(3)}}
+        return {mode: 0, **{f"{code}{bit}": 0 for bit in range(3)}}
     if lin_code not in LIN_CODES:
         raise BenchError(f"lin_code {lin_code} is not one of 0 to 7")
-    return {"lin_on": 1, **{f"lin_code{bit}": (lin_code >> bit) & 1 for bit in range(3)}}
+    return {mode: 1, **{f"{code}{bit}": (lin_code >> bit) & 1 for bit in range(3)}}
 
 
 def lin_code_for(process, temp):

@@ -2,8 +2,8 @@
 import shutil
 import sys
 
-from common import (CONTROL, F0, IREF, LIN_CODES, ROOT, BenchError, deck_head, environment, held_pins,
-                    lin_code_for, run, run_ngspice, trim_levels, trim_search)
+from common import (CONTROL, F0, IREF, ROOT, BenchError, deck_head, environment, held_pins, lin_code_for,
+                    lin_levels, run, run_ngspice, trim_levels, trim_search)
 from tools.wakemeas import measure_wake, worse
 
 CLOCK_PERIOD = 31.25e-9
@@ -18,22 +18,10 @@ MAIN_GATES = {"vgp": "v(xdut.xcore.gp)", "vgn": "v(xdut.xcore.gn)"}
 AUX_GATES = {"vgauxp": "v(xdut.xcore.gauxp)", "vgauxn": "v(xdut.xcore.gauxn)"}
 
 
-def mode_levels(lin_code):
-    """The SoC's lin and lin_trim at the sequencer: the linearity mode at lin_code, or the normal mode for None."""
-    if lin_code is None:
-        return {"lin": 0, **{f"lin_trim{bit}": 0 for bit in range(3)}}
-    if lin_code not in LIN_CODES:
-        raise BenchError(f"lin_code {lin_code} is not one of 0 to 7")
-    return {"lin": 1, **{f"lin_trim{bit}": (lin_code >> bit) & 1 for bit in range(3)}}
-
-
 def held_mode_check(env, lin_code):
     """Control lines that fail the run unless the macro's mode pins end at the sequencer's held levels."""
-    levels = {"lin_on": 0, **{f"lin_code{bit}": 0 for bit in range(3)}}
-    if lin_code is not None:
-        levels = {"lin_on": 1, **{f"lin_code{bit}": (lin_code >> bit) & 1 for bit in range(3)}}
     lines = []
-    for pin, level in levels.items():
+    for pin, level in lin_levels(lin_code).items():
         lines += [f"let {pin}_end = v({pin})[length(time) - 1]",
                   f"if abs({pin}_end - {level * env['vdd']:g}) > {0.1 * env['vdd']:g}",
                   f'  echo "Error: {pin} ends at $&{pin}_end V, not at logic {level}"',
@@ -65,7 +53,7 @@ def transient_deck(env, code, t_en, name, lin_code=None):
         "",
         "* TRIM CODE AND MODE",
         "* lin and lin_trim are static from time zero, so the sequencer holds them from en on",
-        *held_pins(env, {**trim_levels(code), **mode_levels(lin_code)}),
+        *held_pins(env, {**trim_levels(code), **lin_levels(lin_code, "lin", "lin_trim")}),
         "",
         "* SEQUENCER",
         "* ngspice lowercases model parameters, so the module is copied beside the deck",
