@@ -108,7 +108,7 @@ The model's envelope settles in a few ns, so the last check has a wide margin on
 
 ## Power-down with the routed sequencer
 
-The pd bench (benches/pd.sp) runs the routed sequencer as transistors, with clk at 32 MHz through 50 ohm and en low through 1 kOhm. The SoC's lin is high and lin_trim is 101, so the macro's lin_on and lin_code pins carry the mode from the sequencer's open latch, and the deck fails unless they sit at 1 and 101. flow/cell_netlist.py turns the flow's netlist into the subcircuit wake_seq_cells at build time (build/wake_seq_cells.spice, not committed). Each kit cell in it has a `[[cell]]` entry with `parasitics = "c"` in flow/sequencer_cells.toml, which signoff/nemwakelna.toml and crossings/nemwakelna.toml include, so signoff simulates it as extracted from the kit's layout, with junction areas. Taps stay in, and fill cells, which hold no device, are left out. The writer stops if the netlist holds a cell without such an entry. The sequencer's layout joins bias_on to en and mute to fc, so the deck places the macro with those nets rather than through benches/fixture.spice. Its mixer loads, tester pad, reference and trim pins are the fixture's.
+The pd bench (benches/pd.sp) runs the routed sequencer as transistors, with clk at 32 MHz through 50 ohm and en low through 1 kOhm. The SoC's lin is high and lin_trim is 101, so the macro's lin_on and lin_code pins carry the mode from the sequencer's open latch, and the deck fails unless they sit at 1 and 101. flow/cell_netlist.py turns the flow's netlist into the subcircuit wake_seq_cells at build time (build/wake_seq_cells.spice, not committed). Each kit cell in it has a `[[cell]]` entry with `parasitics = "c"` in flow/sequencer_cells.toml, which signoff/nemwakelna.toml and crossings/nemwakelna.toml include, so signoff simulates it as extracted from the kit's layout, with junction areas. Taps stay in, and fill cells, which hold no device, are left out. The writer stops if the netlist holds a cell without such an entry. When the boost moved to two cycles before release, the flow mapped the new decode to sky130_fd_sc_hd__nor3b_2 in place of nor2b_1, and the build stopped at that check until the list followed. A change of the RTL can change the cell list, so the list is read again after each one. The sequencer's layout joins bias_on to en and mute to fc, so the deck places the macro with those nets rather than through benches/fixture.spice. Its mixer loads, tester pad, reference and trim pins are the fixture's.
 
 The logic has its own supply source at {vdd}. logic_ua is its current, analog_ua that of the rest, and idd_ua their sum, averaged over 16 clock periods.
 
