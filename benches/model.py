@@ -37,9 +37,10 @@ def block_head(title, env, *includes):
     return lines + ["", "* SUPPLY", "vsup vdd 0 {vdd}", ""]
 
 
-def bias_instance(name, vb, det, vaux, sel_det="sel_det"):
+def bias_instance(name, iref, vb, det, vaux, sel_det="sel_det"):
     """lna_bias with its pins in order, fed by held control and mode pins of the deck."""
-    return f"x{name} {vb} {det} {vaux} bias_on boost {sel_det} lin_on lin_code0 lin_code1 lin_code2 vdd 0 lna_bias"
+    return (f"x{name} {iref} {vb} {det} {vaux} bias_on boost {sel_det} lin_on lin_code0 lin_code1 lin_code2 vdd 0 "
+            "lna_bias")
 
 
 def bias_controls(env):
@@ -92,9 +93,9 @@ def bank_deck(env):
               "vout_dc out_dc 0 {vdd}",
               "vout_ac out out_dc dc 0 ac 1", "",
               "* BIAS",
-              f"iiref 0 vb dc {IREF:g}",
-              "rref vb 0 10meg",
-              bias_instance("bias", "vb", "det", "vaux"),
+              f"iiref 0 iref dc {IREF:g}",
+              "rref iref 0 10meg",
+              bias_instance("bias", "iref", "vb", "det", "vaux"),
               "* det at vdd, where the park holds it",
               "vdet det vdd 0",
               *bias_controls(env), "",
@@ -170,9 +171,10 @@ def detector_deck(env, inductance):
     for name, amplitude, reference, select in copies:
         lines += [
             f"* COPY {name.upper()}",
-            f"iiref_{name} 0 vb_{name} dc {reference:g}",
-            f"rref_{name} vb_{name} 0 10meg",
-            bias_instance(f"bias_{name}", f"vb_{name}", f"det_{name}", f"vaux_{name}", f"sel_det_{name}"),
+            f"iiref_{name} 0 iref_{name} dc {reference:g}",
+            f"rref_{name} iref_{name} 0 10meg",
+            bias_instance(f"bias_{name}", f"iref_{name}", f"vb_{name}", f"det_{name}", f"vaux_{name}",
+                          f"sel_det_{name}"),
             f"xdet_{name} outp_{name} outn_{name} det_{name} vdd 0 peak_det",
             f"xmux_{name} det_{name} vb_{name} atest_{name} sel_det_{name} sel_vb_{name} vdd 0 test_mux",
             f"cpad_{name} atest_{name} 0 2p",

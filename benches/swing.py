@@ -28,8 +28,8 @@ def switches(code):
                 devices[f"trim_{side}{bit}"] = [f"xdut.xbank{side}.b{bit}", f"xdut.xbank{side}.t{bit}", "0"]
     devices["steer_p"] = ["vdd", "xdut.xcore.steer", "xdut.xcore.dp", "0"]
     devices["steer_n"] = ["vdd", "xdut.xcore.steer", "xdut.xcore.dn", "0"]
-    devices["fc_p"] = ["iref", "xdut.xcore.fcd", "xdut.xcore.gp", "0"]
-    devices["fc_n"] = ["iref", "xdut.xcore.fcd", "xdut.xcore.gn", "0"]
+    devices["fc_p"] = ["xdut.vb", "xdut.xcore.fcd", "xdut.xcore.gp", "0"]
+    devices["fc_n"] = ["xdut.vb", "xdut.xcore.fcd", "xdut.xcore.gn", "0"]
     return devices
 
 

@@ -23,12 +23,12 @@ xllp vdd rfout_p coil l=3n
 xlln vdd rfout_n coil l=3n
 
 * BLOCKS
-xcore inp inn rfout_p rfout_n sp sn iref vaux bias_on fc mute vdd vss lna_core
-xbankp rfout_p trim0 trim1 trim2 trim3 iref vdd vss trim_bank
-xbankn rfout_n trim0 trim1 trim2 trim3 iref vdd vss trim_bank
-xbias iref det vaux bias_on boost sel_det lin_on lin_code0 lin_code1 lin_code2 vdd vss lna_bias
+xcore inp inn rfout_p rfout_n sp sn vb vaux bias_on fc mute vdd vss lna_core
+xbankp rfout_p trim0 trim1 trim2 trim3 vb vdd vss trim_bank
+xbankn rfout_n trim0 trim1 trim2 trim3 vb vdd vss trim_bank
+xbias iref vb det vaux bias_on boost sel_det lin_on lin_code0 lin_code1 lin_code2 vdd vss lna_bias
 xdet rfout_p rfout_n det vdd vss peak_det
-xmux det iref atest sel_det sel_vb vdd vss test_mux
+xmux det vb atest sel_det sel_vb vdd vss test_mux
 
 * ESTIMATED WIRE LOADS
 * routes between the blocks; each block carries its own internal loads
