@@ -120,7 +120,10 @@ xcen cs lin_off vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=10 nf=2 ad=1.45 as=2.9 
 xcmd cp cp cs cs sky130_fd_pr__pfet_01v8_lvt l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=4 m=4
 xcmo xgate cp cs cs sky130_fd_pr__pfet_01v8_lvt l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=4 m=4
 xcmc cg cp cs cs sky130_fd_pr__pfet_01v8_lvt l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcmr pgate cp cs cs sky130_fd_pr__pfet_01v8_lvt l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcmr crd cp cs cs sky130_fd_pr__pfet_01v8_lvt l=2 w=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The switch keeps the replica leg's diode, which its own pull-up lifts to vdd whenever the mode is
+* off, from feeding the mirror backwards through its unit: that path drew 66 uA in power-down.
+xcrsw pgate lin_en crd vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COPY START-UP
 * The copy and its cascode hold each other off from zero current. While the cascode's gate lies
