@@ -242,7 +242,7 @@ def ac_bench(env):
             margin, at, dc = phase_margin(freq, gain)
             if state == "settled" and dc < LEAST_LOOP_GAIN:
                 raise BenchError(f"the {loop} loop's gain is {dc:.3g} in the {mode} mode, settled: the probe "
-                                 "has not found the loop")
+                                 "has not found the loop, or the amplifier runs at one of its limits")
             if margin is None:
                 print(f"{loop} {mode} {state}: loop gain {dc:.2f}, under 1 at every frequency")
                 margin = 180.0

@@ -131,7 +131,7 @@ xcrsw pgate lin_en crd vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.
 * In operation the gate sits 0.2 to 0.8 V under cs, and the 2 um pfet passes a few nA.
 xcsp cstart cg cs vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcsn cstart cg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcs cp cstart vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcs cp cstart vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vaux AMPLIFIER
 * The same shape as vb's, sensing the offset reference's drain, with its lower device's gate on
