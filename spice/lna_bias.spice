@@ -128,7 +128,9 @@ xcrsw pgate lin_en crd vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.
 * COPY START-UP
 * The copy and its cascode hold each other off from zero current. While the cascode's gate lies
 * under about 0.6 V, the inverter turns on the pull-down on the mirror, which lifts the gate.
-* In operation the gate sits 0.2 to 0.8 V under cs, and the 2 um pfet passes a few nA.
+* In operation the gate sits 0.2 to 0.8 V under cs, and the 2 um pfet passes a few nA. The
+* pull-down is 0.5 um long, because at 0.15 um its surge through the mirror left the
+* auxiliary gates 3.2 mV off at release at ss_cold.
 xcsp cstart cg cs vdd sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcsn cstart cg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcs cp cstart vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -47,7 +47,7 @@ The sweeps also show the limit of this law. g3 of Ma changes by 15 % from 50 to 
 
 ## lin_trim
 
-lna_bias mirrors one finger at vb (25 uA) into a diode of four fingers at the same density, so the diode sits at vb, and pulls vaux below it through 2.8 kOhm with sinks mirrored from vb: two 0.5 um units always on and one, two and four more switched by lin_trim. A unit is about 5 uA, 14 mV of offset, about 1.5 times Ma's current in weak inversion. At tt the diode settles 22 mV below vb and code 4 puts vaux 95 mV below vb (the wake_lin run below). With lin low or bias_on low, the replica leg is cut and vaux is pulled to vss.
+lna_bias mirrors one finger at vb (25 uA) into a reference of four fingers (xmx) at the same density, so its gate sits near vb, and vaux lies below that gate by the offset current through the level-shift resistor. The offset current is set by sinks mirrored from vb: two 0.5 um units always on and one, two and four more switched by lin_trim. A unit is 3.1 uA at tt, 14 mV of offset with the reference's own share, about 1.5 times Ma's current in weak inversion. At tt the reference's gate settles 22 mV below vb and code 4 puts vaux 96 mV below vb. With lin low or bias_on low, the replica leg is cut and vaux is pulled to vss. Since the bias amplifiers (doc/bias_amplifiers.md), an amplifier closes xmx's diode connection and drives vaux, and a cascoded copy of the sinks feeds the resistor, so the law and vaux at every code are those of the former generator within 1.8 mV.
 
 `make lin-scan` runs the mode's two tones at -32 and -26 dBm at every code with the trim code held (bench lin_scan), with the drawn blocks extracted. It has not been run on the final core. The scan of the committed sources as schematic (2026-12-24, every block as schematic, `signoff sim signoff/nemwakelna.toml lin_scan --corner C --schematic`) gives, in dBc at -32 dBm a tone:
 
