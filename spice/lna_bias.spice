@@ -10,13 +10,14 @@ xmref iref vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.3625 as=0.3
 * vb AMPLIFIER
 * The sense device on the reference drain drives a pfet mirror into a diode on vb. Both sit at
 * the reference's gate level, so neither needs a tail, and the loop starts as soon as iref lifts
-* the drain. 8 um at 0.5 um draw about 50 uA a branch at tt, which holds vb under 220 ohm at
-* 10 MHz with 70 degrees of margin when fast-charge loads it. At 0.5 um the sense and diode
-* drains' different levels move the reference drain by 12 mV at most (ss_cold).
-xvbs vbm iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
-xvbd vbm vbm vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvbo vb vbm vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xvbk vb vb vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+* the drain. 16 um at 0.5 um draw about 100 uA a branch at tt, which holds vb under 150 ohm at
+* 10 MHz; the loop gain does not depend on the branch current, so the margin holds when
+* fast-charge loads vb. At 0.5 um the sense and diode drains' different levels move the
+* reference drain by 12 mV at most (ss_cold).
+xvbs vbm iref vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
+xvbd vbm vbm vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xvbo vb vbm vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xvbk vb vb vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 
 * vb LOOP COMPENSATION
 * The reference drain is the dominant pole, about 0.8 pF. The zero of the 3 kOhm in series

@@ -1,6 +1,6 @@
 # Bias amplifiers for vb and vaux
 
-The linearity mode's IM3 depends on the common-mode impedance that vb and vaux present at the tone spacing, because the pair's second-order products at 1 to 50 MHz reach both nodes through the gate feeds (10 kOhm to each input gate, 20 kOhm to each auxiliary gate). Before this change vb was the reference diode's own node, about 1.2 to 1.4 kOhm at 10 MHz, and vaux came from the offset generator through its 3.9 kOhm resistor, 3.0 to 3.9 kOhm. Each node now has an amplifier that closes a diode connection of the generator's own reference device, so that its offset moves only that device's drain. Both nodes lie under 260 ohm at 10 MHz at every corner.
+The linearity mode's IM3 depends on the common-mode impedance that vb and vaux present at the tone spacing, because the pair's second-order products at 1 to 50 MHz reach both nodes through the gate feeds (10 kOhm to each input gate, 20 kOhm to each auxiliary gate). Before this change vb was the reference diode's own node, about 1.2 to 1.4 kOhm at 10 MHz, and vaux came from the offset generator through its 3.9 kOhm resistor, 3.0 to 3.9 kOhm. Each node now has an amplifier that closes a diode connection of the generator's own reference device, so that its offset moves only that device's drain. vb lies under 111 ohm and vaux under 258 ohm at 10 MHz at every corner (Results).
 
 ## vb
 
@@ -8,8 +8,8 @@ The reference device (xmref, two fingers of 2.5 um) keeps its drain on the SoC's
 
 | Device | Size | Reason |
 |---|---|---|
-| xvbs, xvbk | 2 fingers of 4 um / 0.5 um | about 50 uA a branch at tt sets the node's conductance; 0.5 um keeps the drain offset from the two drains' different levels under 12 mV |
-| xvbd, xvbo | 10 um / 0.35 um, 2 fingers | the mirror |
+| xvbs, xvbk | 4 fingers of 4 um / 0.5 um | about 100 uA a branch at tt sets the node's conductance, under 150 ohm at 10 MHz; 0.5 um keeps the drain offset from the two drains' different levels under 12 mV |
+| xvbd, xvbo | 20 um / 0.35 um, 4 fingers | the mirror |
 | xrcvb, xccvb | 3 kOhm res_high_po and 0.8 pF MIM in series from the drain to vss | dominant pole at the drain, and a zero that holds the margin when fast-charge loads vb |
 | xpdr | 1 um nfet | holds the drain at vss in power-down |
 

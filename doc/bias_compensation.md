@@ -11,3 +11,7 @@ The first cut had a 1.8 pF MIM and a 1.5 kOhm resistor from each drain to vss, w
 ## The reference drain's offset
 
 The sense device's drain is the pfet mirror's diode, which lies 1.2 to 1.3 V under vdd at ss_cold, while the diode on vb sits at vb. With both devices at 0.15 um the difference in drain voltage left the reference drain 32 mV above vb at ss_cold, and the reference's own drain-voltage dependence moved the pair's current by about 2 %. Devices of 1 um cut that to a few mV but raised vb's impedance at ss_hot to 465 ohm for the same current, because their gm for a given current is lower. At 0.5 um the drain lies 12 mV above vb at ss_cold and the pair's current moves 0.75 % there, against the design before the amplifiers. The vaux amplifier keeps 0.15 um, because its drain offset only moves the offset reference's drain, which changes vaux by under 0.5 mV.
+
+## The branch current
+
+With about 50 uA a branch in the vb amplifier (xvbs and xvbk of two 4 um fingers), vb presented 135 to 217 ohm at 10 MHz (bias bench, runs f1_bias_C), over the 150 ohm that the diagnosis of the common-mode terminations asks. The loop gain does not depend on the branch current when the sense device, the mirror and the diode scale together, so doubling all three halves the impedance at every frequency and keeps the margins: 69 to 111 ohm, and every margin at 78 degrees or more (runs g1_bias_C). It costs 0.17 mW at tt in both modes; the linearity mode's power at tt is then 11.85 mW against 12 mW (run g1_wake_lin_tt).
