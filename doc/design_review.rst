@@ -4,9 +4,10 @@ Design review findings
 The plan was reviewed before the first circuit was drawn up, by reading the
 specification and the plan and working concrete cases by hand. Each finding
 below is kept with the fix that the design carries and the bench figure that
-shows it. Rows 16 to 19 come from a second reading of the plan, and rows 20
+shows it. Rows 16 to 19 come from a second reading of the plan, rows 20
 to 24 from a reading of the linearity mode's plan after the specification was
-built, made by hand arithmetic with no simulation.
+built, and rows 25 to 28 from a reading of the mode's second revision, both
+made by hand arithmetic with no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +268,60 @@ built, made by hand arithmetic with no simulation.
        check of ``signoff run signoff/nemwakelna.toml``, 2026-12-24). On
        the schematic of the 3 pF design it also moved IM3 at -32 dBm from
        -75.6 to -69.9 dBc
+   * - 25
+     - A buffer between the reference diode and the gate feeds breaks the
+       mirror ratio: the pair runs at gm/Id of 14 to 15 per volt, so 10 mV
+       of buffer error moves its current by about 15 %, and a follower's
+       gain error at ss_hot would use the whole noise-figure margin.
+     - high
+     - Each bias amplifier closes its reference device's own diode
+       connection and drives the gate and the gate feeds together, so its
+       offset moves only that device's drain (doc/bias_amplifiers.md).
+     - the bias bench prints the input pair's current in the normal mode at
+       every corner, 2.73, 2.26, 2.46 and 3.30 mA at tt, ss_cold, ss_hot
+       and ff_hot against 2.64 mA, with the reference drain 2.6 to 12.2 mV
+       from vb (runs g1_bias_CORNER); power_lin, 11.85 mW at tt (run
+       g1_wake_lin_tt); the noise figure at ss_hot, 3.872 dB, as before the
+       amplifiers (run h1_rf_ss_hot); each with lna_core and trim_bank
+       extracted
+   * - 26
+     - A follower cannot give vb at 1.62 V, and the one stage that fits
+       reaches only about 450 ohm on the power that is left.
+     - high
+     - Followers were dropped. The impedance that vb and vaux need was found
+       first on scratch copies with a resistor in series with an ideal
+       bypass: at most about 150 ohm on vb from 5 to 20 MHz and 1 kOhm on
+       vaux. Each node then got an amplifier around its reference device,
+       the vb amplifier at about 100 uA a branch.
+     - the diagnosis table in doc/linearity_mode.md; rows bias_z_vb (at
+       most 150 ohm at 10 MHz: 69 to 110 ohm) and bias_z_vaux (at most
+       1 kOhm: 164 to 257 ohm) at every corner (runs g1_bias_CORNER)
+   * - 27
+     - A buffer in the fast-charge path reopens row 1: the gate nodes and
+       both auxiliary MIMs hold about 11 pC at ss_cold, which a buffer of
+       tens of uA cannot deliver within the wake, and closing the bypasses
+       multiplies its load some 27 times.
+     - high
+     - The boost diode and its feed stay on vb, which the bypass switches
+       tap. Each amplifier's margin is shown settled, in fast-charge with the
+       boost on, and after the boost is removed, and its start-up from
+       power-down with the reference current ramped from zero at enable to
+       its full value 60 ns later.
+     - wake at ss_cold, 175.4 ns with the gates 4.0 mV short at release (run
+       h1_wake_ss_cold); wake_lin at ss_cold, 177.1 ns with the auxiliary
+       gates 2.7 mV off (run h1_wake_lin_ss_cold); rows bias_pm_vb,
+       bias_pm_vb_fc, bias_pm_vb_fc_late, bias_pm_vaux, bias_pm_vaux_fc and
+       bias_pm_vaux_fc_late, 78 to 126 degrees at every corner (runs
+       g1_bias_CORNER); rows bias_startup_vb, bias_startup_vaux and their
+       bias_on-alone twins, 60 to 94 ns against 125 ns (runs
+       h1_bias_startup_CORNER)
+   * - 28
+     - The normal mode's iip3_slope, a met row, is lost with the coupled
+       coil (2.61 at k = 0.6 in scratch runs) while the detector's followers
+       run, because their own IM3 partly cancels the stage's.
+     - medium
+     - The detector is parked whenever the tester does not read it, in both
+       modes, and a row shows that the trimmed code is the same with it read
+       and parked.
+     - iip3_slope at tt in CI, 2.93 with the coil and the amplifiers (run
+       h1_iip3_tt); row trim_code_detector at every corner in CI

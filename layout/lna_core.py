@@ -599,7 +599,7 @@ def gate_cap():
 # down from the lines along the top.
 
 RB_Y = CY + 8.5
-RB_L = 10.5
+RB_L = 5.25
 
 
 def feeds(side):
@@ -698,7 +698,7 @@ CA_Y = -2.2 - CA
 CA_ROW = CA_Y + CA / 2
 RF_X = -24.0
 RF_Y = -26.0
-RF_L = 21.0
+RF_L = 10.5
 FA_Y = -28.0
 VAUX_Y = AUX_BOTTOM - 1.4
 

@@ -13,9 +13,11 @@ xcin_n3 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcin_n4 gn inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * GATE FEEDS
-* 10 kOhm keeps the feed's noise under 0.1 dB
-xrb_p vb gp vss sky130_fd_pr__res_high_po w=0.35 l=10.5
-xrb_n vb gn vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+* About 5 kOhm: the feed sets the common-mode impedance that the pair's second-order products
+* at the tone spacing see at the gates, and halving it from 10 kOhm lowers the linearity mode's
+* IM3 by 3.5 dB for 0.08 dB of noise figure at ss_hot (doc/gate_feeds.md)
+xrb_p vb gp vss sky130_fd_pr__res_high_po w=0.35 l=5.25
+xrb_n vb gn vss sky130_fd_pr__res_high_po w=0.35 l=5.25
 
 * INPUT PAIR
 * 88 fingers of 3 um at 52.8 times iref, 2.6 mA near an inversion coefficient of 2.5
@@ -71,12 +73,13 @@ xman dn gauxn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.435 as=0.435 
 * About 2 pF, ten times Ma's gate, because Ma's third-order current goes as the cube of the
 * divider. 3 pF gave 1.7 dB more cancellation, but in the normal mode Ca holds the whole gate
 * voltage and its charge left the input gates 60 mV short at release at ss_cold. The met3
-* plate is on gaux, off the matched gate node. 20 kOhm keeps the feed's noise off the gate
-* node, and the fast-charge bypass above settles it.
+* plate is on gaux, off the matched gate node. About 10 kOhm, halved with the gate feeds for the
+* same common-mode impedance at the tone spacing, still keeps the feed's noise off the gate node;
+* the fast-charge bypass above settles it.
 xca_p gp gauxp sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 xca_n gn gauxn sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
-xrf_p vaux gauxp vss sky130_fd_pr__res_high_po w=0.35 l=21
-xrf_n vaux gauxn vss sky130_fd_pr__res_high_po w=0.35 l=21
+xrf_p vaux gauxp vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xrf_n vaux gauxn vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 
 * MUTE
 * The pair's current is steered to vdd through a second cascode a side while cg is low, so

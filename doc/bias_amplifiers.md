@@ -53,4 +53,19 @@ The bias bench (benches/bias.py) breaks each loop at its sense device's gate, wh
 
 ## Results
 
-RESULTS_PLACEHOLDER
+From the bias and bias_startup benches (`signoff sim signoff/nemwakelna.toml bias --corner C`, runs g1_bias_C, and `... bias_startup --corner C`, runs h1_bias_startup_C, 2026-12-24), lna_core and trim_bank extracted, every other block as schematic, at each corner's table code of lin_trim:
+
+| Figure | Row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Input pair's current, normal mode (mA a side) | printed, against 2.64 (52.8 x 50 uA) | 2.73 | 2.26 | 2.46 | 3.30 |
+| Reference drain above vb (mV) | | 2.6 | 12.2 | 6.3 | -5.6 |
+| vb at 1, 10, 50 MHz, linearity mode (ohm) | at most 150 at 10 MHz | 47, 88, 257 | 33, 69, 189 | 46, 110, 295 | 64, 106, 318 |
+| vaux at 1, 10, 50 MHz (ohm) | at most 1000 at 10 MHz | 123, 170, 489 | 129, 217, 635 | 151, 257, 742 | 134, 164, 444 |
+| vb loop's margin: settled, fast-charge, after the boost (deg) | at least 60 | 92, 116, 92 | 78, 121, 83 | 89, 116, 112 | 116, 126, 81 |
+| vaux loop's margin: settled, fast-charge, after the boost (deg) | at least 60 | 94, 105, 101 | 95, 111, 103 | 113, 118, 117 | 113, 87, 78 |
+| vb amplifier's supply current (uA) | | 193 | 254 | 214 | 164 |
+| vaux amplifier and copy, linearity mode (uA) | | 58 + 48 | 46 + 31 | 48 + 57 | 66 + 71 |
+| Enable to vb within 1 mV: early enable, late enable, bias_on alone (ns) | early and alone at most 125 | 72, 105, 60 | 76, 108, 61 | 76, 111, 61 | 83, 101, 61 |
+| Enable to vaux within 1 mV, the same (ns) | early and alone at most 125 | 90, 118, 88 | 86, 120, 93 | 91, 128, 93 | 94, 107, 88 |
+
+The vb amplifier runs in both modes and the vaux amplifier and copy only in the linearity mode. In the normal mode the input pair's current is 3.4 % above 52.8 times iref at tt, the reference's drain at vb against the pair's drain at the cascode's source. The amplifiers add 0.35 mW at tt in the linearity mode, whose power is 11.85 mW against 12 mW (run g1_wake_lin_tt), and 0.35 mW in the normal mode, 10.27 mW (run g1_wake_tt). In the start-up runs the reference current ramps from zero at enable to its full value 60 ns later, the latest that the reference may arrive. Late enable comes 1 ns after a clock edge, so the sequence starts a cycle later and its times include that wait; the rows take early enable and bias_on alone, whose earliest release is 125 ns after enable. At release both nodes lie within 0.4 mV of their settled levels in both enable phases at tt (run h1_bias_startup_tt). Power-down current with lin high at ff_hot is 0.338 uA (run h1_pd_ff_hot).
