@@ -8,12 +8,12 @@ nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro
                      +--| lna_core               |----+-- rfout_p --+-- trim_bank (p)
                         |  Cin, M1/M2, M3/M4,    |                  +-- peak_det --+
  rfin_n -- Lg -- Rg ----|  Cgs, Rb, fast-charge, |----+-- rfout_n --+-- trim_bank (n)
-                        |  mute                  |    |                   |        |
+                        |  mute, Ma, Ca, Rf      |    |                   |        |
                         +--+-----------------+---+    +-- LL -- vdd       |   test_mux -- atest
-                           Ls   Ls           | vb                          |        |
-                           |    |       lna_bias <-- iref           vb ---+--------+
-                          vss  vss           ^
-               clk, en --> wake_seq ---------+ bias_on, boost, fc, mute, sel_det, sel_vb, ready
+                        sp |  | sn           | vb, vaux                    |        |
+                           Ls, one coil,  lna_bias <-- iref         vb ---+--------+
+                           tap on vss        ^  vb and vaux amplifiers
+               clk, en --> wake_seq ---------+ bias_on, boost, fc, mute, sel_det, sel_vb, lin_on, lin_code, ready
 ```
 
 ## Results
