@@ -20,11 +20,11 @@ LIN_CODES = range(8)
 # The lin_trim code that the datasheet gives for each process corner, by temperature: a
 # list of (highest temperature in C, code), coldest first. The default code is the one
 # that the SoC uses where it knows neither.
-LIN_CODE_DEFAULT = 4
+LIN_CODE_DEFAULT = 5
 LIN_CODE_BY_PROCESS = {
-    "tt": [(125, 4)],
-    "ss": [(27, 5), (125, 7)],
-    "ff": [(125, 4)],
+    "tt": [(125, 5)],
+    "ss": [(27, 7), (125, 6)],
+    "ff": [(125, 5)],
 }
 
 

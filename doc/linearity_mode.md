@@ -1,16 +1,18 @@
 # Linearity mode
 
-In the linearity mode an auxiliary nfet on each side (Ma) adds a third-order current to the input pair's drain that opposes the stage's own. Ma's drain is on dp (dn), behind the cascode, and its gate takes gp (gn) through a MIM of about 2 pF (Ca) and its bias vaux through a 20 kOhm res_high_po feed (Rf), which an nfet bypasses during fast-charge. vaux comes from lna_bias, a fixed offset below vb set by lin_trim. The SoC selects the mode with lin, and the sequencer applies lin and lin_trim at the next wake.
+In the linearity mode an auxiliary nfet on each side (Ma) adds a third-order current to the input pair's drain that opposes the stage's own. Ma's drain is on dp (dn), behind the cascode, and its gate takes gp (gn) through a MIM of about 2 pF (Ca) and its bias vaux through a 10 kOhm res_high_po feed (Rf), which an nfet bypasses during fast-charge. vaux comes from lna_bias, a fixed offset below vb set by lin_trim. The SoC selects the mode with lin, and the sequencer applies lin and lin_trim at the next wake.
 
 | Device | Size | Reason |
 |---|---|---|
 | Ma (xmap, xman) | 48 fingers of 3 um / 0.15 um a side, source on vss | the pair's finger, so Ma's density tracks M1 over process |
 | Ca (xca_p, xca_n) | 31.4 um square MIM, about 2 pF | Ma's third-order current goes as the cube of the divider Ca / (Ca + Ma's gate); in the normal mode Ca holds the whole gate voltage, which limits its size |
-| Rf (xrf_p, xrf_n) | res_high_po 0.35 x 21 um, about 20 kOhm | keeps its noise off the gate node |
+| Rf (xrf_p, xrf_n) | res_high_po 0.35 x 10.5 um, about 10 kOhm | keeps its noise off the gate node; halved from 20 kOhm with the input gates' feeds (doc/gate_feeds.md) |
 | Rf bypass (xfap, xfan) | 1 um nfet, gate fcd | charges Ca from vaux during fast-charge |
 | Cgs (xcgs_p, xcgs_n) | 7 um square MIM, with Lg of 5.8 nH | the input match on the extracted core with Ma's load on gp (doc/nf_margin.md) |
 
-In the mode the peak detector's leg is cut and det is held at vdd, because the detector's followers on the outputs added IM3 near -72.6 dBc at -32 dBm a tone, more than the mode's goal. The tester trims in the normal mode, so the detector is not needed in the mode.
+The peak detector's leg is cut and det is held at vdd whenever the tester does not read it (sel_det low), in both modes, because the detector's followers on the outputs add an IM3 product near -73 dBc at -32 dBm a tone, which in the normal mode partly cancelled the stage's own and bent its IM3 slope. The tester trims in the normal mode with the detector read, and the row trim_code_detector shows that the trimmed code is the same with the detector parked, as the SoC runs, at every corner.
+
+The second revision of the mode (the section on common-mode terminations below) terminates the pair's second-order products in common mode: the source coils are one centre-tapped coil with coupled halves (spice/coil_ct.spice), vb and vaux are driven by amplifiers that close their reference devices' diode connections (doc/bias_amplifiers.md), and the gate feeds are halved (doc/gate_feeds.md).
 
 ## Results
 
@@ -49,21 +51,23 @@ The sweeps also show the limit of this law. g3 of Ma changes by 15 % from 50 to 
 
 lna_bias mirrors one finger at vb (25 uA) into a reference of four fingers (xmx) at the same density, so its gate sits near vb, and vaux lies below that gate by the offset current through the level-shift resistor. The offset current is set by sinks mirrored from vb: two 0.5 um units always on and one, two and four more switched by lin_trim. A unit is 3.1 uA at tt, 14 mV of offset with the reference's own share, about 1.5 times Ma's current in weak inversion. At tt the reference's gate settles 22 mV below vb and code 4 puts vaux 96 mV below vb. With lin low or bias_on low, the replica leg is cut and vaux is pulled to vss. Since the bias amplifiers (doc/bias_amplifiers.md), an amplifier closes xmx's diode connection and drives vaux, and a cascoded copy of the sinks feeds the resistor, so the law and vaux at every code are those of the former generator within 1.8 mV.
 
-`make lin-scan` runs the mode's two tones at -32 and -26 dBm at every code with the trim code held (bench lin_scan), with the drawn blocks extracted. It has not been run on the final core. The scan of the committed sources as schematic (2026-12-24, every block as schematic, `signoff sim signoff/nemwakelna.toml lin_scan --corner C --schematic`) gives, in dBc at -32 dBm a tone:
+`make lin-scan` runs the mode's two tones at -32 and -26 dBm at every code with the trim code held (bench lin_scan), with lna_core and trim_bank extracted and the other blocks as schematic. On the second revision (commit ea28319: the coupled source coil, the bias amplifiers and the halved gate feeds; runs scan_lin_scan_CORNER, 2026-12-24) it gives, in dBc at -32 dBm a tone, and at -26 dBm in brackets:
 
 | Code | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0 | -67.30 | -69.38 | -55.95 | -64.49 |
-| 1 | -69.05 | -70.76 | -56.90 | -65.58 |
-| 2 | -70.65 | -71.91 | -57.82 | -66.41 |
-| 3 | -71.89 | -72.73 | -58.68 | -66.93 |
-| 4 | -72.62 | -73.17 | -59.44 | -67.15 |
-| 5 | -72.77 | -73.25 | -60.10 | -67.10 |
-| 6 | -72.45 | -73.03 | -60.65 | -66.87 |
-| 7 | -71.84 | -72.60 | -61.10 | -66.55 |
-| Trim code held | 9 | 5 | 5 | 15 |
+| 0 | -75.08 (-61.09) | -83.77 (-70.15) | -72.69 (-59.68) | -68.54 (-56.64) |
+| 1 | -77.58 (-63.63) | -85.11 (-71.60) | -74.23 (-61.28) | -69.66 (-58.47) |
+| 2 | -80.41 (-66.18) | -85.59 (-72.11) | -75.61 (-62.73) | -70.55 (-60.05) |
+| 3 | -83.11 (-68.49) | -85.25 (-71.18) | -76.75 (-63.97) | -71.11 (-61.26) |
+| 4 | -85.19 (-70.18) | -85.01 (-70.66) | -77.60 (-64.93) | -71.38 (-62.05) |
+| 5 | -86.30 (-70.91) | -85.39 (-70.64) | -78.13 (-65.60) | -71.36 (-62.41) |
+| 6 | -86.28 (-70.67) | -86.33 (-71.04) | -78.33 (-65.98) | -71.28 (-62.44) |
+| 7 | -85.44 (-69.80) | -87.58 (-71.84) | -78.25 (-66.08) | -71.16 (-62.25) |
+| Trim code held | 7 | 3 | 2 | 13 |
 
-The table in benches/common.py takes code 4 at tt and ff (0.15 dB from the best at tt), code 5 for ss at 27 C and below, and code 7 for ss above 27 C. The scan with the 3 pF coupling MIM of attempts 1 to 5 put the best codes at the same places. At ss_hot the best code lies beyond 7, and there the mode is no better than the normal mode, whose IM3 at ss_hot lies near -62.6 dBc at -32 dBm (from -68.2 and -57.0 dBc at -35 and -29 dBm, iip3 bench, schematic, 3 pF design).
+The table in benches/common.py takes code 5 at tt and ff, code 7 for ss at 27 C and below, and code 6 for ss above 27 C. At tt codes 5 and 6 lie within 0.02 dB at -32 dBm and code 5 is 0.24 dB better at -26 dBm; at ff_hot codes 4 to 6 lie within 0.1 dB and code 5 is the better at -26 dBm. The best codes sit in the range at every corner, so Ma keeps its size and the bias law stands: the g3 sweeps above did not change, and the scan asks for no shift of the law.
+
+The same scan on commit f94d328 (the bias amplifiers without the halved feeds, runs of the same names) gave its best at code 6 at tt (-84.11 dBc), 7 at ss_cold (-86.19), 6 at ss_hot (-77.36) and 5 at ff_hot (-70.93). The scan of the first revision, every block as schematic, had its best at code 5 at tt (-72.77 dBc) and beyond code 7 at ss_hot (-61.10).
 
 ## Intermodulation in the mode
 
