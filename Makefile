@@ -135,7 +135,7 @@ g3: packages
 # the rows and curves of doc/datasheet.md from runs of its own, outside CI
 DATASHEET_JOBS ?= 4
 PLOT_PACKAGES := build/plot_packages.stamp
-DATASHEET_RUNS := $(foreach bench,rf rf_lin wake wake_lin pd stability gm bank model model_lin iip3 iip3_lin bias bias_startup,$(foreach corner,$(CORNERS),$(bench)_$(corner))) seq_tt flow_tt
+DATASHEET_RUNS := $(foreach bench,rf rf_lin wake wake_lin pd stability gm bank model model_lin iip3 iip3_lin bias bias_startup coil,$(foreach corner,$(CORNERS),$(bench)_$(corner))) seq_tt flow_tt
 
 # matplotlib is imported by tools/plots.py alone, so CI's packages leave it out
 $(PLOT_PACKAGES): $(PACKAGES)
