@@ -10,28 +10,37 @@ A run of each bench takes about 40 minutes under load, 20 of them for the 1 us r
 
 ## Results
 
-Both drawn blocks extracted, the other blocks schematic, tt, from `make im3-spacing` on commit 51f78e4 of 2026-12-24 (runs spacing_im3_spacing_tt and spacing_im3_spacing_lin_tt):
+Both drawn blocks extracted, the other blocks schematic, tt, from `make im3-spacing` on commit 451828e of 2026-12-24, the mode's second revision (runs spacing_im3_spacing_tt and spacing_im3_spacing_lin_tt):
 
 | Spacing (MHz) | IM3 at -35 dBm (dBc) | IIP3 at -35 dBm (dBm) | IM3 at -29 dBm (dBc) | IIP3 at -29 dBm (dBm) | IM3 slope (dB/dB) |
 |---|---|---|---|---|---|
-| 2 | -79.1 | 4.5 | -67.5 | 4.8 | 2.92 |
-| 5 | -78.1 | 4.1 | -66.9 | 4.5 | 2.87 |
-| 10 | -77.6 | 3.8 | -66.3 | 4.2 | 2.88 |
-| 20 | -77.6 | 3.8 | -66.1 | 4.1 | 2.92 |
+| 2 | -79.4 | 4.7 | -68.1 | 5.1 | 2.88 |
+| 5 | -79.6 | 4.8 | -68.0 | 5.0 | 2.93 |
+| 10 | -79.3 | 4.7 | -67.6 | 4.8 | 2.95 |
+| 20 | -78.8 | 4.4 | -66.9 | 4.5 | 2.97 |
 
-The linearity mode, lin_trim 4:
+The linearity mode, lin_trim 5:
 
 | Spacing (MHz) | IM3 at -32 dBm (dBc) | IIP3 at -32 dBm (dBm) | IM3 at -26 dBm (dBc) | IIP3 at -26 dBm (dBm) | IM3 slope (dB/dB) |
 |---|---|---|---|---|---|
-| 2 | -86.8 | 11.4 | -70.5 | 9.2 | 3.71 |
-| 5 | -82.6 | 9.3 | -67.8 | 7.9 | 3.46 |
-| 10 | -79.3 | 7.7 | -65.5 | 6.7 | 3.30 |
-| 20 | -76.8 | 6.4 | -64.1 | 6.1 | 3.11 |
+| 2 | -89.3 | 12.6 | -73.8 | 10.9 | 3.58 |
+| 5 | -88.7 | 12.3 | -72.7 | 10.4 | 3.65 |
+| 10 | -86.3 | 11.1 | -70.9 | 9.5 | 3.56 |
+| 20 | -81.9 | 8.9 | -68.0 | 8.0 | 3.31 |
 
 ![IM3 against tone spacing](im3_spacing.png)
 
-In the normal mode IM3 changes by only 1.5 dB over the range, and its slope stays between 2.87 and 2.92 dB/dB, so the third-order term itself sets it at every spacing. The mode gains much more at small spacings: 7.5 dB from 10 to 2 MHz at -32 dBm, where it lies 3.2 dB short of the -90 dBc goal, against 10.7 dB short at 10 MHz. Its slope rises to 3.7 dB/dB at 2 MHz, because the third-order cancellation is deeper at the lower level.
+The normal mode changes by under 1 dB over the range, and its slope stays between 2.88 and 2.97 dB/dB. In the mode the lower and the upper products, read from the same records at -32 dBm, are -89.3 and -89.3 dBc at 2 MHz, -89.3 and -88.7 at 5 MHz, -89.6 and -86.3 at 10 MHz, and -87.7 and -81.9 at 20 MHz. The lower product lies within 0.7 dB of the -90 dBc goal up to 10 MHz, and the upper product sets every figure above 2 MHz: the term that grows with the spacing, which the terminations' diagnosis found even with every termination ideal, acts on the upper product. At 2 MHz, the spacing of a low-power radio's intermodulation test, the mode lies 0.7 dB short of -90 dBc.
 
-The two products read from the same records (the lower and the upper, in dBc at -32 dBm) show why. In the mode they are -87.0 and -86.8 at 2 MHz, -80.9 and -79.3 at 10 MHz, and -80.3 and -76.8 at 20 MHz. In the normal mode the two products stay within 0.9 dB of each other at -35 dBm at every spacing. The growing difference between the products is the stage's memory at the tone spacing, which the auxiliary pair's memoryless path cannot follow, as doc/linearity_mode.md found at 10 MHz. Near 2 MHz the network at the spacing is close to its DC termination, and the cancellation holds on both products.
+## The first revision
 
-The 10 MHz figures are 3.8 dB (normal mode, -35 dBm) and 6.7 dB (the mode, -32 dBm) better than the datasheet's -73.8 and -72.6 dBc in the README. The datasheet's runs were made on commit b8fd70d, before the source coils became one centre-tapped coil with coupled halves, and they were not repeated here.
+The same target on commit 51f78e4, before the bias amplifiers and the halved gate feeds, lin_trim 4 (runs of the same names), gave:
+
+| Spacing (MHz) | Normal mode, IM3 at -35 dBm (dBc) | Mode, IM3 at -32 dBm (dBc) | Mode, IM3 at -26 dBm (dBc) |
+|---|---|---|---|
+| 2 | -79.1 | -86.8 | -70.5 |
+| 5 | -78.1 | -82.6 | -67.8 |
+| 10 | -77.6 | -79.3 | -65.5 |
+| 20 | -77.6 | -76.8 | -64.1 |
+
+The mode's products were -87.0 and -86.8 dBc at 2 MHz, -80.9 and -79.3 at 10 MHz and -80.3 and -76.8 at 20 MHz. The second revision took 7 dB off the mode at 10 MHz and 2.5 dB at 2 MHz, mostly from the tone spacing's termination on vb, whose term grows with the spacing.
