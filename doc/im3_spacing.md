@@ -43,4 +43,4 @@ The same target on commit 51f78e4, before the bias amplifiers and the halved gat
 | 10 | -77.6 | -79.3 | -65.5 |
 | 20 | -77.6 | -76.8 | -64.1 |
 
-The mode's products were -87.0 and -86.8 dBc at 2 MHz, -80.9 and -79.3 at 10 MHz and -80.3 and -76.8 at 20 MHz. The second revision took 7 dB off the mode at 10 MHz and 2.5 dB at 2 MHz, mostly from the tone spacing's termination on vb, whose term grows with the spacing.
+The mode's products were -87.0 and -86.8 dBc at 2 MHz, -80.9 and -79.3 at 10 MHz and -80.3 and -76.8 at 20 MHz. The second revision took 7 dB off the mode at 10 MHz and 2.5 dB at 2 MHz, as the terminations' diagnosis leads one to expect, since the term that vb's termination removes grows with the spacing; these runs did not separate the shares of the coil, the amplifiers and the feeds at each spacing.
