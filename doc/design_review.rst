@@ -245,9 +245,9 @@ made by hand arithmetic with no simulation.
        while en is high. The wake bench in the mode prints the auxiliary
        gates' error at release, which must be within 3 mV.
      - seq bench (a change while enabled changes no output); wake_lin's
-       ``aux_gate_error_mv``, 3.48 to 12.77 mV over the corners
-       (extracted, runs datasheet_wake_lin_CORNER), which stays unmet with
-       its attempts in doc/linearity_mode.md
+       ``aux_gate_error_mv``, 1.46 to 1.83 mV over the corners on the second
+       revision, within its 3 mV (extracted, runs datasheet_wake_lin_CORNER),
+       against 3.48 to 12.77 mV on the first
    * - 23
      - One pair of two-tone levels for both modes would break the normal
        mode's iip3_slope row (slope 4.75 at -26 and -20 dBm).
@@ -265,7 +265,9 @@ made by hand arithmetic with no simulation.
      - ``aux_replica_wide`` in signoff/nemwakelna.toml. It is aimed at
        power_lin, because im3_lin misses without the fault. The patched
        copy draws 13.48 mW against 11.36 mW at tt (extracted, the faults
-       check of ``signoff run signoff/nemwakelna.toml``, 2026-12-24). On
+       check of ``signoff run signoff/nemwakelna.toml``, 2026-12-24), and
+       with the bias amplifiers 13.89 mW against 11.67 mW (the patch applied
+       to a copy of commit 2018295, ``signoff sim`` of wake_lin at tt). On
        the schematic of the 3 pF design it also moved IM3 at -32 dBm from
        -75.6 to -69.9 dBc
    * - 25
@@ -282,7 +284,8 @@ made by hand arithmetic with no simulation.
        and ff_hot against 2.64 mA, with the reference drain 2.6 to 12.2 mV
        from vb (runs g1_bias_CORNER); power_lin, 11.85 mW at tt (run
        g1_wake_lin_tt); the noise figure at ss_hot, 3.872 dB, as before the
-       amplifiers (run h1_rf_ss_hot); each with lna_core and trim_bank
+       amplifiers (run h1_rf_ss_hot), and 3.943 dB once the gate feeds were
+       halved (run datasheet_rf_ss_hot); each with lna_core and trim_bank
        extracted
    * - 26
      - A follower cannot give vb at 1.62 V, and the one stage that fits

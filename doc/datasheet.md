@@ -1,8 +1,8 @@
 # nemwakelna datasheet
 
-nemwakelna is a differential low-noise amplifier for 2.44 GHz, built as a hard macro in SKY130 for the receiver of a low-power radio SoC. It runs from 1.8 V and is duty-cycled: it draws no bias in power-down and gives its full gain within 250 ns of enable. Each side is an inductively degenerated cascode of nfet_01v8 devices. An explicit MIM capacitor across gate and source lowers wT, so that Ls = 1 nH and Lg = 5.8 nH match the 50 ohm half of the port. A tail mirror takes the SoC's 50 uA reference and runs 52.8 times that current in each input device. Each load tank carries a 4-bit binary MIM bank, which is set once on the tester. A peak detector and a test mux let the tester read the output level and the bias through one pad.
+nemwakelna is a differential low-noise amplifier for 2.44 GHz, built as a hard macro in SKY130 for the receiver of a low-power radio SoC. It runs from 1.8 V and is duty-cycled: it draws no bias in power-down and gives its full gain within 250 ns of enable. Each side is an inductively degenerated cascode of nfet_01v8 devices. An explicit MIM capacitor across gate and source lowers wT, so that Ls = 1 nH and Lg = 5.8 nH match the 50 ohm half of the port. A mirror takes the SoC's 50 uA reference and runs 52.8 times that current in each input device; an amplifier closes its reference's diode connection, so that vb presents under 150 ohm in common mode at the tone spacings of an intermodulation test. Each load tank carries a 4-bit binary MIM bank, which is set once on the tester. A peak detector and a test mux let the tester read the output level and the bias through one pad.
 
-The coils (Lg, Ls and the 3 nH load coils, Q of 8) are outside the macro. The input pair and its cascodes (lna_core) and the trim bank (trim_bank, placed once a side) are drawn, and every figure below that comes from ngspice has those two blocks extracted from their layouts (capacitance only) and the other blocks as schematic. The README has the design's history and the layout pictures.
+The coils (Lg, Ls and the 3 nH load coils, Q of 8) are outside the macro. Ls is one centre-tapped coil for both sides, 1 nH a side differentially with its halves coupled by k of 0.5 to 0.7, tap on vss (the coil requirement below). The input pair and its cascodes (lna_core) and the trim bank (trim_bank, placed once a side) are drawn, and every figure below that comes from ngspice has those two blocks extracted from their layouts (capacitance only) and the other blocks as schematic. The README has the design's history and the layout pictures.
 
 ## Block diagram
 
@@ -40,6 +40,18 @@ The coils (Lg, Ls and the 3 nH load coils, Q of 8) are outside the macro. The in
 
 The reference must be within 1 % of 50 uA no later than 60 ns after en rises, and it may start earlier. A reference that settles later leaves the input gates short of their bias when the sequencer releases the mute (40 to 53 mV of gate error for a reference settling at en + 300 ns, against the 10 mV that the wake sequence allows, from finding 11 of the design review).
 
+## Coil requirement
+
+The SoC provides the coils. The figures of this datasheet hold for:
+
+| Coil | Value | Connection |
+|---|---|---|
+| Lg, two | 5.8 nH, Q of 8 at 2.44 GHz | from rfin_p and rfin_n to the macro's inputs |
+| Ls, one | centre-tapped, 1 nH a side differentially, halves coupled with k of 0.5 to 0.7, Q of 8 | ends on the input pair's sources, tap on vss; a differential current must add the halves' flux |
+| LL, two | 3 nH, Q of 8 | from each output to vdd |
+
+A coupled Ls presents (1 - k) / (1 + k) of its differential inductance to the common-mode products at twice the carrier, 0.25 nH a side at k = 0.6, which the linearity mode needs. At the ends of k's range, rf at tt gives the same gain, noise figure, S11 and trimmed code at k = 0.5 and 0.7 (19.19 dB, 3.01 dB, -16.3 dB, code 7), and the mode's IM3 at -32 dBm a tone is -84.46 dBc at k = 0.5 and -87.44 dBc at k = 0.7, against -86.30 dBc at 0.6 (runs coil_rf_0.5, coil_rf_0.7, coil_iip3_lin_0.5 and coil_iip3_lin_0.7 of `make coil-range` on commit f707168, extracted).
+
 ## Default conditions
 
 Unless a table says otherwise, the figures are taken at these conditions, which are those of the benches.
@@ -48,7 +60,7 @@ Unless a table says otherwise, the figures are taken at these conditions, which 
 |---|---|
 | Corner | tt, 1.8 V, 27 C, nominal resistors and capacitors |
 | RF source | 50 ohm a side at 290 K, gain from the differential source EMF to the differential output |
-| Coils | Lg 5.8 nH, Ls 1 nH, LL 3 nH, each with a Q of 8 at 2.44 GHz as a series resistance |
+| Coils | Lg 5.8 nH, Ls 1 nH a side as one centre-tapped coil with k = 0.6, LL 3 nH, each with a Q of 8 at 2.44 GHz as a series resistance |
 | Output load | 150 fF a side |
 | atest load | 2 pF and 1 MOhm |
 | Reference | 50 uA with 10 MOhm of source impedance |
@@ -179,10 +191,10 @@ With lin high at enable, an auxiliary nfet on each side, biased below vb by an o
 
 | Process | Temperature | lin_trim |
 |---|---|---|
-| tt, and where the process is not known | any | 4 |
-| ss | 27 C and below | 5 |
-| ss | above 27 C | 7 |
-| ff | any | 4 |
+| tt, and where the process is not known | any | 5 |
+| ss | 27 C and below | 7 |
+| ss | above 27 C | 6 |
+| ff | any | 5 |
 
 The codes come from a two-tone scan of all eight codes at each corner (doc/linearity_mode.md). The mode's figures at each corner's code are these, from the runs datasheet_BENCH_CORNER of the benches rf_lin, iip3_lin, wake_lin and model_lin, with lna_core and trim_bank extracted.
 

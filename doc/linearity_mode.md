@@ -71,7 +71,27 @@ The same scan on commit f94d328 (the bias amplifiers without the halved feeds, r
 
 ## Intermodulation in the mode
 
-The mode's goal is IM3 of at most -90 dBc at -32 dBm a tone at tt. It is not met. Every attempt below is at tt, schematic, at the trimmed code, -32 dBm a tone, and gives the worse of the two products.
+The mode's goals are IM3 of at most -90 dBc at -32 dBm a tone and -78 dBc at -26 dBm at tt, and -80 dBc at -32 dBm at every corner. None is met. Each figure gives the worse of the two products at 10 MHz spacing.
+
+### Second revision
+
+The attempts on the second revision, at tt unless a corner is named, at the trimmed code:
+
+| Attempt | IM3 at -32 dBm (dBc) | IM3 at -26 dBm (dBc) | Other effect | Run |
+|---|---|---|---|---|
+| 7. The coupled source coil and the bias amplifiers (commit f94d328), best code 6 | -84.11 | -68.63 | | scan_lin_scan_tt, extracted |
+| 8. and the gate feeds halved to 5 and 10 kOhm: the design, best code 5 | -86.30 | -70.91 | noise figure at ss_hot +0.07 dB (3.943 dB) | scan_lin_scan_tt, extracted |
+| 9. the feeds at 2.5 and 5 kOhm, code 4 | -87.64 | -73.30 | noise figure at ss_hot +0.21 dB against attempt 7 | scratch copy, schematic (doc/gate_feeds.md) |
+| 10. only the input gates' feeds halved, code 4 | -85.67 | -70.01 | | scratch copy, schematic |
+| 11. the design at ss_hot and ff_hot, the table's codes 6 and 5 (ff_hot's best, code 4, -71.38) | -78.33 and -71.36 | -65.98 and -62.41 | | scan_lin_scan_ss_hot, scan_lin_scan_ff_hot, extracted |
+| 12. the design at 2 MHz spacing | -89.28 | -73.78 | | spacing_im3_spacing_lin_tt, extracted |
+| 13. the design with the source coil's k at 0.7, the top of its range | -87.44 | -72.29 | none on rf at tt | coil_iip3_lin_0.7, extracted |
+
+In the schematic scratch copies of attempts 9 and 10 the design itself (attempt 8's feeds) gave -86.67 dBc at code 4, so their differences from it hold; the extracted design's best lies 0.4 dB above the schematic's. The best figure of the mode at tt and 10 MHz on the design is attempt 8's. Of the attempts, 9 (quartered feeds, schematic) and 13 (k of 0.7, extracted) are better by 1.3 and 1.1 dB: the design does not take the quartered feeds, which would give up 0.21 dB of the noise-figure margin at ss_hot for 1 dB, and k is the SoC's coil, whose range the datasheet states. At 2 MHz the design lies 0.7 dB from the goal.
+
+### First revision
+
+Every attempt below is at tt, schematic, at the trimmed code, -32 dBm a tone.
 
 | Attempt | IM3 at -32 dBm (dBc) | Run |
 |---|---|---|
@@ -91,6 +111,20 @@ The mode's goal is IM3 of at most -90 dBc at -32 dBm a tone at tt. It is not met
 Attempts 1 to 5 kept Ca at 3 pF. In the normal mode Ca holds the whole gate voltage, and with 3 pF the input gates were still 62.7 mV short at release at ss_cold (wake bench, extracted), against the 10 mV that the wake sequence allows. The design therefore takes about 2 pF, with the repairs described under the wake below, and gives up about 3 dB of the mode's IM3 for it.
 
 ## What limits it
+
+### Second revision
+
+What is left after the second revision differs by corner.
+
+- At tt the residue at code 5 is 3.7 dB over the goal at -32 dBm. The terminations' diagnosis put the next residue in the gate feeds, and attempts 8 to 10 confirm it: each halving of the feeds buys 1 to 2.5 dB and costs noise figure at ss_hot, which the design cannot give beyond the first halving. Behind the feeds lies a term that grows with the tone spacing even with every termination ideal (the diagnosis below), which these runs did not locate. At 2 MHz spacing the mode reaches -89.28 dBc.
+- At -26 dBm the product grows by 21.4 dB for the 6 dB from -32 dBm (im3_slope 3.56 of iip3_lin at tt, run datasheet_iip3_lin_tt), so the fifth order takes over above -32 dBm and the row at -26 dBm misses by more than the row at -32 dBm.
+- At ss_hot the best code gives -78.33 dBc, 1.7 dB short of the corners' -80 dBc.
+- At ff_hot the mode gives about 1 dB over the normal mode (-71.36 dBc at code 5, against about -70.3 dBc for the normal mode at -32 dBm, between its -76.84 and -63.67 dBc at -35 and -29 dBm, scratch copy of the design, extracted, iip3 bench). The complex IM3 figure of the scan's -32 dBm records at ff_hot, each product over the tones' phasors, moves only from 0.00481 to 0.00449 1/V^2 (-148 to -144 degrees on the lower product) from code 0 to code 3, against 0.00209 to 0.00087 at tt, where the phase turns by 25 degrees. At ff_hot, then, Ma's third-order part is small against the stage's over the whole range of lin_trim, and the codes move mainly the gain, through Ma's gm. The residue at ff_hot is about five times tt's at code 3, while the normal mode at -35 dBm is only 2.5 dB worse at ff_hot than at tt (-76.84 against -79.32 dBc, the same scratch runs), so the stage's own term is not five times larger: Ma's opposing part is what falls away at ff_hot. The scan's codes 0 to 2 already put Ma at its g3 peak (offsets of 33 to 72 mV below vb at ff_hot, bias bench) and are worse. The cause of the larger stage term at ff_hot was not located in this revision.
+
+So the limiting element at tt is the gate feeds' common-mode impedance against their noise, at -26 dBm the stage's fifth order, and at ff_hot the size of Ma's third-order part against the stage's. im3_lin, im3_lin_high and im3_lin_corners stay in signoff/pending with these figures.
+
+### First revision
+
 
 We removed one element at a time in scratch copies of attempt 3a (tt, schematic, `iip3_lin`):
 
@@ -177,6 +211,13 @@ From these runs the second revision takes its requirements:
 - vaux needs no low impedance for IM3 (at most 1 kOhm keeps its cost at 0.3 dB). Its buffer serves the auxiliary gates' settling at release.
 - The source coil has k of 0.5 to 0.7, best at 0.5 to 0.6. The design uses 0.6.
 
+The design built from them:
+
+- Ls is one centre-tapped coil, 1 nH differentially with its halves coupled by k = 0.6, Q of 8, tap on vss (spice/coil_ct.spice), outside the macro like the other coils. The coil bench checks that a differential current adds the halves' flux (row ls_differential), and the planted fault with the dots reversed fails it. At the ends of k's range, rf at tt gives the same gain, noise figure, S11 and trimmed code at k = 0.5 and 0.7 (19.19 dB, 3.01 dB, -16.3 dB, code 7), and the mode's IM3 at -32 dBm a tone is -84.46 dBc at k = 0.5 and -87.44 dBc at k = 0.7, against -86.30 dBc at 0.6 (runs coil_rf_0.5, coil_rf_0.7, coil_iip3_lin_0.5 and coil_iip3_lin_0.7 of `make coil-range` on commit f707168, extracted). With vb terminated and the feeds halved, a larger k now helps the mode, unlike in the diagnosis's scratch runs; the benches keep 0.6, the middle of the range that an SoC must provide.
+- vb and vaux are driven by amplifiers that close their reference devices' diode connections (doc/bias_amplifiers.md). vb presents 69 to 110 ohm at 10 MHz over the corners and vaux 164 to 257 ohm (rows bias_z_vb and bias_z_vaux, at most 150 ohm and 1 kOhm).
+- The gate feeds are halved, 5 kOhm to each input gate and 10 kOhm to each auxiliary gate (doc/gate_feeds.md).
+- The detector is parked whenever the tester does not read it.
+
 ## Wake in the mode
 
 The sequencer takes lin and lin_trim while en is low, so the mode starts with the bias at every wake. During fast-charge an nfet across each Rf ties the auxiliary gate to vaux, as the gate bypass ties gp to vb, so Ca charges with the input gates.
@@ -206,6 +247,10 @@ Ca stays on the gate node in the normal mode with vaux at vss, so each Ca then h
 The design carries every change of the table except the doubled boost. A trace of the first cut (extracted, late enable) showed the input gates 230 mV short early in fast-charge and still 70 mV short at its end, and a trace with the Rf bypass and the 6 um gate bypass showed the auxiliary gates and vaux pushed up to 0.36 and 0.23 V by Ca's charge before they returned to vss.
 
 ### The auxiliary gates at release
+
+On the second revision the row is met at every corner: the auxiliary gates lie 1.73, 1.83, 1.63 and 1.46 mV from their settled level at release at tt, ss_cold, ss_hot and ff_hot (runs datasheet_wake_lin_CORNER, extracted, the worse enable phase). vaux is now driven by an amplifier of 164 to 257 ohm at 10 MHz in place of the generator's 3.9 kOhm, and its loop settles vaux within 1 mV by 86 to 94 ns after enable for early enable (bias_startup bench). Getting there took two repairs of the offset copy that feeds the level-shift resistor (doc/copy_startup.md): a start-up for its zero-current state, which left the gates 16.1 mV off at ss_cold, and a longer start-up pull-down, whose surge left them 3.24 mV off there.
+
+The first revision's record follows.
 
 The wake_lin bench prints the auxiliary gates' distance from their settled level at release (`aux_gate_error_mv`), whose limit is 3 mV, about 10 % of Ma's current. The design gives 3.84, 11.37, 14.39 and 1.39 mV at tt, ss_cold, ss_hot and ff_hot (schematic, early enable, `signoff sim signoff/nemwakelna.toml wake_lin --corner C --schematic`), so the row stays in signoff/pending.
 
