@@ -18,7 +18,7 @@ nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro
 
 ## Results
 
-Figures with lna_core and trim_bank extracted from their layouts (capacitance only) and the other blocks as schematic, from `make datasheet` on commit 451828e of 2026-12-24 (runs datasheet_BENCH_CORNER, one bench at one corner each, doc/datasheet.md). The verdicts come from `make test`, which runs `signoff run` on every configuration. The model rows are the real-number model's against a transistor sweep in the same run. Gain is from the differential source EMF at the 100 ohm port to the differential output, at the code that the trim search picks.
+Figures with lna_core and trim_bank extracted from their layouts (capacitance only) and the other blocks as schematic, from `make datasheet` on commit 03226b1 of 2026-12-24 (runs datasheet_BENCH_CORNER, one bench at one corner each, doc/datasheet.md). The verdicts come from `make test`, which runs `signoff run` on every configuration. The model rows are the real-number model's against a transistor sweep in the same run. Gain is from the differential source EMF at the 100 ohm port to the differential output, at the code that the trim search picks.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -45,9 +45,9 @@ The linearity mode (lin high) at the datasheet's lin_trim code of each corner, f
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | lin_trim code | datasheet table | 5 | 7 | 6 | 5 |
-| IM3 at -32 dBm a tone (dBc) | at most -90 at tt and -80 at every corner (own rows, not met) | -86.3 | -87.6 | -78.3 | -71.4 |
+| IM3 at -32 dBm a tone (dBc) | at most -90 at tt and -80 at every corner (own rows, not met) | -86.3 | -87.6 | -78.3 | -71.5 |
 | IM3 at -26 dBm a tone (dBc) | at most -78 at tt (own row, not met) | -70.9 | -71.8 | -66.0 | -62.4 |
-| IIP3, -32 and -26 dBm a tone (dBm) | reported | 11.15 | 11.79 | 7.17 | 3.68 |
+| IIP3, -32 and -26 dBm a tone (dBm) | reported | 11.15 | 11.79 | 7.17 | 3.73 |
 | Trimmed code, and its change from the normal mode | no change (own row) | 7, 0 | 3, 0 | 2, 0 | 13, 0 |
 | Gain at 2.44 GHz (dB) | at least 10 (own row) | 19.93 | 19.64 | 18.79 | 20.01 |
 | Noise figure (dB) | at most 4.5 (own row) | 2.96 | 2.62 | 3.85 | 3.17 |
@@ -71,11 +71,11 @@ The bias amplifiers' own rows, from the runs datasheet_bias_CORNER and datasheet
 | Enable to vb within 1 mV, early enable and bias_on alone (ns) | at most 125 (own rows) | 73, 60 | 76, 60 | 75, 61 | 83, 63 |
 | Enable to vaux within 1 mV, the same (ns) | at most 125 (own rows) | 89, 87 | 84, 90 | 92, 92 | 93, 88 |
 
-In the ten mismatch samples at tt (run datasheet_rf_mismatch) every sample picked code 7, with 18.97 to 19.42 dB of gain and a peak at 2.4636 to 2.4643 GHz. Enabled power at ff_hot (1.98 V) is 13.5 mW in the normal mode and 15.3 mW in the mode, over 12 mW, which the specification sets at tt alone. The power-down row comes from the pd runs of the same names repeated on commit a1614d1, after the test mux's detector pfet was lengthened (doc/detector_park_leak.md); the `make datasheet` on commit 451828e had read 0.338 uA at ff_hot.
+In the ten mismatch samples at tt (run datasheet_rf_mismatch) every sample picked code 7, with 18.97 to 19.42 dB of gain and a peak at 2.4636 to 2.4643 GHz. Enabled power at ff_hot (1.98 V) is 13.5 mW in the normal mode and 15.3 mW in the mode, over 12 mW, which the specification sets at tt alone. Before the test mux's detector pfet was lengthened (doc/detector_park_leak.md), the power-down current at ff_hot read 0.338 uA (`make datasheet` on commit 451828e).
 
 ![IM3 against input level at tt](doc/im3_levels.png)
 
-The fundamental and the worse IM3 product against the level of each tone at tt in both modes (runs levels_im3_levels_tt and levels_im3_levels_lin_tt of `make im3-levels` on commit 51f78e4, after the datasheet's runs, extracted).
+The fundamental and the worse IM3 product against the level of each tone at tt in both modes (runs levels_im3_levels_tt and levels_im3_levels_lin_tt of `make im3-levels` on commit 03226b1, extracted, lin_trim 5).
 
 ![IM3 against tone spacing at tt](doc/im3_spacing.png)
 
@@ -83,7 +83,7 @@ The worse IM3 product against tone spacing at tt, the normal mode at -35 dBm and
 
 The sequencer's own rows are met: its self-checking testbench around the model and its reset test in Icarus report no failure and no unknown output, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no violation, with 13.37 ns of setup slack and 0.108 ns of hold slack at the worse of its slow and fast corners with a 5 % derate (runs datasheet_seq_tt and datasheet_flow_tt, doc/sequencer.md). The power-down current includes the routed sequencer as the kit's cells extracted from their layouts, on a supply of its own, with clk running and the SoC's lin high: at ff_hot the logic draws 0.0039 uA of the 0.0107 uA. The real-number model takes its parameters from block runs at each corner, in both modes, and the trim program's pick on it equals the transistors' highest-gain code at every corner (doc/model.md). doc/datasheet.md gathers the rows, the trim procedure and the main curves.
 
-Every row of the specification is met. The tightest are the noise figure at ss_hot (0.56 dB of margin, 0.07 dB less than before the gate feeds were halved for the linearity mode, doc/gate_feeds.md) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot and tt can reach past 2.48 GHz in narrow slivers just after a carry of the bank (up to 2.4828 GHz at ss_hot and 2.4819 GHz at tt on the core before the feeds were halved, doc/peak_offset.md), and this stands in signoff/pending. Of the linearity mode's own rows, the auxiliary gates' error at release is now met at every corner, and the IM3 rows are not: they stand in signoff/pending with their best figures, their attempts and the element that limits each (doc/linearity_mode.md). im3_lin_corners is met at tt and ss_cold and missed at ss_hot and ff_hot.
+Every row of the specification is met. The tightest are the noise figure at ss_hot (0.56 dB of margin, 0.07 dB less than before the gate feeds were halved for the linearity mode, doc/gate_feeds.md) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot and tt can reach past 2.48 GHz in narrow slivers just after a carry of the bank (up to 2.4828 GHz at ss_hot and 2.4819 GHz at tt on the core before the bias amplifiers and the halved feeds, which moved the peak at the committed MIM by 0.1 MHz, doc/peak_offset.md), and this stands in signoff/pending. Of the linearity mode's own rows, the auxiliary gates' error at release is now met at every corner, and the IM3 rows are not: they stand in signoff/pending with their best figures, their attempts and the element that limits each (doc/linearity_mode.md). im3_lin_corners is met at tt and ss_cold and missed at ss_hot and ff_hot.
 
 The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, signoff/lna_core.toml and signoff/trim_bank.toml, which both end SIGNOFF PASS. Their own rows below are extracted.
 

@@ -93,8 +93,8 @@ Min and max are taken over the four corners, or over the mismatch samples where 
 | function_tt | dB | at least 10, tt | 18.135 (ss_hot) | 19.187 | 19.255 (ff_hot) | lna_core, trim_bank extracted |
 | function | dB | at least 10 | 18.135 (ss_hot) | 19.187 | 19.255 (ff_hot) | lna_core, trim_bank extracted |
 | wake_time | ns | at most 250 | 163.93 (ff_hot) | 166.8 | 172.13 (ss_cold) | lna_core, trim_bank extracted |
-| power | mW | at most 12, tt | 7.81 (ss_cold) | 10.273 | 13.503 (ff_hot) | lna_core, trim_bank extracted |
-| pd_current | uA | at most 2, ff_hot | 0.00067314 (ss_cold) | 0.0026885 | 0.338 (ff_hot) | lna_core, trim_bank, the sequencer's kit cells extracted |
+| power | mW | at most 12, tt | 7.81 (ss_cold) | 10.273 | 13.502 (ff_hot) | lna_core, trim_bank extracted |
+| pd_current | uA | at most 2, ff_hot | 0.00067273 (ss_cold) | 0.0009185 | 0.010694 (ff_hot) | lna_core, trim_bank, the sequencer's kit cells extracted |
 | iip3 | dBm | at least -12, tt (stretch) | 3.419 (ff_hot) | 4.658 | 5.469 (ss_cold) | lna_core, trim_bank extracted |
 | nf_typical | dB | at most 3.5, tt (stretch) | 2.659 (ss_cold) | 3.013 | 3.943 (ss_hot) | lna_core, trim_bank extracted |
 | model_gain | dB | at most 1 | 0.062 (ff_hot) | 0.13 | 0.13 (tt) | model |
@@ -105,10 +105,10 @@ Min and max are taken over the four corners, or over the mismatch samples where 
 | seq_setup | ns | at least 0, tt | 13.373 (tt) | 13.373 | 13.373 (tt) | logic, stock flow |
 | seq_hold | ns | at least 0, tt | 0.1075 (tt) | 0.1075 | 0.1075 (tt) | logic, stock flow |
 
-Generated from `make datasheet` on commit 451828e of 2026-12-24.
+Generated from `make datasheet` on commit 03226b1 of 2026-12-24.
 <!-- end of table specification -->
 
-The power-down current is the whole macro's, with the analog blocks on vdd and the routed sequencer, as the kit's cells extracted from their layouts, on a supply of its own, and clk running at 32 MHz. At ff_hot it splits into 0.0060 uA for the analog part and 0.0039 uA for the logic, with lin and lin_trim high at the sequencer (run datasheet_pd_ff_hot). The model_gain and tester_pick rows come from the real-number model, whose parameters the model bench takes from block runs at each corner with lna_core and trim_bank extracted, against a transistor sweep of the 16 codes in the same run. The iip3 bench runs the trim search first, so each corner runs at its own trimmed code, and its rows are judged at tt.
+The power-down current is the whole macro's, with the analog blocks on vdd and the routed sequencer, as the kit's cells extracted from their layouts, on a supply of its own, and clk running at 32 MHz. At ff_hot it splits into 0.0068 uA for the analog part and 0.0039 uA for the logic, with lin and lin_trim high at the sequencer (run datasheet_pd_ff_hot). The model_gain and tester_pick rows come from the real-number model, whose parameters the model bench takes from block runs at each corner with lna_core and trim_bank extracted, against a transistor sweep of the 16 codes in the same run. The iip3 bench runs the trim search first, so each corner runs at its own trimmed code, and its rows are judged at tt.
 
 The project's own rows, including those of the drawn blocks, are these.
 
@@ -117,17 +117,17 @@ The project's own rows, including those of the drawn blocks, are these.
 |---|---|---|---|---|---|---|
 | stability_mu |  | at least 1 | 1.0015 (ss_hot) | 1.0024 | 1.0036 (ff_hot) | lna_core, trim_bank extracted |
 | iip3_slope | dB/dB | 2.7 to 3.3, tt | 2.952 (tt) | 2.952 | 3.322 (ss_hot) | lna_core, trim_bank extracted |
-| im3_lin | dBc | at most -90, tt | -87.577 (ss_cold) | -86.295 | -71.359 (ff_hot) | lna_core, trim_bank extracted |
-| im3_lin_high | dBc | at most -78, tt | -71.841 (ss_cold) | -70.908 | -62.412 (ff_hot) | lna_core, trim_bank extracted |
-| im3_lin_corners | dBc | at most -80 | -87.577 (ss_cold) | -86.295 | -71.359 (ff_hot) | lna_core, trim_bank extracted |
+| im3_lin | dBc | at most -90, tt | -87.577 (ss_cold) | -86.295 | -71.467 (ff_hot) | lna_core, trim_bank extracted |
+| im3_lin_high | dBc | at most -78, tt | -71.841 (ss_cold) | -70.908 | -62.409 (ff_hot) | lna_core, trim_bank extracted |
+| im3_lin_corners | dBc | at most -80 | -87.577 (ss_cold) | -86.295 | -71.467 (ff_hot) | lna_core, trim_bank extracted |
 | trim_headroom | code | 1 to 14 | 2 (ss_hot) | 7 | 13 (ff_hot) | lna_core, trim_bank extracted |
 | trim_headroom_mismatch | code | 1 to 14, 10 samples | 7 (sample 1) | 7 (mean of 10) | 7 (sample 9) | lna_core, trim_bank extracted |
-| ls_differential | nH | 0.98 to 1.02 |  |  |  | not run yet, awaits the coil bench |
+| ls_differential | nH | 0.98 to 1.02 | 1 (ff_hot) | 1 | 1 (tt) | schematic |
 | trim_code_detector | codes | at most 0 | 0 (ff_hot) | 0 | 0 (tt) | lna_core, trim_bank extracted |
 | wake_lin | ns | at most 250 | 165.16 (ff_hot) | 168.03 | 173.36 (ss_cold) | lna_core, trim_bank extracted |
 | function_lin | dB | at least 10 | 18.839 (ss_hot) | 19.919 | 19.961 (ff_hot) | lna_core, trim_bank extracted |
 | aux_gate_error | mV | at most 3 | 1.459 (ff_hot) | 1.725 | 1.833 (ss_cold) | lna_core, trim_bank extracted |
-| power_lin | mW | at most 12, tt | 8.597 (ss_cold) | 11.579 | 15.286 (ff_hot) | lna_core, trim_bank extracted |
+| power_lin | mW | at most 12, tt | 8.597 (ss_cold) | 11.579 | 15.285 (ff_hot) | lna_core, trim_bank extracted |
 | model_gain_lin | dB | at most 1 | 0.059 (ff_hot) | 0.126 | 0.126 (tt) | lna_core, trim_bank extracted |
 | gain_lin | dB | at least 10 | 18.791 (ss_hot) | 19.932 | 20.006 (ff_hot) | lna_core, trim_bank extracted |
 | nf_lin | dB | at most 4.5 | 2.619 (ss_cold) | 2.958 | 3.854 (ss_hot) | lna_core, trim_bank extracted |
@@ -149,12 +149,12 @@ The project's own rows, including those of the drawn blocks, are these.
 | bank_step | fF | 22 to 40 | 22.453 (ff_hot) | 26.856 | 31.835 (ss_cold) | trim_bank extracted |
 | bank_dnl | LSB | at most 0.5 | 0.264 (ss_hot) | 0.304 | 0.348 (ff_hot) | trim_bank extracted |
 
-Generated from `make datasheet` on commit 451828e of 2026-12-24.
+Generated from `make datasheet` on commit 03226b1 of 2026-12-24.
 <!-- end of table project -->
 
 ## Trim
 
-At the mid code the gain peak lies between 2.351 GHz (ss_hot) and 2.592 GHz (ff_hot), mostly because the MIM and the wiring capacitance move with process, far outside the 2.40 to 2.48 GHz that the peak must hold. Every part is therefore trimmed once on the tester, and the SoC then holds the code on trim[3:0]. The code sets both banks alike. Each step of the code adds 27.6 fF to a tank at tt (23.2 fF at ff_hot to 32.6 fF at ss_cold, bank_step above) and lowers the gain peak by 20 to 30 MHz.
+At the mid code the gain peak lies between 2.344 GHz (ss_hot) and 2.593 GHz (ff_hot), mostly because the MIM and the wiring capacitance move with process, far outside the 2.40 to 2.48 GHz that the peak must hold. Every part is therefore trimmed once on the tester, and the SoC then holds the code on trim[3:0]. The code sets both banks alike. Each step of the code adds 27.6 fF to a tank at tt (23.2 fF at ff_hot to 32.6 fF at ss_cold, bank_step above) and lowers the gain peak by 20 to 30 MHz.
 
 The tester program runs these steps:
 
@@ -176,9 +176,9 @@ The tester program (model/trim_tester.sv) uses these settings.
 
 A tie between two readings keeps the lower code. On the model, at every corner, the program picks the transistor sweep's highest-gain code (runs datasheet_model_CORNER, pick_err_steps 0). A part with no reference current fails on its vb, and a part with a flat detector fails on its spread (tests/test_trim_tester.py, and the planted fault that ties the detector's follower gates to vdd).
 
-The transistor trim search of the rf bench keeps the code with the highest gain at 2.44 GHz, which is the quantity that the tester reads through the detector. It picks code 7 at tt, 3 at ss_cold, 2 at ss_hot and 13 at ff_hot, and code 7 in each of the ten mismatch samples at tt (runs datasheet_rf_CORNER and datasheet_rf_mismatch). Near the best code, neighbouring codes differ by only 0.11 to 0.15 dB at 2.44 GHz (19.16, 19.27 and 19.13 dB for codes 6, 7 and 8 at tt, run datasheet_model_tt), so the detector must resolve that much at the tester's tone level. At -35 dBm, 0.1 dB more output moves the pad by 0.18 to 0.22 mV over the corners (det_mv_per_0p1db of the model bench), five to seven counts of the meter. The program averages 16 readings a code, and its picks against a meter noise of one count rms are given in doc/model.md.
+The transistor trim search of the rf bench keeps the code with the highest gain at 2.44 GHz, which is the quantity that the tester reads through the detector. It picks code 7 at tt, 3 at ss_cold, 2 at ss_hot and 13 at ff_hot, and code 7 in each of the ten mismatch samples at tt (runs datasheet_rf_CORNER and datasheet_rf_mismatch). Near the best code, neighbouring codes differ by only 0.11 to 0.15 dB at 2.44 GHz (19.16, 19.27 and 19.13 dB for codes 6, 7 and 8 at tt, run datasheet_model_tt), so the detector must resolve that much at the tester's tone level. At -35 dBm, 0.1 dB more output moves the pad by 0.18 to 0.25 mV over the corners (det_mv_per_0p1db of the model bench), five to eight counts of the meter. The program averages 16 readings a code, and its picks against a meter noise of one count rms are given in doc/model.md.
 
-Because the coils have a fixed series loss, the code with the highest gain at 2.44 GHz resonates above 2.44 GHz, by 23.1 MHz at tt, 7.5 MHz at ss_cold, 33.5 MHz at ss_hot and 17.1 MHz at ff_hot (the same rf runs). Before the auxiliary pair, a sweep over the tuning phase that process can give found ss_hot reaching 2.4814 GHz in a narrow sliver, 1.4 MHz over the 2.48 GHz limit (doc/peak_offset.md). That sweep has not been repeated on the present core, whose ss_hot offset is larger, and the item is listed in signoff/pending. The extraction also counts met4 over each MIM's top plate as capacitance. With met4 drawn only as strips over the via3 rows, the estimate on each fixed tank MIM is 4.7 fF, about a fifth of a code step, and the fixed MIM is centred on the extracted figure, so silicon would pick at most that much higher than the runs here (doc/trim_bank_layout.md).
+Because the coils have a fixed series loss, the code with the highest gain at 2.44 GHz resonates above 2.44 GHz, by 23.9 MHz at tt, 8.4 MHz at ss_cold, 34.3 MHz at ss_hot and 17.9 MHz at ff_hot (the same rf runs). A sweep of the fixed tank MIM over the tuning phase that process can give, on the core with the auxiliary pair and the coupled source coil, finds the trimmed peak above 2.48 GHz just after a carry, by up to 2.8 MHz at ss_hot and 1.9 MHz at tt, for under a tenth of a code step of phase (doc/peak_offset.md). That sweep ran before the bias amplifiers and the halved gate feeds, which moved the peak at the committed MIM by 0.1 MHz at every corner, and the item is listed in signoff/pending. The extraction also counts met4 over each MIM's top plate as capacitance. With met4 drawn only as strips over the via3 rows, the estimate on each fixed tank MIM is 4.7 fF, about a fifth of a code step, and the fixed MIM is centred on the extracted figure, so silicon would pick at most that much higher than the runs here (doc/trim_bank_layout.md).
 
 ## Power-down and wake
 
@@ -190,14 +190,14 @@ The wake runs (datasheet_wake_CORNER) give these figures at the trimmed code, fo
 
 | Corner | Release, early and late (ns) | Wake, early and late (ns) | Gate error, early and late (mV) | Gain after wake (dB) | Enabled power (mW) |
 |---|---|---|---|---|---|
-| tt | 126.4, 155.6 | 137.7, 167.2 | 2.07, 0.63 | 19.26 | 9.98 |
-| ss_cold | 126.4, 155.6 | 145.5, 175.0 | 7.51, 5.36 | 19.01 | 7.42 |
-| ss_hot | 126.4, 155.6 | 141.4, 170.9 | 4.21, 2.42 | 18.19 | 8.07 |
-| ff_hot | 126.4, 155.6 | 131.6, 161.1 | 1.51, 0.30 | 19.32 | 13.19 |
+| tt | 126.4, 155.6 | 137.7, 166.8 | 1.83, 0.56 | 19.19 | 10.27 |
+| ss_cold | 126.4, 155.6 | 143.0, 172.1 | 2.50, 0.83 | 18.96 | 7.81 |
+| ss_hot | 126.4, 155.6 | 140.6, 169.7 | 1.88, 0.27 | 18.14 | 8.39 |
+| ff_hot | 126.4, 155.6 | 134.8, 163.9 | 1.62, 0.47 | 19.26 | 13.50 |
 
 Enabled power at ff_hot (1.98 V) is over 12 mW, which the specification sets at tt alone.
 
-The gate error at release stays within the 10 mV that the wake sequence allows. In the linearity mode the wake_lin runs give the same release times, wakes of 161.1 to 177.5 ns and input gate errors of at most 5.0 mV, and the auxiliary gates' error is given in the mode's table below.
+The gate error at release stays within the 10 mV that the wake sequence allows. In the linearity mode the wake_lin runs give the same release times, wakes of 165.2 to 173.4 ns and input gate errors of at most 2.2 mV, and the auxiliary gates' error is given in the mode's table below.
 
 ## Linearity mode
 
@@ -214,24 +214,35 @@ The codes come from a two-tone scan of all eight codes at each corner (doc/linea
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| lin_trim code | 4 | 5 | 7 | 4 |
-| IM3 at -32 dBm a tone, mode (dBc) | -72.6 | -72.7 | -67.6 | -68.4 |
-| IM3 at -26 dBm a tone, mode (dBc) | -59.9 | -61.7 | -56.3 | -58.4 |
-| IIP3 from -32 and -26 dBm, mode (dBm) | 4.31 | 4.35 | 1.80 | 2.18 |
-| IM3 at -35 and -29 dBm a tone, normal mode (dBc) | -73.8, -62.5 | -73.5, -61.8 | -71.7, -59.4 | -74.7, -62.5 |
-| IIP3 from -35 and -29 dBm, normal mode (dBm) | 1.92 | 1.74 | 0.85 | 2.36 |
-| Gain at 2.44 GHz, mode (dB) | 20.21 | 19.97 | 18.73 | 20.29 |
-| Noise figure, mode (dB) | 2.87 | 2.53 | 3.80 | 3.06 |
-| S11, mode (dB) | -13.9 | -13.9 | -13.3 | -14.1 |
-| Gain and noise figure change from the normal mode (dB) | +0.94, -0.07 | +0.83, -0.06 | +0.56, -0.07 | +0.94, -0.07 |
+| lin_trim code | 5 | 7 | 6 | 5 |
+| IM3 at -32 dBm a tone, mode (dBc) | -86.3 | -87.6 | -78.3 | -71.5 |
+| IM3 at -26 dBm a tone, mode (dBc) | -70.9 | -71.8 | -66.0 | -62.4 |
+| IIP3 from -32 and -26 dBm, mode (dBm) | 11.15 | 11.79 | 7.17 | 3.73 |
+| IM3 at -35 and -29 dBm a tone, normal mode (dBc) | -79.3, -67.6 | -80.9, -68.1 | -80.7, -66.8 | -76.8, -63.7 |
+| IIP3 from -35 and -29 dBm, normal mode (dBm) | 4.66 | 5.47 | 5.35 | 3.42 |
+| Gain at 2.44 GHz, mode (dB) | 19.93 | 19.64 | 18.79 | 20.01 |
+| Noise figure, mode (dB) | 2.96 | 2.62 | 3.85 | 3.17 |
+| S11, mode (dB) | -14.4 | -14.4 | -13.4 | -14.8 |
+| Gain and noise figure change from the normal mode (dB) | +0.75, -0.06 | +0.60, -0.04 | +0.72, -0.09 | +0.72, -0.05 |
 | Trimmed code, mode and normal | 7, 7 | 3, 3 | 2, 2 | 13, 13 |
-| Gain peak at the trimmed code, mode (GHz) | 2.4604 | 2.4458 | 2.4726 | 2.4536 |
-| Wake, en to within 1 dB, mode (ns) | 168.4 | 177.5 | 172.5 | 161.1 |
-| Auxiliary gates' error at release (mV) | 3.48 | 7.30 | 12.77 | 1.31 |
-| Enabled power, mode (mW) | 11.36 | 8.30 | 8.72 | 15.15 |
-| Model gain error over 16 codes, mode (dB) | 0.128 | 0.124 | 0.126 | 0.061 |
+| Gain peak at the trimmed code, mode (GHz) | 2.4612 | 2.4465 | 2.4723 | 2.4547 |
+| Wake, en to within 1 dB, mode (ns) | 168.0 | 173.4 | 170.9 | 165.2 |
+| Auxiliary gates' error at release (mV) | 1.73 | 1.83 | 1.63 | 1.46 |
+| Enabled power, mode (mW) | 11.58 | 8.60 | 9.46 | 15.29 |
+| Model gain error over 16 codes, mode (dB) | 0.126 | 0.121 | 0.123 | 0.059 |
 
-The mode lowers IM3 by about 4.4 dB at tt at -32 dBm against the normal mode (-68.2 dBc, between the normal mode's two levels). It misses its goals of -90 dBc at -32 dBm and -78 dBc at -26 dBm at tt, and of -80 dBc at -32 dBm at every corner, and the auxiliary gates settle to within 3 mV at release only at ff_hot. These rows stand in signoff/pending, and doc/linearity_mode.md gives the attempts and what limits each.
+At 10 MHz spacing the mode meets -80 dBc at -32 dBm at tt and ss_cold. It misses -90 dBc at -32 dBm and -78 dBc at -26 dBm at tt, and -80 dBc at ss_hot and ff_hot. These rows stand in signoff/pending, and doc/linearity_mode.md gives the attempts and what limits each. The auxiliary gates settle to within 3 mV at release at every corner.
+
+The mode's IM3 depends on the tone spacing, because its common-mode terminations act at the spacing. `make im3-spacing` on commit 451828e (runs spacing_im3_spacing_tt and spacing_im3_spacing_lin_tt, extracted, tt, the trimmed code and lin_trim 5) gives, for the worse product:
+
+| Spacing (MHz) | 2 | 5 | 10 | 20 |
+|---|---|---|---|---|
+| Normal mode, -35 dBm a tone (dBc) | -79.4 | -79.6 | -79.3 | -78.8 |
+| Normal mode, -29 dBm a tone (dBc) | -68.1 | -68.0 | -67.6 | -66.9 |
+| Mode, -32 dBm a tone (dBc) | -89.3 | -88.7 | -86.3 | -81.9 |
+| Mode, -26 dBm a tone (dBc) | -73.8 | -72.7 | -70.9 | -68.0 |
+
+![IM3 against tone spacing at tt](im3_spacing.png)
 
 ## Curves
 
@@ -259,14 +270,13 @@ Wake at ss_cold, the corner with the largest gate error at release (run datashee
 
 ![IM3 against input level at tt](im3_levels.png)
 
-The fundamental and the worse IM3 product at the differential output against the available level of each tone at tt, in the normal mode (solid) and the linearity mode at lin_trim 4 (dashed), from -41 to -23 dBm (runs levels_im3_levels_tt and levels_im3_levels_lin_tt of `make im3-levels` on commit 51f78e4, after the datasheet's runs).
+The fundamental and the worse IM3 product at the differential output against the available level of each tone at tt, in the normal mode (solid) and the linearity mode at lin_trim 5 (dashed), from -41 to -23 dBm (runs levels_im3_levels_tt and levels_im3_levels_lin_tt of `make im3-levels` on commit 03226b1, lna_core and trim_bank extracted).
 
 ## Open items
 
 These items are open, and signoff/pending carries them:
 
-- The trimmed peak could pass 2.48 GHz by up to 1.4 MHz in a sliver of tuning phase at ss_hot on the core before the auxiliary pair, and the sweep has not been repeated on the present core (peak_tuning_phase).
+- The trimmed peak can pass 2.48 GHz by up to 2.8 MHz in a sliver of tuning phase just after a carry, at ss_hot and tt (peak_tuning_phase).
 - The extraction's met4-over-MIM capacitance, now drawn as strips, shifts the trimmed code by about a fifth of a step (pex_mim_overlap).
 - The mid-code peak, a stretch row that is only reported, lies outside 2.40 to 2.48 GHz at the slow and fast corners, as a trimmed design expects (mid_peak).
-- The linearity mode's IM3 misses -90 dBc at -32 dBm and -78 dBc at -26 dBm at tt, and -80 dBc at -32 dBm at every corner (im3_lin, im3_lin_high, im3_lin_corners).
-- The auxiliary gates are up to 12.8 mV from their settled level at release, against 3 mV (aux_gate_error).
+- The linearity mode's IM3 misses -90 dBc at -32 dBm and -78 dBc at -26 dBm at tt, and -80 dBc at -32 dBm at ss_hot and ff_hot (im3_lin, im3_lin_high, im3_lin_corners).

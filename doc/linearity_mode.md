@@ -16,19 +16,19 @@ The second revision of the mode (the section on common-mode terminations below) 
 
 ## Results
 
-From the runs datasheet_BENCH_CORNER of `make datasheet` (2026-12-24, benches iip3, iip3_lin, rf_lin and wake_lin), lna_core and trim_bank extracted, at each corner's trimmed code and its lin_trim code from the table below:
+From the runs datasheet_BENCH_CORNER of `make datasheet` on commit 03226b1 (2026-12-24, benches iip3, iip3_lin, rf_lin and wake_lin), lna_core and trim_bank extracted, at each corner's trimmed code and its lin_trim code from the table below:
 
 | Figure | Goal | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| lin_trim code | | 4 | 5 | 7 | 4 |
-| IM3 at -32 dBm a tone, mode (dBc) | -90 at tt, -80 at every corner | -72.6 | -72.7 | -67.6 | -68.4 |
-| IM3 at -26 dBm a tone, mode (dBc) | -78 at tt | -59.9 | -61.7 | -56.3 | -58.4 |
-| IM3 at -32 dBm, normal mode, from its -35 and -29 dBm runs (dBc) | | -68.2 | -67.6 | -65.6 | -68.6 |
-| Gain and noise figure against the normal mode (dB) | at most +1 and +0.3 at tt | +0.94, -0.07 | +0.83, -0.06 | +0.56, -0.07 | +0.94, -0.07 |
-| Auxiliary gates' error at release (mV) | 3 | 3.48 | 7.30 | 12.77 | 1.31 |
-| Enabled power (mW) | 12 at tt | 11.36 | 8.30 | 8.72 | 15.15 |
+| lin_trim code | | 5 | 7 | 6 | 5 |
+| IM3 at -32 dBm a tone, mode (dBc) | -90 at tt, -80 at every corner | -86.3 | -87.6 | -78.3 | -71.5 |
+| IM3 at -26 dBm a tone, mode (dBc) | -78 at tt | -70.9 | -71.8 | -66.0 | -62.4 |
+| IM3 at -32 dBm, normal mode, from its -35 and -29 dBm runs (dBc) | | -73.5 | -74.5 | -73.7 | -70.3 |
+| Gain and noise figure against the normal mode (dB) | at most +1 and +0.3 at tt | +0.75, -0.06 | +0.60, -0.04 | +0.72, -0.09 | +0.72, -0.05 |
+| Auxiliary gates' error at release (mV) | 3 | 1.73 | 1.83 | 1.63 | 1.46 |
+| Enabled power (mW) | 12 at tt | 11.58 | 8.60 | 9.46 | 15.29 |
 
-The mode lowers IM3 at -32 dBm by 4.4 dB at tt, 5.1 dB at ss_cold and 2.0 dB at ss_hot, and not at all at ff_hot. The mode's gain, noise figure, S11, wake and trimmed code meet their rows at every corner (README). The mute floor, the IM3 that the mute's off devices add at -32 dBm a tone, is -104.5 dBc at tt on the final core, with a mute depth of 35.8 dB (`make mute-floor`, extracted, run mute_floor, 2026-12-24), against -109.7 dBc on the core before the auxiliary pair (doc/mute_steering.md).
+The mode lowers IM3 at -32 dBm by 12.8 dB at tt, 13.1 dB at ss_cold, 4.6 dB at ss_hot and 1.2 dB at ff_hot. The mode's gain, noise figure, S11, wake, power at tt and trimmed code meet their rows at every corner, and so does the auxiliary gates' error (README). The mute floor, the IM3 that the mute's off devices add at -32 dBm a tone, is -104.5 dBc at tt on the final core, with a mute depth of 35.8 dB (`make mute-floor`, extracted, run mute_floor, 2026-12-24), against -109.7 dBc on the core before the auxiliary pair (doc/mute_steering.md).
 
 ## Bias law
 

@@ -16,7 +16,7 @@ The sum is largest at the top of a code's span, just after the search moves to a
 | two fingers of 4 um (the design) | before the auxiliary pair | 41.4 | 39.9 |
 | two fingers of 4 um (the design) | present, with the auxiliary pair | 42.8 | 41.9 |
 
-The specification allows 40 MHz. The wider switch removed most of the loss term, but a sliver of tuning phase just after a carry still passes 2.48 GHz. On the present core it reaches 2.4828 GHz at ss_hot, just after the carry from code 4 to code 3, and 2.4819 GHz at tt, just after the carry from code 8 to code 7 (next section). A die whose tank lands there would miss the limit. This stands in signoff/pending. The coils' Q of 8 and the 4-bit bank are fixed by the specification, so what is left to gain is in the loss term and in the bank's step at the carries.
+The specification allows 40 MHz. The wider switch removed most of the loss term, but a sliver of tuning phase just after a carry still passes 2.48 GHz. On the core of commit b351087 (the coupled source coil and the parked detector, before the bias amplifiers and the halved gate feeds, which moved the peak at the committed MIM by 0.1 MHz at every corner in the runs datasheet_rf_CORNER on commit 03226b1) it reaches 2.4828 GHz at ss_hot, just after the carry from code 4 to code 3, and 2.4819 GHz at tt, just after the carry from code 8 to code 7 (next section). A die whose tank lands there would miss the limit. This stands in signoff/pending. The coils' Q of 8 and the 4-bit bank are fixed by the specification, so what is left to gain is in the loss term and in the bank's step at the carries.
 
 Mismatch moves the tank's centre, and so the tuning phase, but not these terms, so the bound holds in every mismatch sample as it does at the corner.
 
