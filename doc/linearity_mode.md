@@ -158,6 +158,16 @@ The same target on commit 51f78e4, with the source coils as one centre-tapped co
 
 The mode now lies 5.5 to 7.6 dB below the normal mode from -35 to -26 dBm, and its intercept stays near 7 dBm up to -26 dBm. The goal of -90 dBc at -32 dBm still lies 10.7 dB away at 10 MHz spacing. At 2 MHz spacing the mode gives -86.8 dBc at -32 dBm (doc/im3_spacing.md). The rows im3_lin and im3_lin_high, and the datasheet's IM3 figures, were not rerun here.
 
+The same target on commit 03226b1, the second revision with the bias amplifiers and the halved gate feeds at lin_trim 5 (runs of the same names, 2026-12-24, doc/im3_levels.png), gives:
+
+| Level, each tone (dBm) | -41 | -35 | -32 | -29 | -26 | -23 |
+|---|---|---|---|---|---|---|
+| IM3, normal mode (dBc) | -92.1 | -79.3 | -73.6 | -67.6 | -61.3 | -53.9 |
+| IM3, linearity mode (dBc) | -96.2 | -91.6 | -86.3 | -78.3 | -70.9 | -59.8 |
+| IIP3 read at the level, mode (dBm) | 7.1 | 10.8 | 11.1 | 10.2 | 9.5 | 6.9 |
+
+The mode lies 12 to 13 dB below the normal mode from -35 to -32 dBm and 9.6 dB below at -26 dBm. From -41 to -35 dBm the product grows by only 4.6 dB relative to the tone, against 12 dB for a pure third order, so at the lowest level a residue that grows more slowly than the third order sets the figure, and the intercept is highest near -32 dBm. The -35 and -29 dBm points of the normal mode and the -32 and -26 dBm points of the mode repeat the iip3 benches' figures of the datasheet run exactly.
+
 We took the complex IM3 amplitudes at -32 dBm with and without Ma, each divided by the tones' phasors (A1^2 A2* for the lower product), so that a pure third-order term gives the same figure at both levels. Ma's part lies 171 and 173 degrees from the stage's own on the lower and upper products, and its size is 0.0053 and 0.0049 against the stage's 0.0068 and 0.0075. After cancellation the lower product's residue is at -180 degrees and the upper's at -135 degrees, so the two products need different settings and the worse one sets the figure. With Ma's size made exactly right, the 7 to 9 degrees of phase error alone would leave about -85 dBc.
 
 The main pair's fifth order and Ma's own higher orders were not taken out as elements, because neither can be removed from the kit's model without removing the device. Their share is read from the level sweeps above instead. In the design they take over from -35 dBm up, and even at -41 dBm, where the third order still rules, the intercept is 6.3 dB short. The limiting element of the third-order cancellation is Ma's path itself. Ma is memoryless and driven from gp, while the stage's third-order term comes from the pair's second-order products at the tone spacing and at twice the carrier acting back through Ls and the gate network, with a phase that differs between the two products. More Ma width buys about 1 dB for each 16 fingers and detunes the match, and lin_trim moves Ma's gm and g2 more than its g3. Reaching -90 dBc would need a cancelling path with the same memory as the stage's, which this mode does not have. The rows im3_lin, im3_lin_high and im3_lin_corners stay in signoff/pending with these figures.
