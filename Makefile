@@ -51,7 +51,7 @@ build/wake_seq_cells.spice: $(FLOW_NETLIST) flow/cell_netlist.py flow/sequencer_
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
 

@@ -1,79 +1,10 @@
 #!/usr/bin/env python3
-import math
 import sys
 
-import klayout.db as db
+from kit import Drawing, positions, snap
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
-}
-LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-PINS = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
-
-# cut size and least spacing
-CUTS = {
-    "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
-    "via2": (0.2, 0.2), "via3": (0.2, 0.2),
-}
-STACK = [("li", "mcon", "m1"), ("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3", "m4")]
-# least enclosure of each cut by the metal below and above
-ENCLOSURE = {"mcon": (0.0, 0.06), "via1": (0.085, 0.085), "via2": (0.085, 0.065), "via3": (0.09, 0.065)}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("lna_core")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def snap(value):
-    """The nearest point of the 5 nm grid, which Magic needs."""
-    return math.floor(value * 200 + 0.5) / 200
-
-
-def nm(value):
-    return 5 * math.floor(value * 200 + 0.5)
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def pin(layer, text, x1, y1, x2, y2):
-    rect(layer, x1, y1, x2, y2)
-    for table in (LABELS, PINS):
-        number = layout.layer(*table[layer])
-        top.shapes(number).insert(db.Text(text, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
-    shape_layer = layout.layer(*PINS[layer])
-    top.shapes(shape_layer).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
-
-
-def positions(low, high, size, space):
-    count = max(1, int(math.floor((high - low - size) / (size + space) + 1e-6)) + 1)
-    span = count * size + (count - 1) * space
-    start = snap((low + high - span) / 2)
-    return [start + i * (size + space) for i in range(count)]
-
-
-def cuts(layer, x1, y1, x2, y2, space=None):
-    size, least = CUTS[layer]
-    space = least if space is None else space
-    for x in positions(x1, x2, size, space):
-        for y in positions(y1, y2, size, space):
-            rect(layer, x, y, x + size, y + size)
-
-
-def stack(x1, y1, x2, y2, low, high):
-    """Vias from metal low up to metal high over the rectangle, with each metal drawn."""
-    names = [each[0] for each in STACK] + ["m4"]
-    for lower, cut, upper in STACK[names.index(low):names.index(high)]:
-        inner_low, inner_up = ENCLOSURE[cut]
-        margin = max(inner_low, inner_up)
-        cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
-        rect(lower, x1, y1, x2, y2)
-        rect(upper, x1, y1, x2, y2)
+drawing = Drawing("lna_core")
+rect, pin, cuts, stack = drawing.rect, drawing.pin, drawing.cuts, drawing.stack
 
 
 # DEVICES
@@ -772,8 +703,7 @@ def aux_gate(side):
     gaux = "gauxp" if side == "A" else "gauxn"
     bx1, bx2 = strap_x("g" + side, AUX_STRAPS)
     rect("m3", bx1, AUX_BOTTOM + 0.3, bx2, AUX_TOP - 1.0)
-    label = layout.layer(*LABELS["m3"])
-    top.shapes(label).insert(db.Text(gaux, db.Trans(nm((bx1 + bx2) / 2), nm(CA_Y + CA / 2))))
+    drawing.label("m3", gaux, (bx1 + bx2) / 2, CA_Y + CA / 2)
 
     # Rf, drawn as Rb
     box("poly", RF_X, RF_Y - 2.08, RF_X + 0.35, RF_Y + RF_L + 2.08)
@@ -832,7 +762,7 @@ def main(path):
     for side in "AB":
         aux_gate(side)
     aux_straps()
-    layout.write(path)
+    drawing.write(path)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import sys
 
-import klayout.db as db
+from kit import Drawing
 
 # FIXED TANK CAPACITOR
 # Re-centred with both blocks extracted, mid-way in the span where the slow corners pick code 3
@@ -62,27 +62,8 @@ RES_NEAR = {3: 3.6, 1: 9.0, 2: 13.6, 0: 20.4}        # body start of both halves
 RES_Y = {0: 12.1, 1: 10.1, 2: 8.1, 3: 6.1}            # bK half; the bias half is 1 um lower
 RISER_X = {3: 3.15, 1: 8.45, 2: 13.4, 0: 20.0}
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
-}
-PIN_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("trim_bank")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+drawing = Drawing("trim_bank")
+box, pin = drawing.rect, drawing.pin
 
 
 def cuts(layer, x0, y0, x1, y1, size, pitch):
@@ -98,17 +79,8 @@ def cuts(layer, x0, y0, x1, y1, size, pitch):
             box(layer, x, y, x + size, y + size)
 
 
-def pin(layer, name, x0, y0, x1, y1):
-    number = PIN_LAYERS[layer]
-    purpose = layout.layer(number[0], 16)
-    top.shapes(purpose).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
-    text = db.Text(name, db.Trans(db.Point(um((x0 + x1) / 2), um((y0 + y1) / 2))))
-    top.shapes(layout.layer(*number)).insert(text)
-    top.shapes(purpose).insert(text)
-
-
 def via1(x, y):
-    box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
 def via2(x, y):
@@ -148,13 +120,13 @@ for row in range(4):
         y = row_y(row)
         box("capm", x, y, x + UNIT, y + UNIT)
         if (row, column) == (2, 2):
-            box("met4", x + 0.1, y + 0.1, x + UNIT - 0.1, y + UNIT - 0.1)
+            box("m4", x + 0.1, y + 0.1, x + UNIT - 0.1, y + UNIT - 0.1)
             cuts("via3", x + 0.6, y + 0.6, x + UNIT - 0.6, y + UNIT - 0.6, 0.2, 0.8)
         else:
             cuts("via3", x + 0.6, y + ROW_STRIP, x + UNIT - 0.6, y + ROW_STRIP + STRIP, 0.2, 0.8)
 
 for name, (first, last, low, high) in PLATES.items():
-    box("met3", column_x(first) - 0.14, row_y(low) - 0.14, column_x(last) + UNIT + 0.14, row_y(high) + UNIT + 0.14)
+    box("m3", column_x(first) - 0.14, row_y(low) - 0.14, column_x(last) + UNIT + 0.14, row_y(high) + UNIT + 0.14)
 
 # LINES IN THE CHANNELS
 # Bit 1 reaches channel 1 and bit 0 channel 3 with a tab; the via2 keeps 0.25 um from the
@@ -169,28 +141,28 @@ b2_line = (ch2 - 0.15, ch2 + 0.15)
 
 # bit 1 down channel 1
 y = row_y(1)
-box("met3", b1_line[0] - 0.065, y + 0.5, ch1, y + 1.1)
+box("m3", b1_line[0] - 0.065, y + 0.5, ch1, y + 1.1)
 via2(b1_line[0] + 0.15, y + 0.8)
-box("met2", b1_line[0], DRAIN_BAR_Y, b1_line[1], y + 1.0)
+box("m2", b1_line[0], DRAIN_BAR_Y, b1_line[1], y + 1.0)
 
 # bit 0 down channel 3
 y = row_y(1)
-box("met3", ch3, y + 0.5, b0_line[1] + 0.065, y + 1.1)
+box("m3", ch3, y + 0.5, b0_line[1] + 0.065, y + 1.1)
 via2(b0_line[0] + 0.15, y + 0.8)
-box("met2", b0_line[0], DRAIN_BAR_Y, b0_line[1], y + 1.0)
+box("m2", b0_line[0], DRAIN_BAR_Y, b0_line[1], y + 1.0)
 
 # bit 2 from its upper plate to its lower one and on to its switches
 for row in (0, 3):
     via2(ch2, row_y(row) + UNIT / 2)
-box("met2", b2_line[0], DRAIN_BAR_Y, b2_line[1], row_y(3) + UNIT / 2 + 0.2)
+box("m2", b2_line[0], DRAIN_BAR_Y, b2_line[1], row_y(3) + UNIT / 2 + 0.2)
 
 # dummy: both plates to the vss line, the top plate through a via3 on the tab
 y = row_y(2)
-box("met3", ch3, y + 0.5, vss_line[1] + 0.065, y + 1.1)
+box("m3", ch3, y + 0.5, vss_line[1] + 0.065, y + 1.1)
 via2(vss_line[0] + 0.15, y + 0.8)
 box("via3", ch3 + 0.3, y + 0.7, ch3 + 0.5, y + 0.9)
-box("met4", ch3 - 0.5, y + 0.635, ch3 + 0.565, y + 0.965)
-box("met2", vss_line[0], VSS_BUS_Y, vss_line[1], y + 1.0)
+box("m4", ch3 - 0.5, y + 0.635, ch3 + 0.565, y + 0.965)
+box("m2", vss_line[0], VSS_BUS_Y, vss_line[1], y + 1.0)
 via1(vss_line[0] + 0.15, VSS_BUS_Y + 0.25)
 
 # OUT ON MET4
@@ -203,39 +175,39 @@ xc0_first = xc0_x + 0.6
 for row in range(4):
     y = row_y(row) + ROW_STRIP
     if row == 2:
-        box("met4", column_x(0) + 0.1, y, column_x(1) + UNIT - 0.1, y + STRIP)
-        box("met4", column_x(3) + 0.1, y, xc0_first + STRIP, y + STRIP)
+        box("m4", column_x(0) + 0.1, y, column_x(1) + UNIT - 0.1, y + STRIP)
+        box("m4", column_x(3) + 0.1, y, xc0_first + STRIP, y + STRIP)
     else:
-        box("met4", column_x(0) + 0.1, y, xc0_first + STRIP, y + STRIP)
+        box("m4", column_x(0) + 0.1, y, xc0_first + STRIP, y + STRIP)
 for column in (0, 3):
     middle_x = column_x(column) + UNIT / 2
-    box("met4", middle_x - STRIP / 2, row_y(0) + ROW_STRIP, middle_x + STRIP / 2, row_y(3) + ROW_STRIP + STRIP)
+    box("m4", middle_x - STRIP / 2, row_y(0) + ROW_STRIP, middle_x + STRIP / 2, row_y(3) + ROW_STRIP + STRIP)
 
 # FIXED CAPACITOR
 # Top plate on out, bottom plate on vss, which takes its capacitance to substrate.
 box("capm", xc0_x, ARRAY_Y, xc0_x + XC0_SIZE, ARRAY_Y + XC0_SIZE)
-box("met3", xc0_x - 0.14, ARRAY_Y - 0.8, xc0_x + XC0_SIZE + 0.14, ARRAY_Y + XC0_SIZE + 0.14)
+box("m3", xc0_x - 0.14, ARRAY_Y - 0.8, xc0_x + XC0_SIZE + 0.14, ARRAY_Y + XC0_SIZE + 0.14)
 # Four columns of via3, each under a met4 strip, and a cross strip at the top that carries the pin
 for strip in range(XC0_STRIPS):
     x = xc0_first + strip * xc0_pitch
-    box("met4", x, ARRAY_Y + 0.6, x + STRIP, ARRAY_Y + XC0_SIZE - 0.6)
+    box("m4", x, ARRAY_Y + 0.6, x + STRIP, ARRAY_Y + XC0_SIZE - 0.6)
     cuts("via3", x, ARRAY_Y + 0.6, x + STRIP, ARRAY_Y + XC0_SIZE - 0.6, 0.2, 0.8)
-box("met4", xc0_first, ARRAY_Y + XC0_SIZE - 1.6, xc0_first + (XC0_STRIPS - 1) * xc0_pitch + STRIP,
+box("m4", xc0_first, ARRAY_Y + XC0_SIZE - 1.6, xc0_first + (XC0_STRIPS - 1) * xc0_pitch + STRIP,
     ARRAY_Y + XC0_SIZE - 1.0)
 middle = xc0_x + XC0_SIZE / 2
-box("met4", middle - 1.0, ARRAY_Y + XC0_SIZE - 1.6, middle + 1.0, ARRAY_Y + XC0_SIZE - 0.6)
-pin("met4", "out", middle - 1.0, ARRAY_Y + XC0_SIZE - 1.6, middle + 1.0, ARRAY_Y + XC0_SIZE - 0.6)
+box("m4", middle - 1.0, ARRAY_Y + XC0_SIZE - 1.6, middle + 1.0, ARRAY_Y + XC0_SIZE - 0.6)
+pin("m4", "out", middle - 1.0, ARRAY_Y + XC0_SIZE - 1.6, middle + 1.0, ARRAY_Y + XC0_SIZE - 0.6)
 
 right_edge = xc0_x + XC0_SIZE + 0.14
 for x in (xc0_x + 1.5, middle - 0.15, xc0_x + XC0_SIZE - 1.8):
-    box("met2", x, VSS_BUS_Y, x + 0.3, ARRAY_Y - 0.315)
+    box("m2", x, VSS_BUS_Y, x + 0.3, ARRAY_Y - 0.315)
     via2(x + 0.15, ARRAY_Y - 0.5)
     via1(x + 0.15, VSS_BUS_Y + 0.25)
 
 # BIT 3 PLATES DOWN TO THEIR SWITCHES, TIED BELOW THE ARRAY
 for column in (0, 3):
-    box("met3", column_x(column) - 0.14, DRAIN_BAR_Y - 0.09, column_x(column) + UNIT + 0.14, row_y(0))
-box("met3", column_x(0), TIE_Y, column_x(3) + UNIT, TIE_Y + 0.4)
+    box("m3", column_x(column) - 0.14, DRAIN_BAR_Y - 0.09, column_x(column) + UNIT + 0.14, row_y(0))
+box("m3", column_x(0), TIE_Y, column_x(3) + UNIT, TIE_Y + 0.4)
 
 # SWITCHES
 pitch = DRAIN + GATE_L
@@ -250,9 +222,9 @@ for bit, left, units in GROUPS:
         box("li", rx + 0.115, SWITCH_Y + 0.135, rx + 0.285, SWITCH_Y + SWITCH_W - 0.135)
         cuts("mcon", rx + 0.115, SWITCH_Y + 0.2, rx + 0.285, SWITCH_Y + SWITCH_W - 0.2, 0.17, 0.36)
         if region % 2 == 0:
-            box("met1", rx + 0.055, SWITCH_Y + 0.1, rx + 0.345, VSS_BUS_Y + 0.5)
+            box("m1", rx + 0.055, SWITCH_Y + 0.1, rx + 0.345, VSS_BUS_Y + 0.5)
         else:
-            box("met1", rx + 0.055, SWITCH_Y + 0.1, rx + 0.345, SWITCH_Y + 3.95)
+            box("m1", rx + 0.055, SWITCH_Y + 0.1, rx + 0.345, SWITCH_Y + 3.95)
             via1(rx + 0.2, SWITCH_Y + 3.7)
             drains.append(rx + 0.2)
     for gate in range(regions - 1):
@@ -265,13 +237,13 @@ for bit, left, units in GROUPS:
         box("mcon", centre - 0.085, bus + 0.065, centre + 0.085, bus + 0.235)
     box("nsdm", left - 0.125, SWITCH_Y - 0.125, end + 0.125, SWITCH_Y + SWITCH_W + 0.125)
     box("npc", left + DRAIN - 0.11, SWITCH_Y - 0.55, left + (regions - 1) * pitch + 0.11, SWITCH_Y - 0.18)
-    box("met2", min(drains) - 0.2, DRAIN_BAR_Y, max(drains) + 0.2, DRAIN_BAR_Y + 0.5)
+    box("m2", min(drains) - 0.2, DRAIN_BAR_Y, max(drains) + 0.2, DRAIN_BAR_Y + 0.5)
     if bit == 3:
         for x in drains:
             via2(x, DRAIN_BAR_Y + 0.3)
 
 # SUBSTRATE TAP AND VSS BUS ABOVE THE SWITCHES
-box("met1", 0.3, VSS_BUS_Y, right_edge, VSS_BUS_Y + 0.5)
+box("m1", 0.3, VSS_BUS_Y, right_edge, VSS_BUS_Y + 0.5)
 box("tap", 0.4, VSS_BUS_Y + 0.05, right_edge - 0.1, VSS_BUS_Y + 0.45)
 box("psdm", 0.275, VSS_BUS_Y - 0.075, right_edge + 0.025, VSS_BUS_Y + 0.575)
 box("li", 0.4, VSS_BUS_Y + 0.05, right_edge - 0.1, VSS_BUS_Y + 0.45)
@@ -279,7 +251,7 @@ cuts("licon", 0.6, VSS_BUS_Y + 0.165, right_edge - 0.3, VSS_BUS_Y + 0.335, 0.17,
 cuts("mcon", 0.6, VSS_BUS_Y + 0.165, right_edge - 0.3, VSS_BUS_Y + 0.335, 0.17, 0.5)
 
 # vss strap from the buffer rail to the switch bus
-box("met2", 0.3, LOGIC_Y - 0.9, 0.6, VSS_BUS_Y + 0.5)
+box("m2", 0.3, LOGIC_Y - 0.9, 0.6, VSS_BUS_Y + 0.5)
 via1(0.45, LOGIC_Y - 0.65)
 via1(0.45, VSS_BUS_Y + 0.25)
 
@@ -288,7 +260,7 @@ for bit, y in GATE_BUS_Y.items():
     gates = [left + DRAIN + GATE_L / 2 + gate * pitch
              for b, left, units in GROUPS if b == bit for gate in range(2 * units)]
     slice_x = LOGIC_X + SLICE_BITS.index(bit) * SLICE + 3.225
-    box("met1", min(gates + [slice_x]) - 0.2, y, max(gates + [slice_x]) + 0.2, y + 0.3)
+    box("m1", min(gates + [slice_x]) - 0.2, y, max(gates + [slice_x]) + 0.2, y + 0.3)
 
 # BIT BUFFERS AND BIAS SWITCHES
 # Each slice holds the two inverters (trim to tb, tb to t) and the pair that connects the
@@ -301,21 +273,21 @@ box("nsdm", LOGIC_X - 0.325, y0 + 2.325, last + 6.325, y0 + 2.975)
 box("li", LOGIC_X - 0.2, y0 + 2.45, last + 6.2, y0 + 2.85)
 cuts("licon", LOGIC_X + 0.05, y0 + 2.565, last + 5.95, y0 + 2.735, 0.17, 0.5)
 cuts("mcon", LOGIC_X + 0.05, y0 + 2.565, last + 5.95, y0 + 2.735, 0.17, 0.5)
-box("met1", LOGIC_X - 0.3, y0 + 2.4, last + 6.3, y0 + 2.9)
-pin("met1", "vdd", LOGIC_X, y0 + 2.4, LOGIC_X + 1.0, y0 + 2.9)
+box("m1", LOGIC_X - 0.3, y0 + 2.4, last + 6.3, y0 + 2.9)
+pin("m1", "vdd", LOGIC_X, y0 + 2.4, LOGIC_X + 1.0, y0 + 2.9)
 
 box("tap", 0.4, y0 - 0.85, last + 6.2, y0 - 0.45)
 box("psdm", 0.275, y0 - 0.975, last + 6.325, y0 - 0.325)
 box("li", 0.4, y0 - 0.85, last + 6.2, y0 - 0.45)
 cuts("licon", 0.85, y0 - 0.735, last + 5.95, y0 - 0.565, 0.17, 0.5)
 cuts("mcon", 0.85, y0 - 0.735, last + 5.95, y0 - 0.565, 0.17, 0.5)
-box("met1", 0.3, y0 - 0.9, last + 6.3, y0 - 0.4)
-pin("met1", "vss", LOGIC_X, y0 - 0.9, LOGIC_X + 1.0, y0 - 0.4)
+box("m1", 0.3, y0 - 0.9, last + 6.3, y0 - 0.4)
+pin("m1", "vss", LOGIC_X, y0 - 0.9, LOGIC_X + 1.0, y0 - 0.4)
 
 box("nsdm", LOGIC_X + 0.375, y0 - 0.125, last + 6.225, y0 + 0.545)
 box("psdm", LOGIC_X + 0.275, y0 + 1.075, last + 3.575, y0 + 2.165)
-box("met3", LOGIC_X + 5.72, y0 + 1.35, last + 6.05, y0 + 1.75)
-pin("met3", "vb", LOGIC_X + 6.0, y0 + 1.35, LOGIC_X + 7.0, y0 + 1.75)
+box("m3", LOGIC_X + 5.72, y0 + 1.35, last + 6.05, y0 + 1.75)
+pin("m3", "vb", LOGIC_X + 6.0, y0 + 1.35, LOGIC_X + 7.0, y0 + 1.75)
 
 
 def inverter(x):
@@ -344,21 +316,21 @@ for position, bit in enumerate(SLICE_BITS):
     # trim pin on the first input
     box("li", xs, y0 + 0.725, xs + 1.06, y0 + 0.895)
     box("mcon", xs + 0.05, y0 + 0.725, xs + 0.22, y0 + 0.895)
-    box("met1", xs - 0.05, y0 + 0.695, xs + 0.4, y0 + 0.925)
-    pin("met1", f"trim{bit}", xs - 0.05, y0 + 0.695, xs + 0.4, y0 + 0.925)
+    box("m1", xs - 0.05, y0 + 0.695, xs + 0.4, y0 + 0.925)
+    pin("m1", f"trim{bit}", xs - 0.05, y0 + 0.695, xs + 0.4, y0 + 0.925)
 
     # tb on met1 to the second inverter and the vb switch
-    box("met1", xs + 1.18, y0 + 0.695, xs + 5.67, y0 + 0.925)
+    box("m1", xs + 1.18, y0 + 0.695, xs + 5.67, y0 + 0.925)
     for x in (xs + 1.24, xs + 2.79, xs + 5.44):
         box("mcon", x, y0 + 0.725, x + 0.17, y0 + 0.895)
 
     # t on li to the vss switch, and up on met2 to its gate bus
     box("li", xs + 3.14, y0 + 0.725, xs + 4.86, y0 + 0.895)
     box("mcon", xs + 3.14, y0 + 1.74, xs + 3.31, y0 + 1.91)
-    box("met1", xs + 3.08, y0 + 1.6, xs + 3.37, y0 + 2.0)
+    box("m1", xs + 3.08, y0 + 1.6, xs + 3.37, y0 + 2.0)
     via1(xs + 3.225, y0 + 1.8)
     bus = GATE_BUS_Y[bit]
-    box("met2", xs + 3.075, y0 + 1.64, xs + 3.375, bus + 0.31)
+    box("m2", xs + 3.075, y0 + 1.64, xs + 3.375, bus + 0.31)
     via1(xs + 3.225, bus + 0.15)
 
     # bias pair: vss, gate t, bias, gate tb, vb
@@ -371,21 +343,21 @@ for position, bit in enumerate(SLICE_BITS):
     box("licon", xs + 5.065, y0 + 0.125, xs + 5.235, y0 + 0.295)
     box("li", xs + 5.065, y0 + 0.045, xs + 5.235, y0 + 0.375)
     box("mcon", xs + 5.065, y0 + 0.125, xs + 5.235, y0 + 0.295)
-    box("met1", xs + 5.0, y0 + 0.03, xs + 5.3, y0 + 0.39)
+    box("m1", xs + 5.0, y0 + 0.03, xs + 5.3, y0 + 0.39)
     via1(xs + 5.15, y0 + 0.21)
     box("licon", xs + 5.8, y0 + 0.125, xs + 5.97, y0 + 0.295)
     box("li", xs + 5.8, y0 + 0.045, xs + 5.97, y0 + 1.44)
     box("mcon", xs + 5.8, y0 + 1.19, xs + 5.97, y0 + 1.36)
-    box("met1", xs + 5.72, y0 + 1.1, xs + 6.05, y0 + 1.44)
+    box("m1", xs + 5.72, y0 + 1.1, xs + 6.05, y0 + 1.44)
     via1(xs + 5.885, y0 + 1.27)
-    box("met2", xs + 5.72, y0 + 1.1, xs + 6.05, y0 + 1.75)
+    box("m2", xs + 5.72, y0 + 1.1, xs + 6.05, y0 + 1.75)
     via2(xs + 5.885, y0 + 1.55)
 
     # bias node up to the bias half of its resistor, then along it on met1 to the head
     stripe = RES_Y[bit] - 1.0
-    box("met2", xs + 5.0, y0 + 0.03, xs + 5.3, stripe + 0.16)
+    box("m2", xs + 5.0, y0 + 0.03, xs + 5.3, stripe + 0.16)
     via1(xs + 5.15, stripe)
-    box("met1", RES_NEAR[bit] - 2.07, stripe - 0.15, xs + 5.4, stripe + 0.15)
+    box("m1", RES_NEAR[bit] - 2.07, stripe - 0.15, xs + 5.4, stripe + 0.15)
 
 # BIAS RESISTORS
 # 46 kOhm res_high_po, 0.35 um by 50 um in two halves joined by li at the far end.
@@ -404,9 +376,9 @@ for bit, near in RES_NEAR.items():
     # bK head up to the drains of its switches
     y = RES_Y[bit]
     x = RISER_X[bit]
-    box("met1", near - 2.07, y - 0.175, max(near + 0.035, x + 0.25), y + 0.175)
+    box("m1", near - 2.07, y - 0.175, max(near + 0.035, x + 0.25), y + 0.175)
     via1(x, y)
-    box("met2", x - 0.15, y - 0.16, x + 0.15, DRAIN_BAR_Y + 0.32)
+    box("m2", x - 0.15, y - 0.16, x + 0.15, DRAIN_BAR_Y + 0.32)
 
 low = min(RES_Y.values()) - 1.0
 high = max(RES_Y.values())
@@ -419,4 +391,4 @@ box("rpm", first - 2.3, low - 0.465, final + 2.3, high + 0.465)
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: trim_bank.py OUT.gds")
-    layout.write(sys.argv[1])
+    drawing.write(sys.argv[1])
