@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank
 
-.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mute-floor im3-levels im3-spacing lin-scan coil-range model meter-noise g3 datasheet clean
+.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mismatch mute-floor im3-levels im3-spacing lin-scan coil-range model meter-noise g3 datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3 iip3_lin stability
 
@@ -87,10 +87,21 @@ crossings: packages sequencer flow layout
 
 # -20 dBm at the trimmed code: the largest voltage across each off switch
 large-signal: packages sequencer layout
-	@for corner in tt ff_hot; do \
+	@for corner in $(CORNERS); do \
 	    signoff sim $(MAIN) swing --corner $$corner --samples 0 --out build/signoff/swing_$$corner \
 	        | grep "^swing $$corner:"; \
 	done
+
+# gain, noise figure, peak and trimmed code over mismatch samples at three corners, each at its trimmed code
+MISMATCH_CORNERS := tt ss_hot ff_hot
+MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?= 4
+mismatch: packages sequencer layout
+	@mkdir -p build/signoff; for corner in $(MISMATCH_CORNERS); do \
+	    signoff sim $(MAIN) rf --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/signoff/mismatch_rf_$$corner \
+	        > build/signoff/mismatch_rf_$$corner.log 2>&1 || { echo "rf $$corner: see build/signoff/mismatch_rf_$$corner.log"; exit 1; }; \
+	done
+	$(PYTHON) tools/mismatch_table.py $(MISMATCH_CORNERS:%=build/signoff/mismatch_rf_%) | tee build/signoff/mismatch_table.md
 
 # the mute's depth, and the IM3 that the off steering cascodes add at -32 dBm a tone
 mute-floor: packages sequencer layout
