@@ -97,22 +97,22 @@ def bias_copy(netlist_text, loop):
 
 
 def parent_copy():
-    """The macro as nemwakelna_probe, with lna_bias_probe and with vb and vaux as pins."""
-    text = (ROOT / "spice" / "nemwakelna.spice").read_text()
-    text, count = re.subn(r"^\.subckt\s+nemwakelna\s", ".subckt nemwakelna_probe vb vaux ", text, flags=re.M)
+    """The analog part as nemwakelna_probe, with lna_bias_probe and with vb and vaux as pins."""
+    text = (ROOT / "spice" / "nemwakelna_analog.spice").read_text()
+    text, count = re.subn(r"^\.subckt\s+nemwakelna_analog\s", ".subckt nemwakelna_probe vb vaux ", text, flags=re.M)
     if count != 1:
-        raise BenchError("spice/nemwakelna.spice has no single .subckt nemwakelna line")
-    text = re.sub(r"^\.ends\s+nemwakelna\b", ".ends nemwakelna_probe", text, flags=re.M)
+        raise BenchError("spice/nemwakelna_analog.spice has no single .subckt nemwakelna_analog line")
+    text = re.sub(r"^\.ends\s+nemwakelna_analog\b", ".ends nemwakelna_probe", text, flags=re.M)
     text, count = re.subn(r"^(xbias\s.*\s)lna_bias\s*$", r"\1lna_bias_probe", text, flags=re.M)
     if count != 1:
-        raise BenchError("spice/nemwakelna.spice has no single lna_bias instance xbias")
+        raise BenchError("spice/nemwakelna_analog.spice has no single lna_bias instance xbias")
     return text
 
 
 def fixture_copy(env):
     text = fixture(env).read_text()
     text, count = re.subn(r"^(xdut\s)", r"\1vb vaux ", text, flags=re.M)
-    text, found = re.subn(r"\bnemwakelna\b(?=[^\n]*$)", "nemwakelna_probe", text, count=1, flags=re.M)
+    text, found = re.subn(r"\bnemwakelna_analog\b(?=[^\n]*$)", "nemwakelna_probe", text, count=1, flags=re.M)
     if count != 1 or not found:
         raise BenchError("the fixture has no single nemwakelna instance xdut")
     return text
@@ -125,7 +125,8 @@ def head(env, title, loop):
     (work / "parent_probe.spice").write_text(parent_copy())
     (work / "fixture_probe.spice").write_text(fixture_copy(env))
     return [title, f".include {env['header']}", f".include {env['netlist']}",
-            f".include bias_probe_{name}.spice", ".include parent_probe.spice", ".include fixture_probe.spice", "",
+            f".include bias_probe_{name}.spice", ".include parent_probe.spice",
+            f".include {ROOT}/benches/input_network.spice", ".include fixture_probe.spice", "",
             "* SUPPLY", "vsup vdd 0 {vdd}", "",
             "* REFERENCE CURRENT", f"iiref 0 iref dc {IREF:g}", "rref iref 0 10meg", "",
             "* PORT", "vemf emf_p emf_n dc 0", ""]
@@ -154,7 +155,7 @@ def impedance_deck(env, lin_code):
     lines += parameter_pins(env, state_levels("settled", None))
     lines += CONTROL
     meters = "print " + " ".join(f"i(v.xdut.xbias.vmeter_{name})" for name in SUPPLIED)
-    lines += ["op", "print v(vb) v(iref) @r.xdut.xls.rloss_a[i] @r.xdut.xls.rloss_b[i]", meters]
+    lines += ["op", "print v(vb) v(iref) @r.xin.xls.rloss_a[i] @r.xin.xls.rloss_b[i]", meters]
     lines += ["alter iinj_vb acmag = 1", Z_SWEEP, "let zv = v(vb)", "wrdata z_vb_normal.txt zv"]
     for code in LIN_CODES:
         lines += set_levels(env, lin_levels(code)) + ["reset", "op", f"echo code {code}", "print v(vb) v(vaux)"]
@@ -206,8 +207,8 @@ def ac_bench(env):
     log = (work / "bias_impedance.log").read_text()
     vb, = printed(log, "v(vb)")[:1]
     drain, = printed(log, "v(iref)")
-    pair_a, = printed(log, "@r.xdut.xls.rloss_a[i]")
-    pair_b, = printed(log, "@r.xdut.xls.rloss_b[i]")
+    pair_a, = printed(log, "@r.xin.xls.rloss_a[i]")
+    pair_b, = printed(log, "@r.xin.xls.rloss_b[i]")
     supplies = {name: printed(log, f"i(v.xdut.xbias.vmeter_{name})", 2) for name in SUPPLIED}
     vaux = printed(log, "v(vaux)", len(LIN_CODES))
     codes_vb = printed(log, "v(vb)", len(LIN_CODES) + 1)[1:]
@@ -263,7 +264,8 @@ def startup_deck(env, case, t_en, lin_code):
     amplifiers alone ('alone': bias_on at enable, no boost or fast-charge)."""
     stop = t_en + STARTUP_RECORD
     lines = [f"* bias start-up from power-down, {case} enable", f".include {env['header']}",
-             f".include {env['netlist']}", f".include {ROOT}/spice/nemwakelna.spice", f".include {fixture(env)}",
+             f".include {env['netlist']}", f".include {ROOT}/spice/nemwakelna_analog.spice",
+             f".include {ROOT}/benches/input_network.spice", f".include {fixture(env)}",
              "", "* SUPPLY", "vsup vdd 0 {vdd}", "",
              "vemf emf_p emf_n dc 0", "",
              "* REFERENCE CURRENT",

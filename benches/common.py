@@ -65,7 +65,7 @@ def bits(code):
 
 
 def fixture(env):
-    """The common fixture, or a copy in the run's folder whose macro takes the source coil's
+    """The common fixture, or a copy in the run's folder whose source coil takes its
     coupling from SIGNOFF_LS_K (signoff sim --at ls_k=K), to record the rows over the coil's range."""
     path = ROOT / "benches" / "fixture.spice"
     coupling = os.environ.get("SIGNOFF_LS_K")
@@ -77,9 +77,9 @@ def fixture(env):
         raise BenchError(f"SIGNOFF_LS_K is {coupling!r}, not a number") from None
     if not 0 < value < 1:
         raise BenchError(f"the coil's coupling must lie between 0 and 1, not {value:g}")
-    text, count = re.subn(r"(\bnemwakelna)\s*$", rf"\1 ls_k={value:g}", path.read_text(), flags=re.M)
+    text, count = re.subn(r"(\binput_network)\s*$", rf"\1 ls_k={value:g}", path.read_text(), flags=re.M)
     if count != 1:
-        raise BenchError(f"{path} has no single nemwakelna instance line")
+        raise BenchError(f"{path} has no single input_network instance line")
     copy = env["dir"] / "fixture_ls_k.spice"
     copy.write_text(text)
     return copy
@@ -91,7 +91,8 @@ def deck_head(title, env):
         title,
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT}/spice/nemwakelna.spice",
+        f".include {ROOT}/spice/nemwakelna_analog.spice",
+        f".include {ROOT}/benches/input_network.spice",
         f".include {fixture(env)}",
         "",
         "* SUPPLY",

@@ -1,6 +1,12 @@
 * DEVICE UNDER TEST
-xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
-+ bias_on boost fc mute sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna
+xdut vdd 0 g_p g_n s_p s_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
++ bias_on boost fc mute sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna_analog
+
+* COILS AND GATE RESISTANCE
+* the SoC's coils of the datasheet's coil requirement
+xin rfin_p rfin_n g_p g_n s_p s_n 0 input_network
+xllp vdd rfout_p coil l=3n
+xlln vdd rfout_n coil l=3n
 
 * RF PORT
 * 50 ohm a side at 290 K, so that the noise figure refers to the standard source temperature

@@ -12,7 +12,7 @@ from tools.modelfit import (BANK_CODES, bank_bits, detector_file, detector_line,
                             series_file, shunt_file, worse)
 from tools.spicedata import MeasureError, read_sweep, vector
 
-DROPPED = ("xbankp", "xbankn", "xllp", "xlln")
+DROPPED = ("xbankp", "xbankn")
 DETECTOR_AMPLITUDES = (0.03, 0.06, 0.09)
 DETECTOR_STOP = 200e-9
 DETECTOR_WINDOW = 25e-9
@@ -50,7 +50,7 @@ def bias_controls(env):
 
 # PARENT WITHOUT TANK
 def core_block(parent_text):
-    """The parent with its banks and load coils dropped, as subcircuit nemwakelna_core."""
+    """The analog part with its banks dropped, as subcircuit nemwakelna_core."""
     statements = []
     for line in parent_text.splitlines():
         if line.startswith("+") and statements:
@@ -67,22 +67,22 @@ def core_block(parent_text):
         kept.extend(statement)
     missing = [name for name in DROPPED if name not in found]
     if missing:
-        raise BenchError(f"spice/nemwakelna.spice has no instance {', '.join(missing)} to drop")
+        raise BenchError(f"spice/nemwakelna_analog.spice has no instance {', '.join(missing)} to drop")
     text = "\n".join(kept) + "\n"
-    text, count = re.subn(r"^\.subckt\s+nemwakelna\b", ".subckt nemwakelna_core", text, flags=re.M | re.I)
+    text, count = re.subn(r"^\.subckt\s+nemwakelna_analog\b", ".subckt nemwakelna_core", text, flags=re.M | re.I)
     if count != 1:
-        raise BenchError("spice/nemwakelna.spice has no single .subckt nemwakelna line")
-    return re.sub(r"^\.ends\s+nemwakelna\b", ".ends nemwakelna_core", text, flags=re.M | re.I)
+        raise BenchError("spice/nemwakelna_analog.spice has no single .subckt nemwakelna_analog line")
+    return re.sub(r"^\.ends\s+nemwakelna_analog\b", ".ends nemwakelna_core", text, flags=re.M | re.I)
 
 
-def coil_value(parent_text, name):
-    for line in parent_text.splitlines():
+def coil_value(fixture_text, name):
+    for line in fixture_text.splitlines():
         fields = line.split()
         if fields and fields[0].lower() == name:
             for field in fields[1:]:
                 if field.lower().startswith("l="):
                     return field[2:]
-    raise BenchError(f"spice/nemwakelna.spice has no inductance for {name}")
+    raise BenchError(f"benches/fixture.spice has no inductance for {name}")
 
 
 # BLOCK DECKS
@@ -119,11 +119,12 @@ def core_deck(env, lin_code=None):
     """The core block in the normal mode, or in the linearity mode at lin_code, whose files carry _lin."""
     mode = "" if lin_code is None else "_lin"
     lines = block_head("* core with its input network, detector and mux, no bank, load coils or mixer load",
-                       env, env["dir"] / "core_block.spice")
+                       env, env["dir"] / "core_block.spice", ROOT / "benches" / "input_network.spice")
     lines += [
         "* DEVICE UNDER TEST",
-        "xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest",
-        "+ bias_on boost fc mute sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna_core", "",
+        "xdut vdd 0 g_p g_n s_p s_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest",
+        "+ bias_on boost fc mute sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna_core",
+        "xin rfin_p rfin_n g_p g_n s_p s_n 0 input_network", "",
         "* RF PORT",
         "* 50 ohm a side at 290 K, as in the whole-circuit fixture",
         "vemf emf_p emf_n dc 0 ac 1",
@@ -196,9 +197,8 @@ def detector_deck(env, inductance):
 
 def block_runs(env, lin_code):
     work = env["dir"]
-    parent = (ROOT / "spice" / "nemwakelna.spice").read_text()
-    (work / "core_block.spice").write_text(core_block(parent))
-    load_coil = coil_value(parent, "xllp")
+    (work / "core_block.spice").write_text(core_block((ROOT / "spice" / "nemwakelna_analog.spice").read_text()))
+    load_coil = coil_value((ROOT / "benches" / "fixture.spice").read_text(), "xllp")
     decks = {
         "bank": bank_deck(env),
         "coil": coil_deck(env, load_coil),

@@ -1,6 +1,7 @@
 Power-down current with en low, the clock running and the routed sequencer as transistors
 
-.include $ROOT/spice/nemwakelna.spice
+.include $ROOT/spice/nemwakelna_analog.spice
+.include $ROOT/benches/input_network.spice
 .include $ROOT/build/wake_seq_cells.spice
 
 * SUPPLIES
@@ -9,12 +10,17 @@ vsup vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
 * DEVICE UNDER TEST
-* The sequencer's layout joins bias_on to en and mute to fc, so the macro's pins take
+* The sequencer's layout joins bias_on to en and mute to fc, so the analog part's pins take
 * those nets here in place of the fixture's separate control nodes.
-xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
-+ en boost fc fc sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna
+xdut vdd 0 g_p g_n s_p s_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
++ en boost fc fc sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna_analog
 xseq vdd_logic 0 clk en tsel1 tsel0 lin lin_trim2 lin_trim1 lin_trim0 boost fc sel_det sel_vb ready
 + lin_on lin_code2 lin_code1 lin_code0 wake_seq_cells
+
+* COILS AND GATE RESISTANCE
+xin rfin_p rfin_n g_p g_n s_p s_n 0 input_network
+xllp vdd rfout_p coil l=3n
+xlln vdd rfout_n coil l=3n
 
 * RF PORT
 rsrc_p emf_p rfin_p 50 temp=16.85

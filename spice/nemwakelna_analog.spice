@@ -1,0 +1,30 @@
+.subckt nemwakelna_analog vdd vss g_p g_n s_p s_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
++ bias_on boost fc mute sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2
+
+* BLOCKS
+xcore g_p g_n rfout_p rfout_n s_p s_n vb vaux bias_on fc mute vdd vss lna_core
+xbankp rfout_p trim0 trim1 trim2 trim3 vb vdd vss trim_bank
+xbankn rfout_n trim0 trim1 trim2 trim3 vb vdd vss trim_bank
+xbias iref vb det vaux bias_on boost sel_det lin_on lin_code0 lin_code1 lin_code2 vdd vss lna_bias
+xdet rfout_p rfout_n det vdd vss peak_det
+xmux det vb atest sel_det sel_vb vdd vss test_mux
+
+* ESTIMATED WIRE LOADS
+* routes between the blocks; each block carries its own internal loads
+cw_inp g_p vss 20f
+cw_inn g_n vss 20f
+cw_bias_on bias_on vss 10f
+cw_boost boost vss 10f
+cw_fc fc vss 10f
+cw_mute mute vss 10f
+cw_sel_det sel_det vss 10f
+cw_sel_vb sel_vb vss 10f
+cw_lin_on lin_on vss 10f
+cw_lin_code0 lin_code0 vss 10f
+cw_lin_code1 lin_code1 vss 10f
+cw_lin_code2 lin_code2 vss 10f
+cw_trim0 trim0 vss 15f
+cw_trim1 trim1 vss 15f
+cw_trim2 trim2 vss 15f
+cw_trim3 trim3 vss 15f
+.ends nemwakelna_analog

@@ -117,8 +117,9 @@ Longer runs are make targets outside CI, whose results are recorded in doc/: `ma
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) |
-| rfin_p, rfin_n | in | 100 ohm differential RF port |
-| rfout_p, rfout_n | out | to the mixer, 150 fF a side |
+| g_p, g_n | in | input pair's gates, the core ends of the Lg coils from the 100 ohm differential RF port |
+| s_p, s_n | in | input pair's sources, the ends of the centre-tapped Ls coil, whose tap is on vss |
+| rfout_p, rfout_n | out | to the mixer, 150 fF a side, and the ends of the LL coils from vdd |
 | iref | in | 50 uA sourced into the pin, 0 in power-down; must be within 1 % of 50 uA no later than 60 ns after en rises, and may start earlier |
 | clk | in | 32 MHz clock, may run in power-down |
 | en | in | asynchronous enable, active high |
@@ -129,7 +130,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/: `ma
 | atest | out | test pad |
 | ready | out | high once the mute is released |
 
-The analog macro (spice/nemwakelna.spice) takes bias_on, boost, fc, mute, sel_det, sel_vb, lin_on and lin_code[2:0] from the sequencer (rtl/wake_seq.sv), which decodes them from clk, en and tsel and latches lin and lin_trim while en is low.
+The macro (spice/nemwakelna.spice) holds the analog part (spice/nemwakelna_analog.spice) and the sequencer (rtl/wake_seq.sv, as the flow's routed netlist of kit cells). The analog part takes bias_on, boost, fc, mute, sel_det, sel_vb, lin_on and lin_code[2:0] from the sequencer, which decodes them from clk, en and tsel and latches lin and lin_trim while en is low. The benches' fixture (benches/fixture.spice) holds the coils of the coil requirement, the input pair's gate resistance (benches/input_network.spice) and the port.
 
 ## Coils that the SoC provides
 
@@ -137,7 +138,7 @@ The coils lie outside the macro, and the figures here hold for these, each with 
 
 | Coil | Value | Connection |
 |---|---|---|
-| Lg, two | 5.8 nH | from rfin_p and rfin_n to the macro's inputs |
+| Lg, two | 5.8 nH | from rfin_p and rfin_n to the macro's g_p and g_n |
 | Ls, one | 1 nH differentially, centre-tapped, its halves coupled with k of 0.5 to 0.7 (0.6 in the benches) | ends on the input pair's sources, tap on vss; the winding must add the halves' flux for a differential current |
 | LL, two | 3 nH | from each output to vdd |
 

@@ -26,8 +26,9 @@ The coils (Lg, Ls and the 3 nH load coils, Q of 8) are outside the macro. Ls is 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.8 V, 1.62 to 1.98 V |
-| rfin_p, rfin_n | in | 100 ohm differential RF input, through the off-macro Lg coils |
-| rfout_p, rfout_n | out | differential output to the mixer, which loads it with 150 fF a side |
+| g_p, g_n | in | input pair's gates, the core ends of the Lg coils from the 100 ohm differential RF input |
+| s_p, s_n | in | input pair's sources, the ends of the centre-tapped Ls coil |
+| rfout_p, rfout_n | out | differential output to the mixer, which loads it with 150 fF a side, and the ends of the LL coils |
 | iref | in | 50 uA sourced into the pin while en is high, and 0 in power-down |
 | clk | in | 32 MHz clock, which may keep running in power-down |
 | en | in | enable, active high, asynchronous to clk |
@@ -46,8 +47,8 @@ The SoC provides the coils. The figures of this datasheet hold for:
 
 | Coil | Value | Connection |
 |---|---|---|
-| Lg, two | 5.8 nH, Q of 8 at 2.44 GHz | from rfin_p and rfin_n to the macro's inputs |
-| Ls, one | centre-tapped, 1 nH a side differentially, halves coupled with k of 0.5 to 0.7, Q of 8 | ends on the input pair's sources, tap on vss; a differential current must add the halves' flux |
+| Lg, two | 5.8 nH, Q of 8 at 2.44 GHz | from rfin_p and rfin_n to g_p and g_n |
+| Ls, one | centre-tapped, 1 nH a side differentially, halves coupled with k of 0.5 to 0.7, Q of 8 | ends on s_p and s_n, tap on vss; a differential current must add the halves' flux |
 | LL, two | 3 nH, Q of 8 | from each output to vdd |
 
 A coupled Ls presents (1 - k) / (1 + k) of its differential inductance to the common-mode products at twice the carrier, 0.25 nH a side at k = 0.6, which the linearity mode needs. At the ends of k's range, rf at tt gives the same gain, noise figure, S11 and trimmed code at k = 0.5 and 0.7 (19.19 dB, 3.01 dB, -16.3 dB, code 7), and the mode's IM3 at -32 dBm a tone is -84.46 dBc at k = 0.5 and -87.44 dBc at k = 0.7, against -86.30 dBc at 0.6 (runs coil_rf_0.5, coil_rf_0.7, coil_iip3_lin_0.5 and coil_iip3_lin_0.7 of `make coil-range` on commit f707168, extracted).

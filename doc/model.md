@@ -44,7 +44,7 @@ The defaults are the plan's first-cut values at tt where the plan gives them, so
 |---|---|---|---|
 | C_FIXED, G_FIXED | trim bank alone at code 0, out held at vdd with AC 1 | 0.894 pF, 0 | 1.42 pF at code 7 less the bank, mixer and node |
 | C_BITk, G_BITk | codes 1, 2, 4 and 8 less code 0 | 32 fF x 2^k, 0 | plan's unit |
-| COIL_L, COIL_R | load coil alone, inductance of the parent's xllp | 3 nH, 5.749 ohm | Q of 8 at 2.44 GHz |
+| COIL_L, COIL_R | load coil alone, inductance of the fixture's xllp | 3 nH, 5.749 ohm | Q of 8 at 2.44 GHz |
 | GM0, F_IN, Q_IN | core block: short-circuit output current, 2.0 to 2.9 GHz | 12.25 mS, 2.44 GHz, 1.0 | 24.5 mS per side's EMF, (Lg + Ls) w0 / 2Rs |
 | C_NODE, G_NODE | core block: output admittance, outputs driven in opposite phase | 150 fF, 0.422 mS | about 150 fF; 320 ohm tank against the coil's 370 ohm |
 | CORE_NOISE_FACTOR | core block: .noise of the difference of the shorted output currents | 1.9 | 3.0 dB target at tt less the tank's share |
@@ -55,7 +55,7 @@ The defaults are the plan's first-cut values at tt where the plan gives them, so
 | LIN_CODE | the corner's lin_trim code from the datasheet's table | 4 | |
 | GM0_LIN, F_IN_LIN, Q_IN_LIN, C_NODE_LIN, G_NODE_LIN, CORE_NOISE_FACTOR_LIN | core block with lin_on high and lin_code at LIN_CODE | the normal mode's defaults | |
 
-The core block is spice/nemwakelna.spice with xbankp, xbankn, xllp and xlln dropped by name (the bench fails if one is missing), so it follows the parent, with the detector, mux and the tester pad attached and the controls held as in the rf bench. It runs twice, in the normal mode and with the mode pins held at the corner's lin_trim code. The bank and detector runs instantiate lna_bias through one function of the bench (bias_instance), with bias_on, boost and the mode pins held low. The detector block is peak_det with lna_bias feeding its leg and test_mux with sel_det high into the pad's 2 pF and 1 MOhm. Each output sits at vdd through a load coil with the tone in series, and the reading is the mean over the last 25 ns of 200 ns. The bench fails if that mean moved by more than 0.5 mV over the 25 ns before. The model is never fitted to the whole-circuit sweep.
+The core block is spice/nemwakelna_analog.spice with xbankp and xbankn dropped by name (the bench fails if one is missing), so it follows the analog part, with the fixture's input network (benches/input_network.spice), the detector, mux and the tester pad attached and the controls held as in the rf bench. It runs twice, in the normal mode and with the mode pins held at the corner's lin_trim code. The bank and detector runs instantiate lna_bias through one function of the bench (bias_instance), with bias_on, boost and the mode pins held low. The detector block is peak_det with lna_bias feeding its leg and test_mux with sel_det high into the pad's 2 pF and 1 MOhm. Each output sits at vdd through a load coil with the tone in series, and the reading is the mean over the last 25 ns of 200 ns. The bench fails if that mean moved by more than 0.5 mV over the 25 ns before. The model is never fitted to the whole-circuit sweep.
 
 Block values of the runs below (lna_core and trim_bank extracted, capacitance only):
 
@@ -155,6 +155,6 @@ At one count rms a single reading a code already keeps every pick within one ste
 | Fault | Patch | Caught by | Runs |
 |---|---|---|---|
 | Follower gates of peak_det on vdd | tests/faults/det_gate_on_supply.patch | tester_pick: flat_detector, pick_err_steps = 16 | ss_cold, ss_hot, ff_hot, each 16 |
-| Trim bank bits in reverse order in the parent | tests/faults/bank_bits_reversed.patch | model_gain | tt 2.698 dB, ss_cold 5.202 dB, ss_hot 5.300 dB, ff_hot 3.493 dB |
+| Trim bank bits in reverse order in the analog part | tests/faults/bank_bits_reversed.patch | model_gain | tt 2.698 dB, ss_cold 5.202 dB, ss_hot 5.300 dB, ff_hot 3.493 dB |
 
 Both were checked by running the model bench at each of those corners in a patched copy of the tree, on 2026-12-24.
