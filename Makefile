@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank
 
-.PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mismatch mute-floor im3-levels im3-spacing lin-scan coil-range model meter-noise g3 datasheet clean
+.PHONY: all packages sequencer flow layout macro snapshots test unit signoff corners crossings large-signal mismatch mute-floor im3-levels im3-spacing lin-scan coil-range model meter-noise g3 datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3 iip3_lin stability
 
@@ -51,18 +51,31 @@ build/wake_seq_cells.spice: $(FLOW_NETLIST) flow/cell_netlist.py flow/sequencer_
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
+# the analog top and the macro with the routed sequencer, from one script, and the macro's abstract
+FLOW_GDS := $(FLOW_DIR)/results/sky130hd/wake_seq/base/6_final.gds
+macro: build/gds/nemwakelna.gds build/lef/nemwakelna.lef
+
+build/gds/nemwakelna.gds: layout/nemwakelna.py layout/kit.py $(DRAWN:%=build/gds/%.gds) $(FLOW_NETLIST)
+	$(KLAYOUT_PYTHON) layout/nemwakelna.py build/gds $(FLOW_GDS)
+
+build/gds/nemwakelna_analog.gds: build/gds/nemwakelna.gds
+
+build/lef/nemwakelna.lef: build/gds/nemwakelna.gds layout/abstract.py layout/kit.py
+	mkdir -p build/lef
+	$(KLAYOUT_PYTHON) layout/abstract.py $< $@
+
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
 
 # the committed pictures of the layouts
-snapshots: layout
-	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
+snapshots: layout macro
+	for cell in $(DRAWN) nemwakelna; do $(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
 unit: packages sequencer
 	$(PYTHON) -m pytest -q tests
 
-signoff: packages sequencer flow layout
+signoff: packages sequencer flow layout macro
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit

@@ -9,22 +9,4 @@ xbias iref vb det vaux bias_on boost sel_det lin_on lin_code0 lin_code1 lin_code
 xdet rfout_p rfout_n det vdd vss peak_det
 xmux det vb atest sel_det sel_vb vdd vss test_mux
 
-* ESTIMATED WIRE LOADS
-* routes between the blocks; each block carries its own internal loads
-cw_inp g_p vss 20f
-cw_inn g_n vss 20f
-cw_bias_on bias_on vss 10f
-cw_boost boost vss 10f
-cw_fc fc vss 10f
-cw_mute mute vss 10f
-cw_sel_det sel_det vss 10f
-cw_sel_vb sel_vb vss 10f
-cw_lin_on lin_on vss 10f
-cw_lin_code0 lin_code0 vss 10f
-cw_lin_code1 lin_code1 vss 10f
-cw_lin_code2 lin_code2 vss 10f
-cw_trim0 trim0 vss 15f
-cw_trim1 trim1 vss 15f
-cw_trim2 trim2 vss 15f
-cw_trim3 trim3 vss 15f
 .ends nemwakelna_analog
