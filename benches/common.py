@@ -60,14 +60,37 @@ def environment():
         raise BenchError(f"{error.args[0]} is not set, run the bench through signoff") from None
 
 
+def flat(env, cell, child):
+    """Whether the cells hold cell as one flat extraction, or as its schematic with child
+    among its instances."""
+    text = Path(env["netlist"]).read_text()
+    start = re.search(rf"^\.subckt\s+{cell}\s", text, flags=re.M | re.I)
+    if start is None:
+        raise BenchError(f"{env['netlist']} holds no subcircuit {cell}")
+    end = re.search(r"^\.ends\b", text[start.end():], flags=re.M | re.I)
+    if end is None:
+        raise BenchError(f"{env['netlist']}: subcircuit {cell} has no .ends")
+    body = text[start.end():start.end() + end.start()]
+    return re.search(rf"^x\S*\s(.*\s)?{child}\s*$", body, flags=re.M | re.I) is None
+
+
+def inner(env, path, macro=False):
+    """A node inside the fixture's xdut, given as its path through the schematic's instances
+    (xcore.gp in the analog top, xanalog.xcore.gp in the macro): the path itself under the
+    schematic, and its levels joined with '_' under the flat extraction, which keeps net names."""
+    cell, child = ("nemwakelna", "nemwakelna_analog") if macro else ("nemwakelna_analog", "lna_core")
+    return "xdut." + (path.replace(".", "_") if flat(env, cell, child) else path)
+
+
 def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def fixture(env):
-    """The common fixture, or a copy in the run's folder whose source coil takes its
-    coupling from SIGNOFF_LS_K (signoff sim --at ls_k=K), to record the rows over the coil's range."""
-    path = ROOT / "benches" / "fixture.spice"
+def fixture(env, macro=False):
+    """The common fixture around the analog top, or around the macro with its sequencer, or a
+    copy in the run's folder whose source coil takes its coupling from SIGNOFF_LS_K (signoff
+    sim --at ls_k=K), to record the rows over the coil's range."""
+    path = ROOT / "benches" / ("fixture_macro.spice" if macro else "fixture.spice")
     coupling = os.environ.get("SIGNOFF_LS_K")
     if coupling is None:
         return path
@@ -85,15 +108,14 @@ def fixture(env):
     return copy
 
 
-def deck_head(title, env):
-    """Title, models, cells, the parent and the common fixture of every command deck."""
+def deck_head(title, env, macro=False):
+    """Title, models, cells and the common fixture of every command deck."""
     return [
         title,
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT}/spice/nemwakelna_analog.spice",
         f".include {ROOT}/benches/input_network.spice",
-        f".include {fixture(env)}",
+        f".include {fixture(env, macro)}",
         "",
         "* SUPPLY",
         "vsup vdd 0 {vdd}",

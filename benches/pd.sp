@@ -1,21 +1,13 @@
-Power-down current with en low, the clock running and the routed sequencer as transistors
+Power-down current of the macro with its routed sequencer, en low and the clock running
 
-.include $ROOT/spice/nemwakelna_analog.spice
 .include $ROOT/benches/input_network.spice
-.include $ROOT/build/wake_seq_cells.spice
 
-* SUPPLIES
-* the sequencer has its own source, so its share is read apart from the analog part's
+* SUPPLY
 vsup vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd}
 
 * DEVICE UNDER TEST
-* The sequencer's layout joins bias_on to en and mute to fc, so the analog part's pins take
-* those nets here in place of the fixture's separate control nodes.
-xdut vdd 0 g_p g_n s_p s_n rfout_p rfout_n iref trim0 trim1 trim2 trim3 atest
-+ en boost fc fc sel_det sel_vb lin_on lin_code0 lin_code1 lin_code2 nemwakelna_analog
-xseq vdd_logic 0 clk en tsel1 tsel0 lin lin_trim2 lin_trim1 lin_trim0 boost fc sel_det sel_vb ready
-+ lin_on lin_code2 lin_code1 lin_code0 wake_seq_cells
+xdut vdd 0 g_p g_n s_p s_n rfout_p rfout_n iref clk en trim0 trim1 trim2 trim3
++ tsel0 tsel1 lin lin_trim0 lin_trim1 lin_trim2 atest ready nemwakelna
 
 * COILS AND GATE RESISTANCE
 xin rfin_p rfin_n g_p g_n s_p s_n 0 input_network
@@ -70,20 +62,15 @@ set num_threads=1
 * A failed meas keeps the value set before it, so impossible values are set
 * first and checked afterwards.
 tran 100p 700n
-let analog_mean = 1
-let logic_mean = 1
+let supply_mean = 1
 let vref_mean = 1e3
-meas tran analog_mean avg i(vsup) from=200n to=700n
-meas tran logic_mean avg i(vlogic) from=200n to=700n
+meas tran supply_mean avg i(vsup) from=200n to=700n
 meas tran vref_mean avg v(iref) from=200n to=700n
 if time[length(time)-1] < 700n
   echo "Error: the transient ends before its averaging window"
 end
-if analog_mean >= 0
-  echo "Error: no analog supply current was measured"
-end
-if logic_mean >= 0
-  echo "Error: no logic supply current was measured"
+if supply_mean >= 0
+  echo "Error: no supply current was measured"
 end
 if vref_mean > 10
   echo "Error: no reference pin voltage was measured"
@@ -92,12 +79,8 @@ end
 * FIGURES
 * idd_ua is the macro's whole supply current, analog and logic
 * iref_na is the current that leaves the reference pin into its 10 MOhm shunt
-let analog_ua = -analog_mean*1e6
-let logic_ua = -logic_mean*1e6
-let idd_ua = analog_ua + logic_ua
+let idd_ua = -supply_mean*1e6
 let iref_na = vref_mean/10e6*1e9
-print analog_ua
-print logic_ua
 print idd_ua
 print iref_na
 
@@ -109,10 +92,10 @@ let lin_code2_v = -1
 let lin_code1_v = 1e3
 let lin_code0_v = -1
 meas tran supply_v avg v(vdd) from=200n to=700n
-meas tran lin_on_v avg v(lin_on) from=200n to=700n
-meas tran lin_code2_v avg v(lin_code2) from=200n to=700n
-meas tran lin_code1_v avg v(lin_code1) from=200n to=700n
-meas tran lin_code0_v avg v(lin_code0) from=200n to=700n
+meas tran lin_on_v avg v(xdut.lin_on) from=200n to=700n
+meas tran lin_code2_v avg v(xdut.lin_code2) from=200n to=700n
+meas tran lin_code1_v avg v(xdut.lin_code1) from=200n to=700n
+meas tran lin_code0_v avg v(xdut.lin_code0) from=200n to=700n
 if supply_v < 1
   echo "Error: no supply voltage was measured"
 end

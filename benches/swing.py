@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-from common import (CONTROL, F0, bits, deck_head, environment, reference_lines, run, run_ngspice, static_controls,
-                    trim_search)
+from common import (CONTROL, F0, bits, deck_head, environment, inner, reference_lines, run, run_ngspice,
+                    static_controls, trim_search)
 from tools.swingmeas import largest_terminal_voltage
 
 INPUT_DBM = -20
@@ -19,24 +19,25 @@ def vector_name(node):
     return node.replace(".", "_")
 
 
-def switches(code):
+def switches(env, code):
     """Terminal nodes (drain, gate, source, body) of each switch that is off at this code."""
     devices = {}
     for side in ("p", "n"):
         for bit, value in enumerate(bits(code)):
             if not value:
-                devices[f"trim_{side}{bit}"] = [f"xdut.xbank{side}.b{bit}", f"xdut.xbank{side}.t{bit}", "0"]
-    devices["steer_p"] = ["vdd", "xdut.xcore.steer", "xdut.xcore.dp", "0"]
-    devices["steer_n"] = ["vdd", "xdut.xcore.steer", "xdut.xcore.dn", "0"]
-    devices["fc_p"] = ["xdut.vb", "xdut.xcore.fcd", "xdut.xcore.gp", "0"]
-    devices["fc_n"] = ["xdut.vb", "xdut.xcore.fcd", "xdut.xcore.gn", "0"]
-    return devices
+                devices[f"trim_{side}{bit}"] = [f"xbank{side}.b{bit}", f"xbank{side}.t{bit}", "0"]
+    devices["steer_p"] = ["vdd", "xcore.steer", "xcore.dp", "0"]
+    devices["steer_n"] = ["vdd", "xcore.steer", "xcore.dn", "0"]
+    devices["fc_p"] = ["vb", "xcore.fcd", "xcore.gp", "0"]
+    devices["fc_n"] = ["vb", "xcore.fcd", "xcore.gn", "0"]
+    return {device: [node if node in ("0", "vdd") else inner(env, node) for node in terminals]
+            for device, terminals in devices.items()}
 
 
 def main():
     env = environment()
     code, _, _ = trim_search(env)
-    devices = switches(code)
+    devices = switches(env, code)
     nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
     names = [vector_name(node) for node in nodes]
 

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-import shutil
 import sys
 
-from common import (CONTROL, F0, IREF, ROOT, BenchError, deck_head, environment, held_pins, lin_code_for,
+from common import (CONTROL, F0, IREF, ROOT, BenchError, deck_head, environment, held_pins, inner, lin_code_for,
                     lin_levels, run, run_ngspice, trim_levels, trim_search)
 from tools.wakemeas import measure_wake, worse
 
@@ -14,15 +13,16 @@ REFERENCE_SETTLE = 60e-9
 RECORD_AFTER_ENABLE = 320e-9
 EDGE = 100e-12
 SEQUENCER = ROOT / "build" / "wake_seq.vvp"
-MAIN_GATES = {"vgp": "v(xdut.xcore.gp)", "vgn": "v(xdut.xcore.gn)"}
-AUX_GATES = {"vgauxp": "v(xdut.xcore.gauxp)", "vgauxn": "v(xdut.xcore.gauxn)"}
+MAIN_GATES = {"vgp": "xanalog.xcore.gp", "vgn": "xanalog.xcore.gn"}
+AUX_GATES = {"vgauxp": "xanalog.xcore.gauxp", "vgauxn": "xanalog.xcore.gauxn"}
+MODE_PINS = ("lin_on", "lin_code0", "lin_code1", "lin_code2")
 
 
 def held_mode_check(env, lin_code):
     """Control lines that fail the run unless the macro's mode pins end at the sequencer's held levels."""
     lines = []
     for pin, level in lin_levels(lin_code).items():
-        lines += [f"let {pin}_end = v({pin})[length(time) - 1]",
+        lines += [f"let {pin}_end = v(xdut.{pin})[length(time) - 1]",
                   f"if abs({pin}_end - {level * env['vdd']:g}) > {0.1 * env['vdd']:g}",
                   f'  echo "Error: {pin} ends at $&{pin}_end V, not at logic {level}"',
                   "end"]
@@ -31,9 +31,10 @@ def held_mode_check(env, lin_code):
 
 def transient_deck(env, code, t_en, name, lin_code=None):
     stop = t_en + RECORD_AFTER_ENABLE
-    gates = {**MAIN_GATES, **({} if lin_code is None else AUX_GATES)}
+    gates = {vector: f"v({inner(env, path, macro=True)})"
+             for vector, path in {**MAIN_GATES, **({} if lin_code is None else AUX_GATES)}.items()}
     mode = "" if lin_code is None else "_lin"
-    lines = deck_head(f"* wake transient, {name} enable", env)
+    lines = deck_head(f"* wake transient, {name} enable, the macro with its sequencer", env, macro=True)
     lines += [
         "* SOURCE",
         f"vemf emf_p emf_n dc 0 sin(0 {EMF_PEAK:g} {F0:g})",
@@ -55,14 +56,9 @@ def transient_deck(env, code, t_en, name, lin_code=None):
         "* lin and lin_trim are static from time zero, so the sequencer holds them from en on",
         *held_pins(env, {**trim_levels(code), **lin_levels(lin_code, "lin", "lin_trim")}),
         "",
-        "* SEQUENCER",
-        "* ngspice lowercases model parameters, so the module is copied beside the deck",
-        ".model wake_seq_cosim d_cosim(simulation=\"ivlng\" sim_args=[\"./wake_seq.vvp\"] delay=100p)",
-        f".include {ROOT}/benches/wake_seq.spice",
-        "",
         *CONTROL,
         "save v(rfout_p) v(rfout_n) i(vsup) i(vmref) v(ready) " + " ".join(gates.values())
-        + " v(lin_on) v(lin_code0) v(lin_code1) v(lin_code2)",
+        + "".join(f" v(xdut.{pin})" for pin in MODE_PINS),
         f"tran 20p {stop:g} 0 20p",
         *held_mode_check(env, lin_code),
         "let vod = v(rfout_p) - v(rfout_n)",
@@ -79,16 +75,16 @@ def transient_deck(env, code, t_en, name, lin_code=None):
 
 
 def main(argv):
-    if argv not in ([], ["lin"]):
-        raise BenchError(f"usage: wake.py [lin], not {' '.join(argv)}")
+    if argv not in ([], ["lin"], ["late"]):
+        raise BenchError(f"usage: wake.py [lin | late], not {' '.join(argv)}")
     env = environment()
-    lin_code = lin_code_for(env["process"], env["temp"]) if argv else None
+    lin_code = lin_code_for(env["process"], env["temp"]) if argv == ["lin"] else None
     mode = "" if lin_code is None else "_lin"
     code, _, _ = trim_search(env, lin_code)
-    shutil.copy(SEQUENCER, env["dir"] / SEQUENCER.name)
+    cases = {"late": CASES["late"]} if argv == ["late"] else CASES
 
     results = {}
-    for name, offset in CASES.items():
+    for name, offset in cases.items():
         t_en = FIRST_EDGE + offset
         deck = env["dir"] / f"wake{mode}_{name}.sp"
         deck.write_text(transient_deck(env, code, t_en, name, lin_code))
@@ -103,7 +99,7 @@ def main(argv):
         print(f"gate_error_{name}_mv = {result['gate_error_mv']:.3f}")
         if lin_code is not None:
             print(f"aux_gate_error_{name}_mv = {result['aux_gate_error_mv']:.3f}")
-    worst = worse(results["early"], results["late"])
+    worst = worse(results["early"], results["late"]) if len(results) == 2 else results["late"]
     if lin_code is not None:
         print(f"lin_code = {lin_code}")
         print(f"aux_gate_error_mv = {worst['aux_gate_error_mv']:.3f}")
