@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nemwakelna.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
-DRAWN := lna_core trim_bank
+DRAWN := lna_core trim_bank peak_det
 
 .PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mute-floor im3-levels im3-spacing lin-scan coil-range model meter-noise g3 datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
