@@ -13,14 +13,13 @@ xvi2p sv svb vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=0.84 nf=1 ad=0.2436 as=0.2
 
 * TRANSMISSION GATES
 * Near mid-rail at ss_cold and 1.62 V both devices sit close to threshold, and a 1/2 um gate
-* lost 102 mV of vb into the tester's 1 MOhm. At 8/16 um the loss is 16 mV there. The detector's
-* pfet is 0.35 um long, because det is parked at vdd whenever the tester does not read it, and at
-* 0.15 um the off pfet leaked 0.33 uA from det into the pad's 1 MOhm at ff_hot, in power-down too.
+* lost 102 mV of vb into the tester's 1 MOhm. At 8/16 um the loss is 24 mV there, with vb at
+* 0.835 V. The detector's pfet is 0.35 um long, because det is parked at vdd whenever the tester
+* does not read it, and at 0.15 um the off pfet leaked 0.33 uA from det into the pad's 1 MOhm at
+* ff_hot, in power-down too.
 xtdn det sd atest vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xtdp det sdb atest vdd sky130_fd_pr__pfet_01v8 l=0.35 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xtvn vb sv atest vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xtvp vb svb atest vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* ESTIMATED WIRE LOADS
-cw_atest atest vss 50f
 .ends test_mux
