@@ -95,12 +95,13 @@ def side(mirrored, pfet_length):
         for y in (0.13, 0.54):
             box("licon", u + 0.06, P_BOTTOM + y, u + 0.23, P_BOTTOM + y + 0.17)
             box("mcon", u + 0.06, P_BOTTOM + y, u + 0.23, P_BOTTOM + y + 0.17)
-            box("licon", u + 0.74, P_BOTTOM + y, u + 0.91, P_BOTTOM + y + 0.17)
         box("li", u + 0.06, P_BOTTOM + 0.05, u + 0.23, P_BOTTOM + 0.79)
         box("m1", u + 0.015, P_BOTTOM + 0.07, u + 0.275, VDD_TAP[1] + 0.06)
 
         # output strip
         box("licon", u + 0.74, N_TOP - 0.295, u + 0.91, N_TOP - 0.125)
+        for y in (0.13, 0.54):
+            box("licon", u + 0.74, P_BOTTOM + y, u + 0.91, P_BOTTOM + y + 0.17)
         box("li", u + 0.74, N_TOP - 0.375, u + 0.91, P_BOTTOM + 0.79)
 
     first, second = INVERTERS
