@@ -52,7 +52,7 @@ The block's own row is the vb error, |v(atest) - v(vb)| into the tester's 1 MOhm
 | ss_hot | 0.776 | 1.515 | 1.485 |
 | ff_hot | 0.715 | 0.122 | 0.123 |
 
-The extracted figures come from that `signoff run` (build/signoff/test_mux), and the schematic ones from `signoff sim signoff/test_mux.toml vb_error --corner CORNER --schematic`. At ss_cold the extracted error is 0.8 mV higher because the extraction lists every finger as a device of its own, and the kit's model gives two one-finger devices a little more resistance near threshold than one device of nf=2. A scratch copy of the schematic with the vb gate split into single fingers by hand gave 24.52 mV, the extracted figure. The schematic's comment had given 16 mV at ss_cold, which is what the bench gives with vb near 0.82 V. At the present 0.835 V the loss is 24 mV, and the comment now says so.
+The extracted figures come from that `signoff run` (build/signoff/test_mux), and the schematic ones from `signoff sim signoff/test_mux.toml vb_error --corner CORNER --schematic`. Mismatch was not simulated, since the row has no samples. At ss_cold the extracted error is 0.8 mV higher because the extraction lists every finger as a device of its own, and the kit's model gives two one-finger devices a little more resistance near threshold than one device of nf=2. A scratch copy of the schematic with the vb gate split into single fingers by hand gave 24.52 mV, the extracted figure. The schematic's comment had given 16 mV at ss_cold, which is what the bench gives with vb near 0.82 V. At the present 0.835 V the loss is 24 mV, and the comment now says so.
 
 ## Whole macro with the test mux extracted
 
