@@ -154,10 +154,4 @@ xccx xc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 4 um, because in the normal mode it takes the auxiliary MIMs' charge during fast-charge
 xvpd vaux lin_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ESTIMATED WIRE LOADS
-cw_vb vb vss 30f
-cw_iref iref vss 10f
-cw_bfeed bfeed vss 5f
-cw_bdrain bdrain vss 10f
-cw_vaux vaux vss 30f
 .ends lna_bias
