@@ -21,8 +21,10 @@ STARTUP_RECORD = 450e-9
 # LOOPS
 # Each loop is broken at the gate of its amplifier's sense device, where the reference drain
 # drives it: a 0 V probe runs from the drain (the return side) to the gate, and a current
-# source injects into the drain.
-LOOPS = {"vb": ("xvbs", "iref"), "vaux": ("xaxs", "xdrain")}
+# source injects into the drain. Devices are found by their nets, because the extracted
+# lna_bias renumbers them: the sense device is the nfet whose gate is the reference drain and
+# whose drain is the amplifier's mirror node.
+LOOPS = {"vb": ("nfet", "iref", "vbm"), "vaux": ("nfet", "xdrain", "axm")}
 
 # STATES
 # settled: the stage running; fc: fast-charge with the boost, as the wake starts; fc_late:
@@ -36,8 +38,9 @@ STATES = {
 MODES = {"vb": ("normal", "lin"), "vaux": ("lin",)}
 
 # AMPLIFIER SUPPLIES
-# the pfets whose sources are metered in the copy, by amplifier
-SUPPLIED = {"vb": ("xvbd", "xvbo"), "vaux": ("xaxd", "xaxo"), "copy": ("xcen",)}
+# the pfets whose sources are metered in the copy, by amplifier: the vb and vaux amplifiers'
+# mirrors (gates on vbm and axm) and the copy's supply switch (gate lin_off, drain cs)
+SUPPLIED = {"vb": ("pfet", "vbm", None), "vaux": ("pfet", "axm", None), "copy": ("pfet", "lin_off", "cs")}
 
 
 def statements(text):
@@ -63,19 +66,37 @@ def subcircuit(text, name):
     raise BenchError(f"subcircuit {name} has no .ends")
 
 
-def rewire(lines, device, terminal, node):
-    """The statements with one terminal of one device moved to another node."""
-    found = 0
-    result = []
-    for line in lines:
+def matching(lines, kind, gate, other):
+    """Indices of the MOSFETs of one kind (nfet or pfet) whose gate is on the net gate and, if
+    other is given, whose source or drain is on the net other."""
+    found = []
+    for index, line in enumerate(lines):
         fields = line.split()
-        if fields and fields[0].lower() == device:
+        if len(fields) < 6 or fields[0][0].lower() != "x" or f"__{kind}_" not in fields[5].lower():
+            continue
+        if fields[2] == gate and (other is None or other in (fields[1], fields[3])):
+            found.append(index)
+    if not found:
+        joined = "" if other is None else f" and a source or drain on {other}"
+        raise BenchError(f"lna_bias has no {kind} with its gate on {gate}{joined}")
+    return found
+
+
+def rewire(lines, selection, terminal, node):
+    """The statements with one terminal of the selected devices moved to another node; terminal
+    is 2 for the gate, or "vdd" for whichever of source and drain is on vdd."""
+    kind, gate, other = selection
+    result = list(lines)
+    for index in matching(lines, kind, gate, other):
+        fields = result[index].split()
+        if terminal == "vdd":
+            places = [place for place in (1, 3) if fields[place] == "vdd"]
+            if len(places) != 1:
+                raise BenchError(f"{fields[0]} of lna_bias has {len(places)} channel ends on vdd, not one")
+            fields[places[0]] = node
+        else:
             fields[terminal] = node
-            line = " ".join(fields)
-            found += 1
-        result.append(line)
-    if found != 1:
-        raise BenchError(f"lna_bias has {found} devices {device}, not one; the bench needs its schematic")
+        result[index] = " ".join(fields)
     return result
 
 
@@ -85,13 +106,13 @@ def bias_copy(netlist_text, loop):
     lines[0] = re.sub(r"^\.subckt\s+lna_bias\b", ".subckt lna_bias_probe", lines[0], flags=re.I)
     lines[-1] = ".ends lna_bias_probe"
     extra = []
-    for amplifier, devices in SUPPLIED.items():
-        for device in devices:
-            lines = rewire(lines, device, 3, f"vdd_{amplifier}")
+    for amplifier, selection in SUPPLIED.items():
+        lines = rewire(lines, selection, "vdd", f"vdd_{amplifier}")
         extra.append(f"vmeter_{amplifier} vdd vdd_{amplifier} 0")
     if loop is not None:
-        device, node = LOOPS[loop]
-        lines = rewire(lines, device, 2, f"{node}_probe")
+        selection = LOOPS[loop]
+        node = selection[1]
+        lines = rewire(lines, selection, 2, f"{node}_probe")
         extra += [f"vprobe {node} {node}_probe dc 0 ac {{probe_v}}", f"iprobe 0 {node} dc 0 ac {{probe_i}}"]
     return "\n".join(lines[:-1] + extra + lines[-1:]) + "\n"
 
@@ -166,9 +187,9 @@ def impedance_deck(env, lin_code):
 
 
 def loop_deck(env, loop, lin_code):
-    device, node = LOOPS[loop]
+    node = LOOPS[loop][1]
     node_name = "iref" if node == "iref" else f"xdut.xbias.{node}"
-    lines = head(env, f"* {loop} amplifier loop gain by double injection at {device}'s gate", loop)
+    lines = head(env, f"* {loop} amplifier loop gain by double injection at its sense device's gate", loop)
     lines += [".param probe_v=0 probe_i=0", ""]
     lines += parameter_pins(env, state_levels("settled", None))
     lines += CONTROL
