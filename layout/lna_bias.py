@@ -437,8 +437,10 @@ pin("m3", "vaux", SPINES["vaux"] - 0.2, TOP - 1.0, SPINES["vaux"] + 0.2, TOP)
 pin("m3", "iref", -0.2, 0.0, 0.2, 1.0)
 det_y = nfet_band.sd["det"]
 pin("m3", "det", SPINES["det"] - 0.2, det_y - 0.5, HALF, det_y + 0.5)
-pin("m1", "vss", -HALF + 0.26, RAIL_Y + 0.06, -HALF + 1.26, RAIL_Y + 0.35)
-pin("m1", "vdd", -HALF + 0.26, pfet_band.bottom + 0.06, -HALF + 1.26, pfet_band.bottom + 0.35)
+# the rails run the whole width, so the top cell can strap them at either edge
+for net, y in (("vss", RAIL_Y), ("vdd", pfet_band.bottom)):
+    rect("m1", -HALF, y + 0.06, HALF, y + 0.35)
+    pin("m1", net, -HALF, y + 0.06, -HALF + 1.0, y + 0.35)
 
 
 if __name__ == "__main__":

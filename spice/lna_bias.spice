@@ -6,6 +6,8 @@
 * The drain stays on the SoC's pin and the vb amplifier closes the diode, so the amplifier's
 * offset moves the drain and not the ratio.
 xmref iref vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 mult=2 m=2
+* dummy units at the ends of the drawn array of reference, boost, replica and offset units
+xmdummy vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79 mult=3 m=3
 
 * vb AMPLIFIER
 * The sense device on the reference drain drives a pfet mirror into a diode on vb. Both sit at
@@ -86,6 +88,8 @@ xxpd xdrain lin_off vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0
 * OFFSET SINKS
 * units of 0.5 um from vb: two always on, and one, two and four switched by lin_code0..2.
 * Their narrow-width current sets the bias law, and they take the resistor's current at vaux.
+* dummy units at the ends of the drawn row of sinks and copies
+xsdummy vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
 xsbase vaux vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
 xsw0 vaux lin_code0 sk0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsk0 sk0 vb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
