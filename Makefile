@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/nemwakelna.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
-DRAWN := lna_core trim_bank
+DRAWN := lna_core trim_bank lna_bias
 
 .PHONY: all packages sequencer flow layout snapshots test unit signoff corners crossings large-signal mute-floor im3-levels im3-spacing lin-scan coil-range model meter-noise g3 datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
@@ -14,7 +14,7 @@ BENCHES := rf wake pd iip3 iip3_lin stability
 all: packages sequencer layout
 	signoff sim $(MAIN) wake --corner tt --samples 0 | tee build/main.log
 	signoff sim $(MAIN) rf --corner tt --samples 0 | tee -a build/main.log
-	@echo; echo "| Bench | Figure | tt (lna_core and trim_bank extracted) |"; echo "|---|---|---|"
+	@echo; echo "| Bench | Figure | tt (lna_core, trim_bank and lna_bias extracted) |"; echo "|---|---|---|"
 	@awk '/^(wake|rf) tt: / { bench = $$1; sub(/^[a-z]+ tt: /, ""); count = split($$0, pairs, /, /); \
 	    for (i = 1; i <= count; i++) { split(pairs[i], item, "="); printf "| %s | %s | %s |\n", bench, item[1], item[2] } }' build/main.log
 
