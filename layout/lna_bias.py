@@ -190,8 +190,8 @@ CAP_TOP = CAP_Y + CAP
 res_band = Band(CAP_TOP + 2.1, "vss", [["vbc", "iref", "vaux", "xc"], ["bfeed", "xgate"], ["vb", "xdrain"]], [], 1.0)
 mirror_band = Band(res_band.top + 0.5, "cs", [["cp"], ["xgate"], ["cg", "crd"]], [["cp"]], 20.0, well="cs")
 pfet_band = Band(mirror_band.top + 0.5, "vdd",
-                 [["vbm", "boostd", "lin_off", "cstart", "bfeed", "xdrain", "axm"], ["vb", "vaux"],
-                  ["bias_off", "lin_en", "pgate"], ["boostb", "det"], ["cs"]],
+                 [["vbm", "boostd", "lin_off", "cstart", "bfeed", "xdrain"], ["vb", "vaux"],
+                  ["bias_off", "lin_en", "pgate", "axm"], ["boostb", "det"], ["cs"]],
                  [["vbm", "bias_on", "cg", "pgate", "axm"], ["boost", "sel_det"], ["boostb"], ["lin_off"],
                   ["lin_en"], ["lin_on"]], 5.0, well="vdd")
 nfet_band = Band(pfet_band.top + 0.5, "vss",
@@ -209,11 +209,12 @@ TOP = ref_band.top
 BANDS = [res_band, mirror_band, pfet_band, nfet_band, sink_band, ref_band]
 
 # SPINES
+# xgate and xdrain, inside the vaux amplifier's loop, keep 1.2 um or more from other spines
 SPINES = {
     "vss": -23.2, "vbm": -20.8, "vbc": -20.0, "bias_off": -15.6, "boost": -14.8, "boostb": -14.0,
     "boostd": -13.2, "lin_en": -12.4, "bias_on": -11.6, "lin_off": -10.8, "lin_on": -10.0, "sel_det": -9.2,
-    "cg": -4.8, "cstart": -4.0, "bfeed": -2.0, "vb": -1.2, "iref": 0.0, "vaux": 1.2, "cp": 2.0, "xgate": 2.8,
-    "cn": 8.8, "cs": 9.6, "bdrain": 10.0, "pgate": 12.0, "repd": 14.4, "xdrain": 15.4, "crd": 16.2,
+    "cg": -4.8, "cstart": -4.0, "bfeed": -2.0, "vb": -1.2, "iref": 0.0, "vaux": 1.2, "cp": 2.0, "xgate": 5.6,
+    "cn": 8.8, "cs": 9.6, "bdrain": 10.0, "pgate": 12.0, "repd": 14.4, "crd": 16.2, "xdrain": 17.8,
     "xc": 20.0, "axm": 20.6, "det": 23.2,
 }
 
