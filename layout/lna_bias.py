@@ -310,7 +310,7 @@ island(pfet_band, 17.0, 5.0, 0.35, ["axm", "vdd", "vaux", "vdd", "axm"], ["axm"]
 
 # LOW-THRESHOLD COPY MIRROR
 # Ten 20 um fingers on cs: the cascode's diode unit (cg), the diode's four (cp) and the
-# output's four (xgate) as d o o o o d between them, and the replica's unit (crd).
+# output's four (xgate) as d d o o o o d d between them, and the replica's unit (crd).
 MIRROR_X = -11.525
 mirror_end = island(mirror_band, MIRROR_X, 20.0, 2.0,
                     ["cg", "cs", "cp", "cs", "xgate", "cs", "xgate", "cs", "cp", "cs", "crd"], ["cp"] * 10,
