@@ -11,10 +11,10 @@ DRAWN := lna_core trim_bank lna_bias peak_det test_mux
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3 iip3_lin stability
 
-all: packages sequencer layout
+all: packages sequencer flow layout macro
 	signoff sim $(MAIN) wake --corner tt --samples 0 | tee build/main.log
 	signoff sim $(MAIN) rf --corner tt --samples 0 | tee -a build/main.log
-	@echo; echo "| Bench | Figure | tt (drawn blocks extracted) |"; echo "|---|---|---|"
+	@echo; echo "| Bench | Figure | tt (the drawn macro extracted) |"; echo "|---|---|---|"
 	@awk '/^(wake|rf) tt: / { bench = $$1; sub(/^[a-z]+ tt: /, ""); count = split($$0, pairs, /, /); \
 	    for (i = 1; i <= count; i++) { split(pairs[i], item, "="); printf "| %s | %s | %s |\n", bench, item[1], item[2] } }' build/main.log
 
@@ -88,18 +88,18 @@ in_parallel = xargs -P 4 -L 1 sh -c 'signoff sim $(1) $$0 --corner $$1 --samples
     || { echo "$$0 $$1: no figures, see build/signoff/$(2)_$$0_$$1.log"; exit 255; }'
 
 # every bench at every corner, beyond the corners that the rows judge
-corners: packages sequencer flow layout
+corners: packages sequencer flow layout macro
 	@mkdir -p build/signoff; for bench in $(BENCHES); do for corner in $(CORNERS); do echo "$$bench $$corner"; done; done \
 	    | $(call in_parallel,$(MAIN),corners)
 
 # the shortest benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_low_rc ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc
-crossings: packages sequencer flow layout
+crossings: packages sequencer flow layout macro
 	@mkdir -p build/signoff; for corner in $(CROSSINGS); do for bench in rf wake pd; do echo "$$bench $$corner"; done; done \
 	    | $(call in_parallel,crossings/nemwakelna.toml,crossings)
 
 # -20 dBm at the trimmed code: the largest voltage across each off switch
-large-signal: packages sequencer layout
+large-signal: packages sequencer flow layout macro
 	@for corner in $(CORNERS); do \
 	    signoff sim $(MAIN) swing --corner $$corner --samples 0 --out build/signoff/swing_$$corner \
 	        | grep "^swing $$corner:"; \
@@ -109,7 +109,7 @@ large-signal: packages sequencer layout
 MISMATCH_CORNERS := tt ss_hot ff_hot
 MISMATCH_SAMPLES ?= 30
 MISMATCH_JOBS ?= 4
-mismatch: packages sequencer layout
+mismatch: packages sequencer flow layout macro
 	@mkdir -p build/signoff; for corner in $(MISMATCH_CORNERS); do \
 	    signoff sim $(MAIN) rf --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/signoff/mismatch_rf_$$corner \
 	        > build/signoff/mismatch_rf_$$corner.log 2>&1 || { echo "rf $$corner: see build/signoff/mismatch_rf_$$corner.log"; exit 1; }; \
@@ -117,31 +117,31 @@ mismatch: packages sequencer layout
 	$(PYTHON) tools/mismatch_table.py $(MISMATCH_CORNERS:%=build/signoff/mismatch_rf_%) | tee build/signoff/mismatch_table.md
 
 # the mute's depth, and the IM3 that the off steering cascodes add at -32 dBm a tone
-mute-floor: packages sequencer layout
+mute-floor: packages sequencer flow layout macro
 	@mkdir -p build/signoff
 	signoff sim $(MAIN) mute --corner tt --samples 0 --out build/signoff/mute_floor | grep "^mute tt:"
 
 # IM3 of the linearity mode at both levels and every lin_trim code, each corner, for the datasheet's code table
-lin-scan: packages sequencer layout
+lin-scan: packages sequencer flow layout macro
 	@mkdir -p build/signoff; for corner in $(CORNERS); do echo "lin_scan $$corner"; done \
 	    | $(call in_parallel,$(MAIN),scan)
 
 # rf and the linearity mode's two tones at tt at both ends of the source coil's coupling range
 COUPLINGS := 0.5 0.7
-coil-range: packages sequencer layout
+coil-range: packages sequencer flow layout macro
 	@mkdir -p build/signoff; for coupling in $(COUPLINGS); do for bench in rf iip3_lin; do echo "$$bench $$coupling"; done; done \
 	    | xargs -P 4 -L 1 sh -c 'signoff sim $(MAIN) $$0 --corner tt --samples 0 --at ls_k=$$1 --out build/signoff/coil_$$0_$$1 \
 	        > build/signoff/coil_$$0_$$1.log 2>&1; grep "^$$0 tt ls_k=$$1:" build/signoff/coil_$$0_$$1.log \
 	        || { echo "$$0 ls_k=$$1: no figures, see build/signoff/coil_$$0_$$1.log"; exit 255; }'
 
 # the model bench at every corner, its per-code table in each run's command.log
-model: packages layout
+model: packages flow layout macro
 	@mkdir -p build/signoff; for corner in $(CORNERS); do echo "model $$corner"; done \
 	    | $(call in_parallel,$(MAIN),model)
 
 # the trim program on the model against meter noise, 50 seeded runs a count of readings at each corner
 METER_NOISE_JOBS ?= 2
-meter-noise: packages layout
+meter-noise: packages flow layout macro
 	@mkdir -p build/signoff; for corner in $(CORNERS); do echo $$corner; done \
 	    | xargs -P $(METER_NOISE_JOBS) -L 1 sh -c 'signoff sim sweeps/meter_noise.toml meter_noise --corner $$0 --samples 0 \
 	        --out build/signoff/meter_noise_$$0 > build/signoff/meter_noise_$$0.log 2>&1; \
@@ -167,7 +167,7 @@ $(PLOT_PACKAGES): $(PACKAGES)
 	touch $@
 
 # the run record names the commit and any uncommitted change that the runs saw
-datasheet: packages sequencer flow layout $(PLOT_PACKAGES)
+datasheet: packages sequencer flow layout macro $(PLOT_PACKAGES)
 	@mkdir -p build/signoff; git diff HEAD | md5sum > build/signoff/datasheet_tree.md5
 	@for run in $(DATASHEET_RUNS); do corner=tt; for each in $(CORNERS); do case $$run in *_$$each) corner=$$each;; esac; done; \
 	    bench=$${run%_$$corner}; \
@@ -188,13 +188,13 @@ datasheet: packages sequencer flow layout $(PLOT_PACKAGES)
 
 # the datasheet's fundamental and IM3 against input level at tt, in the modes of IM3_MODES
 IM3_MODES ?= normal lin
-im3-levels: packages sequencer layout $(PLOT_PACKAGES)
+im3-levels: packages sequencer flow layout macro $(PLOT_PACKAGES)
 	@mkdir -p build/signoff; for mode in $(IM3_MODES); do \
 	    echo "im3_levels$$(test $$mode = lin && echo _lin) tt"; done | $(call in_parallel,$(MAIN),levels)
 	$(PYTHON) tools/plots.py build/signoff/levels doc --im3-levels $(IM3_MODES)
 
 # IM3 at tone spacings of 2 to 20 MHz at tt, each mode of IM3_MODES at its two levels
-im3-spacing: packages sequencer layout $(PLOT_PACKAGES)
+im3-spacing: packages sequencer flow layout macro $(PLOT_PACKAGES)
 	@mkdir -p build/signoff; for mode in $(IM3_MODES); do \
 	    echo "im3_spacing$$(test $$mode = lin && echo _lin) tt"; done | $(call in_parallel,$(MAIN),spacing)
 	$(PYTHON) tools/im3_spacing.py build/signoff/spacing $(IM3_MODES) | tee build/signoff/spacing_table.md
