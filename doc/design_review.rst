@@ -6,8 +6,9 @@ specification and the plan and working concrete cases by hand. Each finding
 below is kept with the fix that the design carries and the bench figure that
 shows it. Rows 16 to 19 come from a second reading of the plan, rows 20
 to 24 from a reading of the linearity mode's plan after the specification was
-built, and rows 25 to 28 from a reading of the mode's second revision, both
-made by hand arithmetic with no simulation.
+built, rows 25 to 28 from a reading of the mode's second revision, and row 29
+from a reading of the plan to draw the whole macro, all made by hand
+arithmetic with no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -328,3 +329,16 @@ made by hand arithmetic with no simulation.
        and parked.
      - iip3_slope at tt in CI, 2.93 with the coil and the amplifiers (run
        h1_iip3_tt); row trim_code_detector at every corner in CI
+   * - 29
+     - Every bench on the extracted macro fails once the sequencer is inside
+       the top cell: bias_on, boost, fc, mute and the mode pins become
+       internal nets, and an AC operating point cannot clock the counter.
+       With en high and clk still, three of its four states hold fc and mute
+       high, and rf would read about -16.5 dB.
+     - medium
+     - Two extracted views. The analog top holds every drawn analog block and
+       the straps between them, with the control nets as pins, and serves the
+       AC, noise, two-tone, stability and model benches. The macro with the
+       routed sequencer serves LVS, the abstract and the benches that drive en
+       and clk (doc/macro_layout.md).
+     - RUNS_29

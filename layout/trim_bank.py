@@ -3,9 +3,9 @@ import sys
 from kit import Drawing
 
 # FIXED TANK CAPACITOR
-# Re-centred with both blocks extracted, mid-way in the span where the slow corners pick code 3
-# and ff_hot code 13. The schematic's xc0 has the same size.
-XC0_SIZE = 19.45
+# Re-centred with the macro extracted, so that the trimmed peak sits inside its code's span at
+# every corner and ff_hot clear of its carry. The schematic's xc0 has the same size.
+XC0_SIZE = 19.34
 
 # BANK ARRAY
 UNIT = 3.85
@@ -190,7 +190,8 @@ box("m3", xc0_x - 0.14, ARRAY_Y - 0.8, xc0_x + XC0_SIZE + 0.14, ARRAY_Y + XC0_SI
 # Four columns of via3, each under a met4 strip, and a cross strip at the top that carries the pin
 for strip in range(XC0_STRIPS):
     x = xc0_first + strip * xc0_pitch
-    box("m4", x, ARRAY_Y + 0.6, x + STRIP, ARRAY_Y + XC0_SIZE - 0.6)
+    # the strip reaches the top row's out line, so no notch is left between them
+    box("m4", x, ARRAY_Y + 0.6, x + STRIP, max(ARRAY_Y + XC0_SIZE - 0.6, row_y(3) + ROW_STRIP))
     cuts("via3", x, ARRAY_Y + 0.6, x + STRIP, ARRAY_Y + XC0_SIZE - 0.6, 0.2, 0.8)
 box("m4", xc0_first, ARRAY_Y + XC0_SIZE - 1.6, xc0_first + (XC0_STRIPS - 1) * xc0_pitch + STRIP,
     ARRAY_Y + XC0_SIZE - 1.0)

@@ -3,7 +3,7 @@
 * FIXED TANK CAPACITANCE
 * Sets the resonance at 2.44 GHz near code 7 with the stage and mixer loads. The bottom
 * plate (second terminal) is on vss, which takes its capacitance to substrate.
-xc0 out vss sky130_fd_pr__cap_mim_m3_1 w=19.45 l=19.45
+xc0 out vss sky130_fd_pr__cap_mim_m3_1 w=19.34 l=19.34
 
 * UNIT CAPACITORS
 * 32 fF units, each about 1 % of the tank's frequency. The top plate is on out and the
