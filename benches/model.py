@@ -3,14 +3,16 @@ import math
 import os
 import re
 import sys
+from pathlib import Path
 
-from common import (CONTROL, F0, IREF, ROOT, SWEEP, BenchError, environment, held_pins, lin_code_for, lin_levels,
-                    reference_lines, run, run_ngspice, static_controls, trim_search)
+from common import (CONTROL, F0, IREF, ROOT, SWEEP, BenchError, environment, flat, held_pins, lin_code_for,
+                    lin_levels, reference_lines, run, run_ngspice, static_controls, trim_search)
 from tools.acmeas import CODES, peak, pick_code
 from tools.modelfit import (BANK_CODES, bank_bits, detector_file, detector_line, diode_threshold, largest_difference,
                             level_file, noise_file, picks_near, readings_needed, resonance_file, run_model,
                             series_file, shunt_file, worse)
 from tools.spicedata import MeasureError, read_sweep, vector
+from tools.strapmeas import StrapError, strap_capacitance
 
 DROPPED = ("xbankp", "xbankn")
 DETECTOR_AMPLITUDES = (0.03, 0.06, 0.09)
@@ -115,6 +117,31 @@ def coil_deck(env, inductance):
     return lines
 
 
+# STRAPS
+# The core block is the analog top's schematic with its blocks extracted one by one, so it
+# lacks the straps between them. Their wiring capacitance on the outputs and inputs is read
+# from the analog top's flat extraction, less that of the blocks' own nets, and put back to vss.
+STRAPS = {
+    "rfout_p": [("lna_core", "outp"), ("trim_bank", "out"), ("peak_det", "inp")],
+    "rfout_n": [("lna_core", "outn"), ("trim_bank", "out"), ("peak_det", "inn")],
+    "g_p": [("lna_core", "inp")],
+    "g_n": [("lna_core", "inn")],
+}
+
+
+def strap_lines(env):
+    if not flat(env, "nemwakelna_analog", "lna_core"):
+        return ["* STRAPS", "* the analog top is its schematic, which holds no straps", ""]
+    text = Path(env["netlist"]).read_text()
+    try:
+        values = {net: strap_capacitance(text, "nemwakelna_analog", net, parts) for net, parts in STRAPS.items()}
+    except StrapError as error:
+        raise BenchError(f"{env['netlist']}: {error}") from None
+    lines = ["* STRAPS"] + [f"cstrap_{net} {net} 0 {value:.4g}" for net, value in values.items()]
+    print("straps " + ", ".join(f"{net} {value * 1e15:.2f} fF" for net, value in values.items()))
+    return lines + [""]
+
+
 def core_deck(env, lin_code=None):
     """The core block in the normal mode, or in the linearity mode at lin_code, whose files carry _lin."""
     mode = "" if lin_code is None else "_lin"
@@ -135,6 +162,7 @@ def core_deck(env, lin_code=None):
         "* TESTER PAD",
         "cpad atest 0 2p",
         "rpad atest 0 1meg", "",
+        *strap_lines(env),
         *reference_lines(),
         *static_controls(env, 0, lin_code),
         "* OUTPUTS HELD AT VDD",
