@@ -341,4 +341,10 @@ arithmetic with no simulation.
        AC, noise, two-tone, stability and model benches. The macro with the
        routed sequencer serves LVS, the abstract and the benches that drive en
        and clk (doc/macro_layout.md).
-     - RUNS_29
+     - rf, iip3 and model on the analog top, extracted (runs datasheet_rf_CORNER,
+       datasheet_iip3_CORNER and datasheet_model_CORNER of ``make datasheet``
+       on commit b669637: gain 18.16 to 19.33 dB, no -16.5 dB); wake and pd on
+       the macro with its routed sequencer, extracted (runs
+       datasheet_wake_CORNER, 164.8 to 173.8 ns, and datasheet_pd_CORNER,
+       0.0107 uA at ff_hot); LVS of both cells in signoff/macro.toml, with the
+       planted strap slip that LVS catches

@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from kit import LAYERS, PINS
+from kit import LAYERS, pins
 
 # LEF LAYERS
 LEF_NAMES = {"li": "li1", "m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "m5": "met5"}
@@ -32,40 +32,31 @@ def abstract(gds, path):
     if size.left != 0 or size.bottom != 0:
         raise SystemExit(f"{gds}: the cell's lower left corner is at {size.left}, {size.bottom} nm, not at the origin")
 
-    # pins: each label's shapes on the pin layer of its metal
-    pins = {}
-    for metal, number in PINS.items():
-        shapes = cell.shapes(layout.layer(*number))
-        boxes = [shape.box for shape in shapes.each() if shape.is_box()]
-        for shape in shapes.each():
-            if shape.is_text():
-                point = db.Point(shape.text.x, shape.text.y)
-                hits = [box for box in boxes if box.contains(point)]
-                if not hits:
-                    raise SystemExit(f"{gds}: label {shape.text.string} on {metal} lies on no pin shape")
-                pins.setdefault(shape.text.string, []).extend((metal, box) for box in hits)
-    if not pins:
+    try:
+        found = pins(cell)
+    except ValueError as error:
+        raise SystemExit(f"{gds}: {error}") from None
+    if not found:
         raise SystemExit(f"{gds}: no pins")
 
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {cell.name}",
              "  CLASS BLOCK ;", f"  FOREIGN {cell.name} 0 0 ;", "  ORIGIN 0 0 ;",
              f"  SIZE {um(size.width())} BY {um(size.height())} ;"]
-    for name in sorted(pins):
+    for name in sorted(found):
         direction = "OUTPUT" if name in OUTPUTS else "INOUT" if name in INOUTS or name in POWER else "INPUT"
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {POWER.get(name, 'SIGNAL')} ;", "    PORT"]
-        for metal, box in pins[name]:
-            lines += [f"      LAYER {LEF_NAMES[metal]} ;",
-                      f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"]
+        metal, box = found[name]
+        lines += [f"      LAYER {LEF_NAMES[metal]} ;",
+                  f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"]
         lines += ["    END", f"  END {name}"]
 
     # obstructions: all other metal of each layer
     lines.append("  OBS")
     for metal, name in LEF_NAMES.items():
         region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[metal])))
-        for pin_metal_boxes in pins.values():
-            for pin_metal, box in pin_metal_boxes:
-                if pin_metal == metal:
-                    region -= db.Region(box)
+        for pin_metal, box in found.values():
+            if pin_metal == metal:
+                region -= db.Region(box.to_itype(layout.dbu))
         if region.is_empty():
             continue
         lines.append(f"    LAYER {name} ;")

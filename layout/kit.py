@@ -46,6 +46,23 @@ def positions(low, high, size, space):
     return [start + i * (size + space) for i in range(count)]
 
 
+def pins(cell, trans=db.Trans()):
+    """Each pin labelled in a cell's top level, as its metal and pin box in um after trans."""
+    layout = cell.layout()
+    found = {}
+    for metal, number in PINS.items():
+        shapes = cell.shapes(layout.layer(*number))
+        boxes = [shape.box for shape in shapes.each() if shape.is_box()]
+        for shape in shapes.each():
+            if shape.is_text():
+                point = db.Point(shape.text.x, shape.text.y)
+                hits = [box for box in boxes if box.contains(point)]
+                if not hits:
+                    raise ValueError(f"{cell.name}: label {shape.text.string} on {metal} lies on no pin shape")
+                found[shape.text.string] = (metal, (trans * hits[0]).to_dtype(layout.dbu))
+    return found
+
+
 class Drawing:
     """One cell of a layout, drawn in um on the 5 nm grid."""
 

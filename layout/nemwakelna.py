@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kit import CUTS, ENCLOSURE, METALS, PINS, STACK, Drawing, nm
+from kit import CUTS, ENCLOSURE, METALS, STACK, Drawing, nm, pins
 
 # FLOORPLAN
 # Coordinates are um from the centre of lna_core's input pair line; the cell is moved to the
@@ -46,21 +46,6 @@ def load(layout, path, name):
     cell = layout.create_cell(name)
     cell.copy_tree(source.top_cell())
     return cell
-
-
-def pins(cell, trans):
-    """Each labelled pin of a cell as its metal and box in the parent's um, after trans."""
-    layout = cell.layout()
-    found = {}
-    for metal, number in PINS.items():
-        shapes = cell.shapes(layout.layer(*number))
-        boxes = [shape.box for shape in shapes.each() if shape.is_box()]
-        for shape in shapes.each():
-            if shape.is_text():
-                point = db.Point(shape.text.x, shape.text.y)
-                box = next(box for box in boxes if box.contains(point))
-                found[shape.text.string] = (metal, (trans * box).to_dtype(layout.dbu))
-    return found
 
 
 class Top(Drawing):

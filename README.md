@@ -1,77 +1,80 @@
 # nemwakelna
 
-nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro in SKY130 for the receiver of a low-power radio SoC. Each side is an inductively degenerated nfet_01v8 cascode with an explicit MIM gate-source capacitor, so that Ls = 1 nH and Lg = 5.8 nH match 50 ohm. A mirror fed by the SoC's 50 uA reference sets 2.6 to 2.7 mA a side, with an amplifier closing its reference's diode so that vb is a low common-mode impedance, a 4-bit binary MIM bank on each load tank is the production trim, and a source-follower peak detector with a transmission-gate mux lets a tester read the output level. A small sequencer wakes the stage within 250 ns of enable. The differential core (lna_core) and the trim bank (trim_bank) are drawn by klayout.db scripts in layout/, and every bench simulates them as extracted from their layouts.
+nemwakelna is a duty-cycled 2.44 GHz differential low-noise amplifier hard macro in SKY130 for the receiver of a low-power radio SoC. Each side is an inductively degenerated nfet_01v8 cascode with an explicit MIM gate-source capacitor, so that Ls = 1 nH and Lg = 5.8 nH match 50 ohm. A mirror fed by the SoC's 50 uA reference sets 2.6 to 2.7 mA a side, with an amplifier closing its reference's diode so that vb is a low common-mode impedance, a 4-bit binary MIM bank on each load tank is the production trim, and a source-follower peak detector with a transmission-gate mux lets a tester read the output level. A small sequencer wakes the stage within 250 ns of enable. Every block is drawn by a klayout.db script in layout/, and layout/nemwakelna.py assembles them with the routed sequencer into the macro, 207 by 301 um, with a LEF abstract written from its layout. Every bench simulates the drawn blocks and the straps between them as extracted. The coils and the RF port lie outside the macro, in the benches' fixture.
 
 ```
- rfin_p -- Lg -- Rg -+                                +-- LL -- vdd
-                     |  +------------------------+    |
-                     +--| lna_core               |----+-- rfout_p --+-- trim_bank (p)
-                        |  Cin, M1/M2, M3/M4,    |                  +-- peak_det --+
- rfin_n -- Lg -- Rg ----|  Cgs, Rb, fast-charge, |----+-- rfout_n --+-- trim_bank (n)
-                        |  mute, Ma, Ca, Rf      |    |                   |        |
-                        +--+-----------------+---+    +-- LL -- vdd       |   test_mux -- atest
-                        sp |  | sn           | vb, vaux                    |        |
-                           Ls, one coil,  lna_bias <-- iref         vb ---+--------+
-                           tap on vss        ^  vb and vaux amplifiers
-               clk, en --> wake_seq ---------+ bias_on, boost, fc, mute, sel_det, sel_vb, lin_on, lin_code, ready
+  outside the macro   |  nemwakelna
+                      |
+ rfin_p -- Lg ------ g_p --+----------------------+-- rfout_p -- LL -- vdd, mixer
+                      |    | lna_core             |     +-- trim_bank (p)
+ rfin_n -- Lg ------ g_n --|  Cin, M1/M2, M3/M4,  |     +-- peak_det -- det --+
+                      |    |  Cgs, Rb, Ma, Ca, Rf |-- rfout_n -- LL -- vdd, mixer
+                      |    |  fast-charge, mute   |     +-- trim_bank (n)     |
+ Ls, one coil ------ s_p --|                      |                     test_mux -- atest
+ (tap on vss)  ----- s_n --+----------+-----------+                           |
+                      |               | vb, vaux                              |
+              iref ---|------> lna_bias (vb and vaux amplifiers) -- vb -------+
+                      |               ^
+ clk, en, tsel, lin --|------> wake_seq (routed): bias_on, boost, fc, mute, sel_det, sel_vb, lin_on, lin_code, ready
 ```
 
 ## Results
 
-Figures with lna_core and trim_bank extracted from their layouts (capacitance only) and the other blocks as schematic, from `make datasheet` on commit 03226b1 of 2026-12-24 (runs datasheet_BENCH_CORNER, one bench at one corner each, doc/datasheet.md). The verdicts come from `make test`, which runs `signoff run` on every configuration. The model rows are the real-number model's against a transistor sweep in the same run. Gain is from the differential source EMF at the 100 ohm port to the differential output, at the code that the trim search picks.
+Figures with the whole macro drawn and extracted (capacitance only), from `make datasheet` on commit b669637 of 2026-12-25, with the model runs repeated on commit 9cb7e2b (runs datasheet_BENCH_CORNER, one bench at one corner each, doc/datasheet.md). In brackets are the figures of the last run with only lna_core and trim_bank drawn, `make datasheet` on commit 03226b1 of 2026-12-24. The AC, noise, two-tone, stability and model benches simulate the analog top extracted, and the wake and power-down benches the macro extracted with its routed sequencer (doc/macro_layout.md). The verdicts come from `make test`, which runs `signoff run` on every configuration. The model rows are the real-number model's against a transistor sweep in the same run. Gain is from the differential source EMF at the 100 ohm port to the differential output, at the code that the trim search picks.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Trimmed code | 1 to 14 (own row) | 7 | 3 | 2 | 13 |
-| Gain at 2.44 GHz (dB) | at least 10 | 19.19 | 19.04 | 18.08 | 19.29 |
-| Noise figure (dB) | at most 4.5 | 3.01 | 2.66 | 3.94 | 3.21 |
-| S11 (dB) | at most -7 | -16.3 | -16.2 | -15.0 | -16.5 |
-| Gain peak, trimmed code (GHz) | 2.40 to 2.48 | 2.4639 | 2.4484 | 2.4743 | 2.4579 |
-| Gain peak, code 7 (GHz) | reported | 2.4639 | 2.3445 | 2.3438 | 2.5930 |
-| Trimmed code with the detector parked, change (own row) | no change | 0 | 0 | 0 | 0 |
-| Wake, en to within 1 dB (ns) | at most 250 | 166.8 | 172.1 | 169.7 | 163.9 |
-| Gain after wake, transient (dB) | at least 10 | 19.19 | 18.96 | 18.14 | 19.26 |
-| Enabled power (mW) | at most 12 at tt | 10.27 | 7.81 | 8.39 | 13.50 |
-| Power-down current, analog and logic, lin high (uA) | at most 2 at ff_hot | 0.0009 | 0.0007 | 0.0016 | 0.0107 |
-| IIP3, -35 and -29 dBm a tone (dBm) | at least -12 at tt (stretch) | 4.66 | 5.47 | 5.35 | 3.42 |
-| IM3 at -35 and -29 dBm a tone (dBc) | reported | -79.3, -67.6 | -80.9, -68.1 | -80.7, -66.8 | -76.8, -63.7 |
-| IM3 slope (dB/dB) | 2.7 to 3.3 at tt (own row) | 2.95 | 3.14 | 3.32 | 3.19 |
-| Least mu, 0.1 to 10 GHz, both modes, differential and common mode | above 1 (own row) | 1.0024 | 1.0016 | 1.0015 | 1.0036 |
-| Model gain error, 16 codes (dB) | at most 1 | 0.130 | 0.124 | 0.125 | 0.062 |
-| Tester pick on the model, codes from the transistors' best | at most 1 at ss_cold, ss_hot, ff_hot | 0 | 0 | 0 | 0 |
+| Trimmed code | 1 to 14 (own row) | 7 (7) | 2 (3) | 2 (2) | 13 (13) |
+| Gain at 2.44 GHz (dB) | at least 10 | 19.24 (19.19) | 19.08 (19.04) | 18.16 (18.08) | 19.33 (19.29) |
+| Noise figure (dB) | at most 4.5 | 2.99 (3.01) | 2.64 (2.66) | 3.91 (3.94) | 3.19 (3.21) |
+| S11 (dB) | at most -7 | -17.0 (-16.3) | -16.5 (-16.2) | -15.7 (-15.0) | -17.2 (-16.5) |
+| Gain peak, trimmed code (GHz) | 2.40 to 2.48 | 2.4575 (2.4639) | 2.4698 (2.4484) | 2.4687 (2.4743) | 2.4506 (2.4579) |
+| Gain peak, code 7 (GHz) | reported | 2.4575 (2.4639) | 2.3399 (2.3445) | 2.3393 (2.3438) | 2.5842 (2.5930) |
+| Trimmed code with the detector parked, change (own row) | no change | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| Wake, en to within 1 dB (ns) | at most 250 | 167.6 (166.8) | 173.8 (172.1) | 171.3 (169.7) | 164.8 (163.9) |
+| Gain after wake, transient (dB) | at least 10 | 19.21 (19.19) | 19.11 (18.96) | 18.19 (18.14) | 19.26 (19.26) |
+| Enabled power (mW) | at most 12 at tt | 10.29 (10.27) | 7.82 (7.81) | 8.40 (8.39) | 13.52 (13.50) |
+| Power-down current, lin high (uA) | at most 2 at ff_hot | 0.0010 (0.0009) | 0.0007 (0.0007) | 0.0016 (0.0016) | 0.0107 (0.0107) |
+| IIP3, -35 and -29 dBm a tone (dBm) | at least -12 at tt (stretch) | 4.74 (4.66) | 5.50 (5.47) | 5.22 (5.35) | 3.37 (3.42) |
+| IM3 slope (dB/dB) | 2.7 to 3.3 at tt (own row) | 2.99 (2.95) | 3.14 (3.14) | 3.31 (3.32) | 3.18 (3.19) |
+| Least mu, 0.1 to 10 GHz, both modes, differential and common mode | above 1 (own row) | 1.0024 (1.0024) | 1.0016 (1.0016) | 1.0016 (1.0015) | 1.0036 (1.0036) |
+| Model gain error, 16 codes (dB) | at most 1 | 0.109 (0.130) | 0.103 (0.124) | 0.104 (0.125) | 0.050 (0.062) |
+| Tester pick on the model, codes from the transistors' best | at most 1 at ss_cold, ss_hot, ff_hot | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
 
-The linearity mode (lin high) at the datasheet's lin_trim code of each corner, from the same runs (doc/linearity_mode.md):
+The output straps of the drawn macro add about 15 fF to each tank, which moved every trimmed peak down by about 14 MHz, so the fixed tank MIM went from 19.45 to 19.34 um (doc/peak_offset.md). The slow corners now pick code 2. The straps on the inputs add about 7 fF a side and improve S11 by 0.3 to 0.7 dB.
+
+The linearity mode (lin high) at the datasheet's lin_trim code of each corner, from the same runs (doc/linearity_mode.md), with the two-block figures in brackets:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| lin_trim code | datasheet table | 5 | 7 | 6 | 5 |
-| IM3 at -32 dBm a tone (dBc) | at most -90 at tt and -80 at every corner (own rows, not met) | -86.3 | -87.6 | -78.3 | -71.5 |
-| IM3 at -26 dBm a tone (dBc) | at most -78 at tt (own row, not met) | -70.9 | -71.8 | -66.0 | -62.4 |
-| IIP3, -32 and -26 dBm a tone (dBm) | reported | 11.15 | 11.79 | 7.17 | 3.73 |
-| Trimmed code, and its change from the normal mode | no change (own row) | 7, 0 | 3, 0 | 2, 0 | 13, 0 |
-| Gain at 2.44 GHz (dB) | at least 10 (own row) | 19.93 | 19.64 | 18.79 | 20.01 |
-| Noise figure (dB) | at most 4.5 (own row) | 2.96 | 2.62 | 3.85 | 3.17 |
-| S11 (dB) | at most -7 (own row) | -14.4 | -14.4 | -13.4 | -14.8 |
-| Gain and noise figure against the normal mode (dB) | reported | +0.75, -0.06 | +0.60, -0.04 | +0.72, -0.09 | +0.72, -0.05 |
-| Gain peak, trimmed code (GHz) | reported | 2.4612 | 2.4465 | 2.4723 | 2.4547 |
-| Wake, en to within 1 dB (ns) | at most 250 (own row) | 168.0 | 173.4 | 170.9 | 165.2 |
-| Auxiliary gates' error at release (mV) | at most 3 (own row) | 1.73 | 1.83 | 1.63 | 1.46 |
-| Enabled power (mW) | at most 12 at tt (own row) | 11.58 | 8.60 | 9.46 | 15.29 |
-| Model gain error, 16 codes (dB) | at most 1 (own row) | 0.126 | 0.121 | 0.123 | 0.059 |
+| lin_trim code | datasheet table | 5 (5) | 7 (7) | 6 (6) | 5 (5) |
+| IM3 at -32 dBm a tone (dBc) | at most -90 at tt and -80 at every corner (own rows, not met) | -85.5 (-86.3) | -83.6 (-87.6) | -78.2 (-78.3) | -71.6 (-71.5) |
+| IM3 at -26 dBm a tone (dBc) | at most -78 at tt (own row, not met) | -71.0 (-70.9) | -69.6 (-71.8) | -65.9 (-66.0) | -62.5 (-62.4) |
+| IIP3, -32 and -26 dBm a tone (dBm) | reported | 10.76 (11.15) | 9.80 (11.79) | 7.09 (7.17) | 3.79 (3.73) |
+| Trimmed code, change from the normal mode | no change (own row) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| Gain at 2.44 GHz (dB) | at least 10 (own row) | 20.00 (19.93) | 19.69 (19.64) | 18.88 (18.79) | 20.06 (20.01) |
+| Noise figure (dB) | at most 4.5 (own row) | 2.93 (2.96) | 2.59 (2.62) | 3.82 (3.85) | 3.14 (3.17) |
+| S11 (dB) | at most -7 (own row) | -15.2 (-14.4) | -14.7 (-14.4) | -14.1 (-13.4) | -15.6 (-14.8) |
+| Wake, en to within 1 dB (ns) | at most 250 (own row) | 168.9 (168.0) | 175.0 (173.4) | 172.5 (170.9) | 166.0 (165.2) |
+| Auxiliary gates' error at release (mV) | at most 3 (own row) | 1.69 (1.73) | 2.55 (1.83) | 1.89 (1.63) | 1.48 (1.46) |
+| Enabled power (mW) | at most 12 at tt (own row) | 11.59 (11.58) | 8.61 (8.60) | 9.47 (9.46) | 15.30 (15.29) |
+| Model gain error, 16 codes (dB) | at most 1 (own row) | 0.104 (0.126) | 0.100 (0.121) | 0.101 (0.123) | 0.046 (0.059) |
 
-The bias amplifiers' own rows, from the runs datasheet_bias_CORNER and datasheet_bias_startup_CORNER of the same `make datasheet` (doc/bias_amplifiers.md):
+The bias amplifiers' own rows, from the runs datasheet_bias_CORNER and datasheet_bias_startup_CORNER of the same `make datasheet`, every block extracted without the straps between them (doc/bias_amplifiers.md, doc/macro_layout.md):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | Input pair's current, normal mode (mA a side) | printed, against 2.64 | 2.73 | 2.26 | 2.46 | 3.30 |
-| vb's impedance at 10 MHz (ohm) | at most 150 (own row) | 88 | 69 | 110 | 106 |
-| vaux's impedance at 10 MHz (ohm) | at most 1000 (own row) | 179 | 239 | 241 | 174 |
-| Least phase margin, vb loop: settled, fast-charge, after the boost (deg) | at least 60 (own rows) | 104, 116, 93 | 85, 121, 90 | 100, 116, 111 | 124, 126, 82 |
-| Least phase margin, vaux loop, the same (deg) | at least 60 (own rows) | 118, 99, 94 | 126, 126, 128 | 120, 119, 118 | 122, 83, 74 |
-| Enable to vb within 1 mV, early enable and bias_on alone (ns) | at most 125 (own rows) | 73, 60 | 76, 60 | 75, 61 | 83, 63 |
-| Enable to vaux within 1 mV, the same (ns) | at most 125 (own rows) | 89, 87 | 84, 90 | 92, 92 | 93, 88 |
+| vb's impedance at 10 MHz (ohm) | at most 150 (own row) | 90 | 70 | 113 | 108 |
+| vaux's impedance at 10 MHz (ohm) | at most 1000 (own row) | 186 | 250 | 251 | 179 |
+| Least phase margin, vb loop: settled, fast-charge, after the boost (deg) | at least 60 (own rows) | 105, 115, 89 | 87, 120, 92 | 101, 115, 106 | 117, 125, 78 |
+| Least phase margin, vaux loop, the same (deg) | at least 60 (own rows) | 112, 92, 88 | 119, 117, 119 | 114, 111, 109 | 112, 77, 69 |
+| Enable to vb within 1 mV, early enable and bias_on alone (ns) | at most 125 (own rows) | 71, 60 | 80, 60 | 79, 62 | 85, 62 |
+| Enable to vaux within 1 mV, the same (ns) | at most 125 (own rows) | 90, 86 | 85, 81 | 91, 90 | 94, 87 |
 
-In the ten mismatch samples at tt (run datasheet_rf_mismatch) every sample picked code 7, with 18.97 to 19.42 dB of gain and a peak at 2.4636 to 2.4643 GHz. Enabled power at ff_hot (1.98 V) is 13.5 mW in the normal mode and 15.3 mW in the mode, over 12 mW, which the specification sets at tt alone. Before the test mux's detector pfet was lengthened (doc/detector_park_leak.md), the power-down current at ff_hot read 0.338 uA (`make datasheet` on commit 451828e).
+The vaux loop's margin after the boost fell from 74 to 69 degrees at ff_hot once lna_bias was drawn, from the drawn wiring on the loop's nodes (doc/lna_bias_layout.md).
+
+In the ten mismatch samples at tt (run datasheet_rf_mismatch) every sample picked code 7, with 18.91 to 19.54 dB of gain and a peak at 2.4573 to 2.4578 GHz. `make mismatch` runs 30 samples at tt, ss_hot and ff_hot (doc/mismatch.md): every sample keeps the corner's code, and the worst noise figure is 4.146 dB at ss_hot. Enabled power at ff_hot (1.98 V) is 13.5 mW in the normal mode and 15.3 mW in the mode, over 12 mW, which the specification sets at tt alone. Before the test mux's detector pfet was lengthened (doc/detector_park_leak.md), the power-down current at ff_hot read 0.338 uA (`make datasheet` on commit 451828e).
 
 ![IM3 against input level at tt](doc/im3_levels.png)
 
@@ -85,32 +88,40 @@ The sequencer's own rows are met: its self-checking testbench around the model a
 
 Every row of the specification is met. The tightest are the noise figure at ss_hot (0.56 dB of margin, 0.07 dB less than before the gate feeds were halved for the linearity mode, doc/gate_feeds.md) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot and tt can reach past 2.48 GHz in narrow slivers just after a carry of the bank (up to 2.4828 GHz at ss_hot and 2.4819 GHz at tt on the core before the bias amplifiers and the halved feeds, which moved the peak at the committed MIM by 0.1 MHz, doc/peak_offset.md), and this stands in signoff/pending. Of the linearity mode's own rows, the auxiliary gates' error at release is now met at every corner, and the IM3 rows are not: they stand in signoff/pending with their best figures, their attempts and the element that limits each (doc/linearity_mode.md). im3_lin_corners is met at tt and ss_cold and missed at ss_hot and ff_hot.
 
-The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, signoff/lna_core.toml and signoff/trim_bank.toml, which both end SIGNOFF PASS. Their own rows below are extracted.
+## Layout
+
+Every block is drawn and passes DRC (KLayout and Magic) and LVS in its own configuration, each ending SIGNOFF PASS. The macro, 207.0 by 301.0 um, is judged by signoff/macro.toml: DRC, LVS of the analog top and of the macro with its routed sequencer, the extraction, the LEF abstract written from the layout (`make macro`, build/lef/nemwakelna.lef), the strap-slip fault that LVS catches, and its own row. Its pins, floorplan and straps are in doc/macro_layout.md and the datasheet. The own rows below are extracted.
 
 | Block | Size (um) | Own row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | lna_core | 144.0 x 95.6 | input pair gm, at least 21 mS | 37.35 | 35.34 | 29.90 | 39.62 |
-| trim_bank | 47.9 x 43.6 | code step, 22 to 40 fF | 26.86 | 31.84 | 31.62 | 22.45 |
+| trim_bank | 48.2 x 43.6 | code step, 22 to 40 fF | 26.86 | 31.84 | 31.62 | 22.45 |
 | trim_bank | | step deviation, at most 0.5 LSB | 0.304 | 0.271 | 0.264 | 0.348 |
+| lna_bias | 47.2 x 115.3 | one side of the pair at 50 uA of iref, 2.2 to 3.5 mA | 2.966 | 2.872 | 2.908 | 3.142 |
+| peak_det | 23.0 x 30.2 | detector slope at the tester's level, at least 0.09 mV/mV | 0.178 | 0.191 | 0.156 | 0.172 |
+| test_mux | 10.8 x 15.6 | vb error into the tester's 1 MOhm, at most 50 mV | 0.28 | 24.52 | 1.52 | 0.12 |
+| nemwakelna | 207.0 x 301.0 | gain after wake from the extracted macro, at least 10 dB at tt | 19.18 | | | |
 
-The block rows come from the runs datasheet_gm_CORNER and datasheet_bank_CORNER of the same `make datasheet`. The code step at ff_hot keeps 0.45 fF over its 22 fF floor, less than before the met4 over the bank's MIMs was cut to strips (23.19 fF), because the extraction no longer counts about 0.7 fF of met4 overlap in each unit.
+The lna_core and trim_bank rows come from the runs datasheet_gm_CORNER and datasheet_bank_CORNER of the same `make datasheet`. The lna_bias, peak_det and test_mux rows come from `signoff run` of their configurations on 2026-12-24 (doc/lna_bias_layout.md, doc/peak_det_layout.md, doc/test_mux_layout.md), and the macro's row from `signoff run signoff/macro.toml` on commit 6dc10bb, before the fixed tank MIM was re-centred. The code step at ff_hot keeps 0.45 fF over its 22 fF floor.
 
-![lna_core](doc/lna_core_layout.png)
+![The macro](doc/nemwakelna_layout.png)
 
-![trim_bank](doc/trim_bank_layout.png)
+| lna_core | trim_bank | lna_bias | peak_det | test_mux |
+|---|---|---|---|---|
+| ![lna_core](doc/lna_core_layout.png) | ![trim_bank](doc/trim_bank_layout.png) | ![lna_bias](doc/lna_bias_layout.png) | ![peak_det](doc/peak_det_layout.png) | ![test_mux](doc/test_mux_layout.png) |
 
 ## Set-up and use
 
 The project needs ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, or the klayout package from PyPI), Yosys, OpenROAD and its flow scripts under `$FLOW_HOME`, GNU make, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the workplace's sign-off command. On a fresh machine two commands do everything, each installing the Python packages (NumPy, pytest) and building the sequencer, its run through the stock flow and the GDS first:
 
 ```
-make          # the main job: the whole-circuit wake bench and the rf bench at tt, as a table
+make          # the main job: the macro's wake bench and the rf bench at tt, as a table
 make test     # the unit tests, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. signoff/lna_core.toml and signoff/trim_bank.toml end SIGNOFF PASS. signoff/nemwakelna.toml ends SIGNOFF OPEN, because the linearity mode's IM3 rows (im3_lin, im3_lin_high, im3_lin_corners) are not met and stand in signoff/pending with their best figures. Every row of the specification itself is met. signoff/pending also holds the project's own open items, which signoff does not judge: the tuning-phase sliver of the trimmed peak, the extraction's met4-over-MIM capacitance (a 'tool:' row) and the stretch row of the mid-code peak.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. signoff/lna_core.toml, signoff/trim_bank.toml, signoff/lna_bias.toml, signoff/peak_det.toml, signoff/test_mux.toml and signoff/macro.toml end SIGNOFF PASS. signoff/nemwakelna.toml ends SIGNOFF OPEN, because the linearity mode's IM3 rows (im3_lin, im3_lin_high, im3_lin_corners) are not met and stand in signoff/pending with their best figures. Every row of the specification itself is met. signoff/pending also holds the project's own open items, which signoff does not judge: the tuning-phase sliver of the trimmed peak, the extraction's met4-over-MIM capacitance (a 'tool:' row), the stretch row of the mid-code peak and the steering cascodes' 2 mV over the swing bench's limit at ff_hot.
 
-Longer runs are make targets outside CI, whose results are recorded in doc/: `make corners` (every bench at every corner, doc/corners.md), `make crossings` (the shortest benches at the crossings of the ranges, doc/crossings.md), `make large-signal` (the switches at -20 dBm, doc/large_signal.md), `make mute-floor` (the mute's depth and the IM3 that its off devices add, doc/mute_steering.md), `make im3-levels` (the fundamental and IM3 against input level in both modes at tt, doc/im3_levels.png), `make im3-spacing` (IM3 in both modes at tone spacings of 2 to 20 MHz at tt, doc/im3_spacing.md), `make lin-scan` (the mode's IM3 at every lin_trim code at each corner, doc/linearity_mode.md), `make coil-range` (rf and the mode's IM3 at tt at both ends of the source coil's coupling range, doc/linearity_mode.md), `make g3` (DC sweeps of g3 for the auxiliary pair's bias law, doc/linearity_mode.md), `make meter-noise` (the trim program against a noisy meter, doc/model.md), `make model` (the model bench at every corner, doc/model.md), `make datasheet` (the runs, tables and curves of doc/datasheet.md, which installs matplotlib for itself) and `make snapshots` (the layout pictures).
+Longer runs are make targets outside CI, whose results are recorded in doc/: `make corners` (every bench at every corner, doc/corners.md), `make crossings` (the shortest benches at the crossings of the ranges, doc/crossings.md), `make large-signal` (the switches at -20 dBm at every corner, doc/large_signal.md), `make mismatch` (gain, noise figure, peak and trimmed code over 30 mismatch samples at tt, ss_hot and ff_hot, doc/mismatch.md), `make macro` (the macro's GDS and LEF), `make mute-floor` (the mute's depth and the IM3 that its off devices add, doc/mute_steering.md), `make im3-levels` (the fundamental and IM3 against input level in both modes at tt, doc/im3_levels.png), `make im3-spacing` (IM3 in both modes at tone spacings of 2 to 20 MHz at tt, doc/im3_spacing.md), `make lin-scan` (the mode's IM3 at every lin_trim code at each corner, doc/linearity_mode.md), `make coil-range` (rf and the mode's IM3 at tt at both ends of the source coil's coupling range, doc/linearity_mode.md), `make g3` (DC sweeps of g3 for the auxiliary pair's bias law, doc/linearity_mode.md), `make meter-noise` (the trim program against a noisy meter, doc/model.md), `make model` (the model bench at every corner, doc/model.md), `make datasheet` (the runs, tables and curves of doc/datasheet.md, which installs matplotlib for itself) and `make snapshots` (the layout pictures).
 
 ## Ports
 
@@ -155,12 +166,12 @@ The wake bench drives lin and lin_trim at the sequencer, low in the normal mode.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file, hand-written |
-| layout/ | one klayout.db script for each drawn block, and the picture writer |
+| layout/ | one klayout.db script for each drawn block and one for the macro, the kit's layers, cut rules and via stack (kit.py), the abstract writer and the picture writer |
 | rtl/ | the wake sequencer |
 | model/ | the real-number model, the trim tester program and the model bench's testbench |
 | tb/ | the sequencer's testbench around the model, and its reset test |
 | flow/ | the stock OpenROAD flow's script, configuration and SDC, its report reader and the writer of the routed sequencer's cell netlist |
-| benches/ | ngspice decks and the command benches (rf, wake, iip3, stability, swing, mute, model, seq, each with its linearity-mode run where it has one) and the blocks' own decks |
+| benches/ | ngspice decks and the command benches (rf, wake, iip3, stability, swing, mute, model, seq, each with its linearity-mode run where it has one), the blocks' own decks, and the fixtures around the analog top and the macro with the coils, the gate resistance and the port |
 | tools/ | gain, peak, code pick, reflection, noise figure, wake, IIP3, stability, bank step and switch voltage measurements, the model's parameter fits, and the datasheet's table and plot writers |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |

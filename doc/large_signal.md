@@ -2,7 +2,7 @@
 
 An off trim switch has its gate and source at 0 V, and its drain couples to the output through the unit MIM. The off switch's capacitance is a few fF against the 32 fF unit, so the drain carries most of the output swing on top of its DC bias. The first cut held that bias at vdd through 46 kOhm from the bit's inverted buffer.
 
-`make large-signal` runs the swing bench at tt and ff_hot. It finds the trimmed code, drives -20 dBm from the 100 ohm port (89 mV differential EMF peak at 2.44 GHz), and reports the largest voltage between any two terminals of each off trim switch, the mute switch and both fast-charge switches over the last 10 ns of a 15 ns record.
+`make large-signal` runs the swing bench at every corner. It finds the trimmed code, drives -20 dBm from the 100 ohm port (89 mV differential EMF peak at 2.44 GHz), and reports the largest voltage between any two terminals of each off trim switch, the mute switch and both fast-charge switches over the last 10 ns of a 15 ns record.
 
 ## Failure and fix
 
@@ -25,3 +25,16 @@ These are schematic figures from `make large-signal` of 2026-12-23. The larger j
 |---|---|---|---|---|
 | tt | 7 | 1.107 | 0.813 | 0.809 |
 | ff_hot | 13 | 1.039 | 0.834 | 0.756 |
+
+## The drawn macro
+
+`make large-signal` on commit b669637 of 2026-12-25, with the analog top extracted (runs swing_CORNER). The mute column is now the steering cascodes, whose drains sit on vdd.
+
+| Corner | Code | Off trim switch (V) | Steering cascode (V) | Fast-charge switch (V) |
+|---|---|---|---|---|
+| tt | 7 | 1.108 | 1.802 | 0.809 |
+| ss_cold | 2 | 1.176 | 1.622 | 0.876 |
+| ss_hot | 2 | 1.086 | 1.621 | 0.817 |
+| ff_hot | 13 | 1.035 | 1.982 | 0.756 |
+
+The slow corners stay below the fast one on the trim and fast-charge switches. Each steering cascode has its drain on vdd and its gate held at vss while the stage runs, so its drain-to-gate voltage is the supply itself plus the 2 mV that the output swing couples onto the gate. At ff_hot's 1.98 V that reads 1.982 V, 2 mV over the 1.98 V that the bench takes as the limit, and the bench flags it (over_absolute_max = 1). The item stands in signoff/pending.

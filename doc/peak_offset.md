@@ -73,3 +73,17 @@ At ff_hot, sizes below 19.1 um pick code 15, the end of the bank, where the trim
 The peak falls by about 0.75 MHz for each 0.01 um of xc0. At ss_hot it stays above 2.48 GHz from 18.995 um to about 19.03 um (2.4807 GHz at 19.02 um, 2.4792 GHz at 19.04 um), 0.034 um of code 3's span of 0.45 um. At tt it stays above from 19.195 um to about 19.22 um (2.4808 GHz at 19.21 um, 2.4794 GHz at 19.23 um), 0.026 um of code 7's span of 0.55 um. Before the auxiliary pair the ss_hot sliver was about 0.02 um wide and tt did not pass 2.48 GHz.
 
 The carries stand out because the search switches codes further from the tank's best capacitance there. The midpoint of the two offsets at a change, where the search finds the two codes equal, is 11 to 21 MHz where only bit 0 changes, 15 to 24 MHz at a carry into bit 1, and 20 to 27 MHz at a carry into bit 2 or 3. The first term of the bound alone would put it at 19 MHz at every change. Each code's own peak gain, read from the trim search's sweeps of runs rf_19.195_tt and rf_18.995_ss_hot, shows why. At tt it falls by 0.07 to 0.09 dB from one code to the next where only bit 0 changes, by 0.10 to 0.11 dB at a carry into bit 1, 0.13 to 0.15 dB at a carry into bit 2 and 0.21 dB from code 7 to 8. At ss_hot the same steps are 0.11 to 0.18, 0.13 to 0.20, 0.18 to 0.23 and 0.27 dB. The step in frequency does not explain it: at tt code 7 to 8 moves the peak by 31.6 MHz and code 1 to 2 by 30.8 MHz, but the gain falls by 0.21 and 0.11 dB. The code above a carry loses more gain, so the search keeps the lower code until the tank is detuned further. Which elements of the extracted bank or core make that extra loss was not isolated.
+
+## The macro's straps
+
+Drawing the whole macro added the output straps to the tank: met5 from each core output over the core's top to a column beside peak_det, up past the bank and out of the macro's top edge. With xc0 at 19.45 um every trimmed peak fell by about 14 MHz. The runs datasheet_rf_CORNER and datasheet_rf_lin_CORNER of a `make datasheet` on commit 6dc10bb, stopped once they showed it, gave offsets of 9.9, 21.3, 20.2 and 4.0 MHz at tt, ss_cold, ss_hot and ff_hot, and ff_hot sat at its carry: the linearity mode there picked code 12 against the normal mode's 13, so the row trim_code_lin failed.
+
+The fix is a smaller fixed MIM. On the same sources with xc0 changed (`signoff sim ... rf` and `rf_lin`, the macro extracted, runs x_BENCH_CORNER, 2026-12-24):
+
+| xc0 (um) | tt offset (MHz) | ss_cold | ss_hot | ff_hot | ff_hot, mode |
+|---|---|---|---|---|---|
+| 19.45 | 9.9 | 21.3 | 20.2 | 4.0 (mode picks 12) | |
+| 19.37 | 15.5 | 27.6 | 26.5 | 8.9 | 5.7 |
+| 19.34 | 17.5 | 29.8 | 28.7 | 10.6 | 7.4 |
+
+We took 19.34 um, which leaves ff_hot's mode about 3 MHz above the 4 MHz where its code changes and ss_hot about 6 MHz below the 34.5 MHz where the earlier sweep found its carry. Both modes pick the same code at every corner.

@@ -57,5 +57,5 @@ What remains of the extracted DNL is wiring that does not scale with the bit: bi
 
 ## Extraction notes
 
-- Magic counts met4 over a MIM's top plate as met4-to-met3 overlap, although capm shields it. With met4 over the whole of xc0 this was about 37 fF of the 41 fF from out to vss. With the strips, 55.9 um^2 of met4 lies over xc0, which at 84 aF/um^2 is an estimate of 4.7 fF, and 115.3 um^2 over all of the bank's MIMs (9.7 fF). The extraction now gives 21.7 fF from out to vss with the wiring (`signoff extract signoff/trim_bank.toml trim_bank`, 2026-12-24). xc0 went from 19.15 to 19.45 um to put back what the extraction no longer counts, so silicon would sit at most about 0.2 of a code step above the extracted figures, from the 4.7 fF that remains. With the final core (the auxiliary pair drawn), the trim search picks codes 3, 2, 7 and 13 at ss_cold, ss_hot, tt and ff_hot (runs datasheet_rf_CORNER), two codes to spare at each end of the bank, so xc0 stays at 19.45 um.
+- Magic counts met4 over a MIM's top plate as met4-to-met3 overlap, although capm shields it. With met4 over the whole of xc0 this was about 37 fF of the 41 fF from out to vss. With the strips, 55.9 um^2 of met4 lies over xc0, which at 84 aF/um^2 is an estimate of 4.7 fF, and 115.3 um^2 over all of the bank's MIMs (9.7 fF). The extraction now gives 21.7 fF from out to vss with the wiring (`signoff extract signoff/trim_bank.toml trim_bank`, 2026-12-24). xc0 went from 19.15 to 19.45 um to put back what the extraction no longer counts, so silicon would sit at most about 0.2 of a code step above the extracted figures, from the 4.7 fF that remains. With the final core (the auxiliary pair drawn), the trim search picked codes 3, 2, 7 and 13 at ss_cold, ss_hot, tt and ff_hot, two codes to spare at each end of the bank. Once the whole macro was drawn, its output straps moved every trimmed peak down by about 14 MHz and left ff_hot at its carry, so xc0 went to 19.34 um (doc/peak_offset.md). Its strips then lie over 55.6 um^2 of the plate, the same 4.7 fF estimate.
 - res_high_po is 317 ohm per square, so each 50 um resistor is about 46 kOhm. The kit's model puts half of each device's substrate capacitance at each head, about 2 fF on bK for a 25 um half.
