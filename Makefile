@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PACKAGES := build/packages.stamp
 DRAWN := lna_core trim_bank lna_bias peak_det test_mux
 
-.PHONY: all packages sequencer flow layout macro snapshots test unit signoff corners crossings large-signal mismatch mute-floor im3-levels im3-spacing lin-scan coil-range model meter-noise g3 datasheet clean
+.PHONY: all packages sequencer flow layout macro snapshots test unit signoff corners crossings large-signal mismatch mute-floor im3-levels im3-lin-corners im3-spacing lin-scan coil-range model meter-noise g3 datasheet clean
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCHES := rf wake pd iip3 iip3_lin stability
 
@@ -75,8 +75,16 @@ snapshots: layout macro
 unit: packages sequencer
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, each into a log of its own, printed in turn: the main one keeps
+# the cores busy for most of the run, and the others would otherwise wait for it
 signoff: packages sequencer flow layout macro
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > build/signoff/$$name.run.log 2>&1; echo $$? > build/signoff/$$name.run.rc; } & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/signoff/$$name.run.log; \
+	    test "$$(cat build/signoff/$$name.run.rc 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 test: unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
@@ -122,6 +130,12 @@ mute-floor: packages sequencer flow layout macro
 	signoff sim $(MAIN) mute --corner tt --samples 0 --out build/signoff/mute_floor | grep "^mute tt:"
 
 # IM3 of the linearity mode at both levels and every lin_trim code, each corner, for the datasheet's code table
+# the linearity mode's higher level (-26 dBm a tone) at the corners beyond tt, which the
+# iip3_lin bench of CI leaves out, since only tt's row judges it
+im3-lin-corners: packages sequencer flow layout macro
+	@mkdir -p build/signoff; for corner in $(filter-out tt,$(CORNERS)); do echo "iip3_lin_both $$corner"; done \
+	    | $(call in_parallel,$(MAIN),both)
+
 lin-scan: packages sequencer flow layout macro
 	@mkdir -p build/signoff; for corner in $(CORNERS); do echo "lin_scan $$corner"; done \
 	    | $(call in_parallel,$(MAIN),scan)

@@ -123,6 +123,8 @@ def main():
     runs.add_argument("--sweep", action="store_true", help="every level of the datasheet's sweep")
     runs.add_argument("--scan", action="store_true", help="the mode's two levels at every lin_trim code")
     runs.add_argument("--spacing", action="store_true", help="the mode's two levels at each tone spacing")
+    runs.add_argument("--both", action="store_true",
+                      help="with --lin, both levels at every corner, where the default runs the higher at tt alone")
     args = parser.parse_args()
 
     env = environment()
@@ -138,6 +140,14 @@ def main():
         sweep(env, code, lin_code, mode)
     elif args.spacing:
         spacing_sweep(env, code, lin_code, mode)
+    elif args.lin and not args.both and (env["process"], env["temp"]) != TYPICAL:
+        # the mode's rows judge the higher level at tt alone, so the other corners run the lower
+        # level, and the higher level there comes from --both (make im3-lin-corners)
+        low = LEVELS_DBM[mode][0]
+        [path] = two_tone(env, code, lin_code, (low,), f"two_tone_{mode}")
+        result = measure_iip3(path, F1, F2, emf_peak(low))
+        for name in ("im3_dbc", "iip3_dbm"):
+            print(f"{name} = {result[name]:.3f}")
     else:
         levels = LEVELS_DBM[mode]
         paths = two_tone(env, code, lin_code, levels, f"two_tone_{mode}")

@@ -192,15 +192,25 @@ def core_deck(env, lin_code=None):
     return lines
 
 
-def detector_deck(env, inductance):
-    lines = block_head("* peak detector and test mux alone, fed by lna_bias", env)
-    copies = [(f"a{index}", amplitude, IREF, "det") for index, amplitude in enumerate(DETECTOR_AMPLITUDES)]
-    copies += [("vb", 0.0, IREF, "vb"), ("vbq", 0.0, VB_LOW_REFERENCE, "vb")]
+def detector_deck(env, inductance, reference=False):
+    """The detector's copies at the three tone levels, or with reference=True the two copies that
+    read vb at the pad with no tone, at the nominal and a quarter reference current. The reference
+    copies hold their operating point, so a short record gives their level; the tone copies need
+    the 200 ns for the detector to settle."""
+    if reference:
+        title = "* lna_bias, peak detector and test mux alone, vb at the pad"
+        copies = [("vb", 0.0, IREF, "vb"), ("vbq", 0.0, VB_LOW_REFERENCE, "vb")]
+        stop, step, record = 2 * DETECTOR_WINDOW, 1e-9, "reference.txt"
+    else:
+        title = "* peak detector and test mux alone, fed by lna_bias"
+        copies = [(f"a{index}", amplitude, IREF, "det") for index, amplitude in enumerate(DETECTOR_AMPLITUDES)]
+        stop, step, record = DETECTOR_STOP, 10e-12, "detector.txt"
+    lines = block_head(title, env)
     # each copy's outputs sit at vdd through a load coil, with the tone in series
-    for name, amplitude, reference, select in copies:
+    for name, amplitude, current, select in copies:
         lines += [
             f"* COPY {name.upper()}",
-            f"iiref_{name} 0 iref_{name} dc {reference:g}",
+            f"iiref_{name} 0 iref_{name} dc {current:g}",
             f"rref_{name} iref_{name} 0 10meg",
             bias_instance(f"bias_{name}", f"iref_{name}", f"vb_{name}", f"det_{name}", f"vaux_{name}",
                           f"sel_det_{name}"),
@@ -217,8 +227,8 @@ def detector_deck(env, inductance):
     lines += ["* CONTROLS", *bias_controls(env), "", *CONTROL]
     saved = " ".join(f"v(atest_{name}) v(outp_{name}) v(outn_{name})" for name, *_ in copies)
     lines += [f"save {saved}",
-              f"tran 10p {DETECTOR_STOP:g} 0 10p",
-              "wrdata detector.txt " + " ".join(f"v(atest_{name}) v(outp_{name})" for name, *_ in copies),
+              f"tran {step:g} {stop:g} 0 {step:g}",
+              f"wrdata {record} " + " ".join(f"v(atest_{name}) v(outp_{name})" for name, *_ in copies),
               ".endc", ".end", ""]
     return lines
 
@@ -233,6 +243,7 @@ def block_runs(env, lin_code):
         "core": core_deck(env),
         "core_lin": core_deck(env, lin_code),
         "detector": detector_deck(env, load_coil),
+        "reference": detector_deck(env, load_coil, reference=True),
     }
     for name, lines in decks.items():
         deck = work / f"{name}.sp"
@@ -275,6 +286,7 @@ def parameters(env, lin_code):
     pairs = [(f"v(atest_a{index})", f"v(outp_a{index})") for index in range(len(DETECTOR_AMPLITUDES))]
     detector = detector_file(path, pairs, F0, DETECTOR_WINDOW, DETECTOR_DRIFT)
     result["DET_OFFSET"], result["DET_SLOPE"] = detector_line(*zip(*detector))
+    path = work / "reference.txt"
     result["VB_NOMINAL"] = level_file(path, "v(atest_vb)", DETECTOR_WINDOW)
     result["VB_THRESHOLD"] = diode_threshold(result["VB_NOMINAL"], level_file(path, "v(atest_vbq)", DETECTOR_WINDOW))
     return result, (misfit, misfit_lin), detector

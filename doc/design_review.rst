@@ -177,7 +177,9 @@ arithmetic with no simulation.
      - faults in signoff/nemwakelna.toml: ``ls_given_lg`` (spec:s11),
        ``det_gate_on_supply`` (spec:tester_pick, pick_err_steps 16 at
        ss_cold, ss_hot and ff_hot), ``bank_bits_reversed``
-       (spec:model_gain, 2.7 to 5.3 dB) and ``counter_short``
+       (spec:model_gain, 2.7 to 5.3 dB; in the macro's layout script and
+       the analog top's schematic since both are drawn, 5.4 dB at ss_cold)
+       and ``counter_short``
        (spec:seq_bench, 67 failures); the dropped drain (lvs) in
        signoff/lna_core.toml
    * - 17
@@ -262,15 +264,23 @@ arithmetic with no simulation.
        is the intended connection.
      - low
      - A slip that moves vaux at the code the rows use: the auxiliary
-       replica finger drawn twice as wide.
-     - ``aux_replica_wide`` in signoff/nemwakelna.toml. It is aimed at
-       power_lin, because im3_lin misses without the fault. The patched
-       copy draws 13.48 mW against 11.36 mW at tt (extracted, the faults
+       replica leg drawn with two units where it has one.
+     - ``aux_replica_wide`` in signoff/lna_bias.toml, aimed at that block's
+       aux_offset row (vb minus vaux at lin_trim code 0, 20 to 60 mV). Since
+       lna_bias is drawn, the patch adds the unit in its layout script as
+       well as its schematic; on a patched copy of commit ae958f7 the offset
+       at tt fell from 38.9 to -7.3 mV and LVS still matched (``signoff
+       sim`` of the mirror bench and ``signoff run --only lvs``,
+       2026-12-25). It was first aimed at the macro's power_lin, because
+       im3_lin misses without the fault: while lna_bias was a schematic,
+       the patched copy drew 13.48 mW against 11.36 mW at tt (the faults
        check of ``signoff run signoff/nemwakelna.toml``, 2026-12-24), and
-       with the bias amplifiers 13.89 mW against 11.67 mW (the patch applied
-       to a copy of commit 2018295, ``signoff sim`` of wake_lin at tt). On
-       the schematic of the 3 pF design it also moved IM3 at -32 dBm from
-       -75.6 to -69.9 dBc
+       with the bias amplifiers 13.89 mW against 11.67 mW (a copy of commit
+       2018295, ``signoff sim`` of wake_lin at tt). Once lna_bias was drawn,
+       that schematic patch no longer reached the benches, and the
+       block's own row catches the slip in seconds where wake_lin takes ten
+       minutes. On the schematic of the 3 pF design the slip also moved IM3
+       at -32 dBm from -75.6 to -69.9 dBc
    * - 25
      - A buffer between the reference diode and the gate feeds breaks the
        mirror ratio: the pair runs at gm/Id of 14 to 15 per volt, so 10 mV

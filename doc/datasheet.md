@@ -253,6 +253,8 @@ The codes come from a two-tone scan of all eight codes at each corner, made with
 | Enabled power, mode (mW) | 11.59 | 8.61 | 9.47 | 15.30 |
 | Model gain error over 16 codes, mode (dB) | 0.104 | 0.100 | 0.101 | 0.046 |
 
+The IM3 and IIP3 figures at -26 dBm beyond tt come from the runs datasheet_iip3_lin_CORNER on commit b669637, made while the iip3_lin bench still ran both levels at every corner. It now runs the higher level at tt alone, where its row judges it, and `make im3-lin-corners` runs both levels at ss_cold, ss_hot and ff_hot.
+
 At 10 MHz spacing the mode meets -80 dBc at -32 dBm at tt and ss_cold. It misses -90 dBc at -32 dBm and -78 dBc at -26 dBm at tt, and -80 dBc at ss_hot and ff_hot. These rows stand in signoff/pending, and doc/linearity_mode.md gives the attempts and what limits each. The auxiliary gates settle to within 3 mV at release at every corner.
 
 The mode's IM3 depends on the tone spacing, because its common-mode terminations act at the spacing. `make im3-spacing` on commit 451828e (runs spacing_im3_spacing_tt and spacing_im3_spacing_lin_tt, extracted, tt, the trimmed code and lin_trim 5) gives, for the worse product:

@@ -157,4 +157,4 @@ At one count rms a single reading a code already keeps every pick within one ste
 | Follower gates of peak_det on vdd | tests/faults/det_gate_on_supply.patch | tester_pick: flat_detector, pick_err_steps = 16 | ss_cold, ss_hot, ff_hot, each 16 |
 | Trim bank bits in reverse order in the analog part | tests/faults/bank_bits_reversed.patch | model_gain | tt 2.698 dB, ss_cold 5.202 dB, ss_hot 5.300 dB, ff_hot 3.493 dB |
 
-Both were checked by running the model bench at each of those corners in a patched copy of the tree, on 2026-12-24, the first while peak_det was still simulated as its schematic. Since peak_det is drawn, the patch ties the gates in its layout script as well as its schematic, so that the slip reaches the extracted netlist; that patch was run at ss_cold alone (pick_err_steps 16), and CI runs it at every corner as a planted fault of signoff/nemwakelna.toml.
+Both were checked by running the model bench at each of those corners in a patched copy of the tree, on 2026-12-24, the first while peak_det was still simulated as its schematic and the second while the analog top was a schematic. Since peak_det is drawn, the patch ties the gates in its layout script as well as its schematic, so that the slip reaches the extracted netlist; that patch was run at ss_cold alone (pick_err_steps 16). Since the analog top is drawn, the bank patch reverses the trim straps in the macro's layout script as well as in the analog top's schematic: on a patched copy of commit ae958f7, LVS of the analog top and of the macro still matched (`signoff run signoff/macro.toml --only lvs`), and the model bench at ss_cold gave model_gain 5.386 dB and pick_err_steps 2 (`signoff sim`, 2026-12-25). CI runs both at every corner of their rows as planted faults of signoff/nemwakelna.toml.
