@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from common import (CONTROL, F0, IREF, ROOT, SWEEP, BenchError, environment, flat, held_pins, lin_code_for,
@@ -16,7 +17,7 @@ from tools.strapmeas import StrapError, strap_capacitance
 
 DROPPED = ("xbankp", "xbankn")
 DETECTOR_AMPLITUDES = (0.03, 0.06, 0.09)
-DETECTOR_STOP = 200e-9
+DETECTOR_STOP = 150e-9  # detector levels within 0.1 uV of a 200 ns record at every corner
 DETECTOR_WINDOW = 25e-9
 DETECTOR_DRIFT = 0.5e-3
 MIXER_LOAD = 150e-15
@@ -192,19 +193,20 @@ def core_deck(env, lin_code=None):
     return lines
 
 
-def detector_deck(env, inductance, reference=False):
-    """The detector's copies at the three tone levels, or with reference=True the two copies that
-    read vb at the pad with no tone, at the nominal and a quarter reference current. The reference
-    copies hold their operating point, so a short record gives their level; the tone copies need
-    the 200 ns for the detector to settle."""
-    if reference:
+def detector_deck(env, inductance, index=None):
+    """The detector's copy at one of the tone levels, by its index, or with no index the two copies
+    that read vb at the pad with no tone, at the nominal and a quarter reference current. The
+    reference copies hold their operating point, so a short record gives their level; a tone copy
+    needs 150 ns for the detector to settle. Each tone copy is a deck of its own, so the three run
+    at once."""
+    if index is None:
         title = "* lna_bias, peak detector and test mux alone, vb at the pad"
         copies = [("vb", 0.0, IREF, "vb"), ("vbq", 0.0, VB_LOW_REFERENCE, "vb")]
         stop, step, record = 2 * DETECTOR_WINDOW, 1e-9, "reference.txt"
     else:
         title = "* peak detector and test mux alone, fed by lna_bias"
-        copies = [(f"a{index}", amplitude, IREF, "det") for index, amplitude in enumerate(DETECTOR_AMPLITUDES)]
-        stop, step, record = DETECTOR_STOP, 10e-12, "detector.txt"
+        copies = [(f"a{index}", DETECTOR_AMPLITUDES[index], IREF, "det")]
+        stop, step, record = DETECTOR_STOP, 10e-12, f"detector_a{index}.txt"
     lines = block_head(title, env)
     # each copy's outputs sit at vdd through a load coil, with the tone in series
     for name, amplitude, current, select in copies:
@@ -242,13 +244,16 @@ def block_runs(env, lin_code):
         "coil": coil_deck(env, load_coil),
         "core": core_deck(env),
         "core_lin": core_deck(env, lin_code),
-        "detector": detector_deck(env, load_coil),
-        "reference": detector_deck(env, load_coil, reference=True),
+        **{f"detector_a{index}": detector_deck(env, load_coil, index) for index in range(len(DETECTOR_AMPLITUDES))},
+        "reference": detector_deck(env, load_coil),
     }
     for name, lines in decks.items():
-        deck = work / f"{name}.sp"
-        deck.write_text("\n".join(lines))
-        run_ngspice(deck, work / f"{name}.log")
+        (work / f"{name}.sp").write_text("\n".join(lines))
+    # one single-threaded ngspice a deck, all at once: the corner's time is its longest deck's
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [pool.submit(run_ngspice, work / f"{name}.sp", work / f"{name}.log") for name in decks]
+    for each in runs:
+        each.result()
 
 
 # PARAMETERS FROM THE BLOCK RUNS
@@ -282,9 +287,10 @@ def parameters(env, lin_code):
     result.update({f"{name}_LIN": value for name, value in core.items()})
 
     # detector and bias
-    path = work / "detector.txt"
-    pairs = [(f"v(atest_a{index})", f"v(outp_a{index})") for index in range(len(DETECTOR_AMPLITUDES))]
-    detector = detector_file(path, pairs, F0, DETECTOR_WINDOW, DETECTOR_DRIFT)
+    detector = []
+    for index in range(len(DETECTOR_AMPLITUDES)):
+        pairs = [(f"v(atest_a{index})", f"v(outp_a{index})")]
+        detector += detector_file(work / f"detector_a{index}.txt", pairs, F0, DETECTOR_WINDOW, DETECTOR_DRIFT)
     result["DET_OFFSET"], result["DET_SLOPE"] = detector_line(*zip(*detector))
     path = work / "reference.txt"
     result["VB_NOMINAL"] = level_file(path, "v(atest_vb)", DETECTOR_WINDOW)
@@ -352,14 +358,20 @@ def main(argv):
         raise BenchError(f"{USAGE}, not {' '.join(argv)}")
     env = environment()
     lin_code = lin_code_for(env["process"], env["temp"])
-    block_runs(env, lin_code)
-    values, misfits, detector = parameters(env, lin_code)
-    if argv == ["noise"]:
-        return meter_noise(env, values)
     in_mode = argv == ["lin"]
+    if argv == ["noise"]:
+        block_runs(env, lin_code)
+        values, _, _ = parameters(env, lin_code)
+        return meter_noise(env, values)
+    # the transistors' trim searches run beside the block runs, each its own ngspice
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        search = pool.submit(trim_search, env, lin_code if in_mode else None)
+        normal_search = pool.submit(trim_search, env) if in_mode else None
+        block_runs(env, lin_code)
+    values, misfits, detector = parameters(env, lin_code)
     mode = {"LIN": 1, "LIN_TRIM": lin_code} if in_mode else {}
     report = run_model(env["dir"], values, {"IREF": IREF, "TONE_EMF": TONE_EMF, **mode})
-    _, gains, files = trim_search(env, lin_code if in_mode else None)
+    _, gains, files = search.result()
     transistor_code = pick_code(gains)
     peaks = transistor_peaks(files)
 
@@ -412,7 +424,7 @@ def main(argv):
 
     # LINEARITY MODE: THE TRIMMED CODE OF BOTH MODES
     if in_mode:
-        normal_code, _, _ = trim_search(env)
+        normal_code, _, _ = normal_search.result()
         if peaks[transistor_code] is None:
             raise BenchError(f"the mode's gain at code {transistor_code} has no peak inside the sweep")
         print(f"lin_code = {lin_code}")

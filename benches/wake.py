@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from common import (CONTROL, F0, IREF, ROOT, BenchError, deck_head, environment, held_pins, inner, lin_code_for,
                     lin_levels, run, run_ngspice, trim_levels, trim_search)
@@ -10,7 +11,9 @@ FIRST_EDGE = 50e-9
 CASES = {"early": -1e-9, "late": 1e-9}
 EMF_PEAK = 5e-3
 REFERENCE_SETTLE = 60e-9
-RECORD_AFTER_ENABLE = 320e-9
+# Wake ends by 176 ns at every corner, and the settled window is the last 40 ns. Cut from 320 ns
+# on the records of a whole CI run, 280 ns moved no wake time and no gate error by over 0.06 mV.
+RECORD_AFTER_ENABLE = 280e-9
 EDGE = 100e-12
 SEQUENCER = ROOT / "build" / "wake_seq.vvp"
 MAIN_GATES = {"vgp": "xanalog.xcore.gp", "vgn": "xanalog.xcore.gn"}
@@ -83,14 +86,19 @@ def main(argv):
     code, _, _ = trim_search(env, lin_code)
     cases = {"late": CASES["late"]} if argv == ["late"] else CASES
 
+    # the enable phases are independent transients, one single-threaded ngspice each, run at once
+    for name, offset in cases.items():
+        deck = env["dir"] / f"wake{mode}_{name}.sp"
+        deck.write_text(transient_deck(env, code, FIRST_EDGE + offset, name, lin_code))
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        runs = [pool.submit(run_ngspice, env["dir"] / f"wake{mode}_{name}.sp", env["dir"] / f"wake{mode}_{name}.log")
+                for name in cases]
+    for each in runs:
+        each.result()
     results = {}
     for name, offset in cases.items():
-        t_en = FIRST_EDGE + offset
-        deck = env["dir"] / f"wake{mode}_{name}.sp"
-        deck.write_text(transient_deck(env, code, t_en, name, lin_code))
-        run_ngspice(deck, env["dir"] / f"wake{mode}_{name}.log")
-        results[name] = measure_wake(env["dir"] / f"wake{mode}_{name}.txt", t_en, EMF_PEAK, env["vdd"], F0,
-                                     aux=lin_code is not None)
+        results[name] = measure_wake(env["dir"] / f"wake{mode}_{name}.txt", FIRST_EDGE + offset, EMF_PEAK, env["vdd"],
+                                     F0, aux=lin_code is not None)
 
     for name, result in results.items():
         print(f"{name} enable: release {result['release_ns']:.1f} ns, wake {result['wake_ns']:.1f} ns, "

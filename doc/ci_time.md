@@ -51,5 +51,38 @@ evaluation, not the matrix, takes the time. It was not taken.
   on a patched copy, with LVS still matching. The block's row takes seconds where power_lin's
   wake_lin run takes ten minutes.
 
-The wake benches were left as they are: both enable phases at every corner are what the
-wake rows judge, and a coarser step would move the tanks' resonance in the transient.
+The wake benches kept both enable phases at every corner, which the wake rows judge, and
+their 20 ps step, since a coarser step would move the tanks' resonance in the transient.
+
+## Second pass
+
+A clean clone's `.ci/run` on commit f46fa52, run the same way, passed (exit 0) in 34.7 minutes
+(2083 s): 406 unit tests passed, every configuration ended SIGNOFF PASS but the main one, which
+ended SIGNOFF OPEN with only its pending IM3 rows unmet and 5 of 5 faults caught. Its spec group
+took 1514 s and its faults group 460 s after it. Three things kept it long:
+
+- The wake_lin rows stood after the model rows in the configuration, and wake_lin's runs
+  (about 690 s each) started 11 minutes into the spec group, which ended with four cores idle.
+- Each fault runs its row's corners one after another, so `bank_bits_reversed` and
+  `det_gate_on_supply` each ran the model bench four times in a row, and the model bench ran
+  its seven decks one after another, the detector deck (three tone copies, 200 ns at 10 ps)
+  taking 39 of its 66 s at tt on an idle machine.
+- The wake benches ran their two enable phases one after another, 370 ns each.
+
+Fixes, each checked by `signoff sim` at tt against the code before it, in a second checkout of
+the same commit:
+
+- The wake_lin rows come first among the project's rows.
+- The model bench gives each detector tone copy a deck of its own and runs every block deck,
+  and beside them the transistors' trim search, at once, one single-threaded ngspice each. The
+  detector copies run 150 ns in place of 200 ns: on the records of the CI run on f46fa52, the
+  levels at 150 ns were within 0.1 uV of those at 200 ns at every corner. A 20 ps step was
+  tried and not taken: it read the tone amplitude 0.6 % low and moved the detector's slope by
+  as much. The model bench at tt printed the same output line for line in 24 s against 69 s,
+  and model_lin in 27 s against 106 s.
+- The wake benches run their two enable phases at once, and record 280 ns after enable in place
+  of 320 ns. Wake ends by 176 ns at every corner and the settled window is the last 40 ns; on
+  the records of the CI run on f46fa52 cut at 280 ns, every wake time was unchanged, gain moved
+  by at most 0.001 dB, power by 0.01 mW and the gate errors by 0.06 mV (aux_gate_error at
+  ss_cold 2.551 to 2.550 mV). At 280 ns, the wake bench at tt with both phases at once printed
+  the same output line for line as with one after the other, in 223 s against 410 s.
