@@ -103,9 +103,9 @@ Every block is drawn and passes DRC (KLayout and Magic) and LVS in its own confi
 | lna_bias | | vb minus vaux at lin_trim code 0, 20 to 60 mV | 38.9 | 46.0 | 42.7 | 32.7 |
 | peak_det | 23.0 x 30.2 | detector slope at the tester's level, at least 0.09 mV/mV | 0.178 | 0.191 | 0.156 | 0.172 |
 | test_mux | 10.8 x 15.6 | vb error into the tester's 1 MOhm, at most 50 mV | 0.28 | 24.52 | 1.52 | 0.12 |
-| nemwakelna | 207.0 x 301.0 | gain after wake from the extracted macro, at least 10 dB at tt | 19.18 | | | |
+| nemwakelna | 207.0 x 301.0 | gain after wake from the extracted macro, at least 10 dB at tt | 19.21 | | | |
 
-The lna_core and trim_bank rows come from the runs datasheet_gm_CORNER and datasheet_bank_CORNER of the same `make datasheet`. The lna_bias, peak_det and test_mux rows come from `signoff run` of their configurations on 2026-12-24, and lna_bias's offset row from `signoff sim` of its mirror bench at each corner on commit ae958f7 (doc/lna_bias_layout.md, doc/peak_det_layout.md, doc/test_mux_layout.md), and the macro's row from `signoff run signoff/macro.toml` on commit 6dc10bb, before the fixed tank MIM was re-centred. The code step at ff_hot keeps 0.45 fF over its 22 fF floor.
+The lna_core and trim_bank rows come from the runs datasheet_gm_CORNER and datasheet_bank_CORNER of the same `make datasheet`. The lna_bias, peak_det and test_mux rows come from `signoff run` of their configurations on 2026-12-24, and lna_bias's offset row from `signoff sim` of its mirror bench at each corner on commit ae958f7 (doc/lna_bias_layout.md, doc/peak_det_layout.md, doc/test_mux_layout.md), and the macro's row from `signoff run signoff/macro.toml` in the clean-clone CI run on commit ffffc3d (19.18 dB on commit 6dc10bb, before the fixed tank MIM was re-centred). The code step at ff_hot keeps 0.45 fF over its 22 fF floor.
 
 ![The macro](doc/nemwakelna_layout.png)
 
@@ -123,6 +123,8 @@ make test     # the unit tests, signoff run on every configuration in signoff/, 
 ```
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. signoff/lna_core.toml, signoff/trim_bank.toml, signoff/lna_bias.toml, signoff/peak_det.toml, signoff/test_mux.toml and signoff/macro.toml end SIGNOFF PASS. signoff/nemwakelna.toml ends SIGNOFF OPEN, because the linearity mode's IM3 rows (im3_lin, im3_lin_high, im3_lin_corners) are not met and stand in signoff/pending with their best figures. Every row of the specification itself is met. signoff/pending also holds the project's own open items, which signoff does not judge: the tuning-phase sliver of the trimmed peak, the extraction's met4-over-MIM capacitance (a 'tool:' row), the stretch row of the mid-code peak and the steering cascodes' 2 mV over the swing bench's limit at ff_hot.
+
+`.ci/run` on a clean clone, with an empty HOME on 8 cores, took 24.1 minutes on commit ffffc3d (doc/ci_time.md).
 
 Longer runs are make targets outside CI, whose results are recorded in doc/: `make corners` (every bench at every corner, doc/corners.md), `make crossings` (the shortest benches at the crossings of the ranges, doc/crossings.md), `make large-signal` (the switches at -20 dBm at every corner, doc/large_signal.md), `make mismatch` (gain, noise figure, peak and trimmed code over 30 mismatch samples at tt, ss_hot and ff_hot, doc/mismatch.md), `make macro` (the macro's GDS and LEF), `make mute-floor` (the mute's depth and the IM3 that its off devices add, doc/mute_steering.md), `make im3-levels` (the fundamental and IM3 against input level in both modes at tt, doc/im3_levels.png), `make im3-spacing` (IM3 in both modes at tone spacings of 2 to 20 MHz at tt, doc/im3_spacing.md), `make lin-scan` (the mode's IM3 at every lin_trim code at each corner, doc/linearity_mode.md), `make im3-lin-corners` (the mode's IM3 at -26 dBm a tone at ss_cold, ss_hot and ff_hot, which CI's iip3_lin bench runs at tt alone, where its row judges it), `make coil-range` (rf and the mode's IM3 at tt at both ends of the source coil's coupling range, doc/linearity_mode.md), `make g3` (DC sweeps of g3 for the auxiliary pair's bias law, doc/linearity_mode.md), `make meter-noise` (the trim program against a noisy meter, doc/model.md), `make model` (the model bench at every corner, doc/model.md), `make datasheet` (the runs, tables and curves of doc/datasheet.md, which installs matplotlib for itself) and `make snapshots` (the layout pictures).
 

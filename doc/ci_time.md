@@ -86,3 +86,18 @@ the same commit:
   by at most 0.001 dB, power by 0.01 mW and the gate errors by 0.06 mV (aux_gate_error at
   ss_cold 2.551 to 2.550 mV). At 280 ns, the wake bench at tt with both phases at once printed
   the same output line for line as with one after the other, in 223 s against 410 s.
+
+A clean clone's `.ci/run` on commit ffffc3d, run the same way on 2026-12-25, passed (exit 0) in
+24.1 minutes (1448 s): 406 unit tests passed, lna_bias, lna_core, macro, peak_det, test_mux and
+trim_bank ended SIGNOFF PASS, and nemwakelna ended SIGNOFF OPEN with 45 of 48 rows met, the
+three unmet being the pending IM3 rows, and 5 of 5 faults caught. Its spec group took 1280 s and
+its faults group 93 s; the macro configuration's spec group, beside it, took 727 s. wake_lin's
+runs started 2 minutes into the spec group. Under CI's load a wake run at a corner took about
+12.5 minutes with its two phases at once, against 3.7 minutes alone, so the spec group is bound
+by the cores that all its runs share. The run's figures were not compared line by line with
+those of the run on f46fa52, whose folders are gone; aux_gate_error at ss_cold is 2.551 mV in
+both. Against the README's figures (`make datasheet` on commit b669637, which recorded 320 ns
+after enable), the wake times in both modes and the normal mode's gains after wake agree to their
+last digit, the powers moved by at most 0.01 mW (10.281 against 10.29 mW at tt), and the
+auxiliary gates' error by at most 0.04 mV (1.515 against 1.48 mV at ff_hot), the settled level
+now being read 40 ns earlier.
