@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -188,6 +189,15 @@ def run_ngspice(deck_path, log_path):
     if result.returncode != 0 or failed:
         raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}: "
                          + (failed[0] if failed else f"exit {result.returncode}"))
+
+
+def run_ngspice_at_once(deck_paths):
+    """run_ngspice on independent decks at the same time, one single-threaded ngspice each, with
+    each log beside its deck; waits for all, then raises the first failure in the given order."""
+    with ThreadPoolExecutor(max_workers=len(deck_paths)) as pool:
+        runs = [pool.submit(run_ngspice, deck, deck.with_suffix(".log")) for deck in deck_paths]
+    for each in runs:
+        each.result()
 
 
 def small_signal_head(title, env, code, lin_code=None, detector=False):

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from common import (CONTROL, F0, IREF, ROOT, SWEEP, BenchError, environment, flat, held_pins, lin_code_for,
-                    lin_levels, reference_lines, run, run_ngspice, static_controls, trim_search)
+                    lin_levels, reference_lines, run, run_ngspice_at_once, static_controls, trim_search)
 from tools.acmeas import CODES, peak, pick_code
 from tools.modelfit import (BANK_CODES, bank_bits, detector_file, detector_line, diode_threshold, largest_difference,
                             level_file, noise_file, picks_near, readings_needed, resonance_file, run_model,
@@ -249,11 +249,8 @@ def block_runs(env, lin_code):
     }
     for name, lines in decks.items():
         (work / f"{name}.sp").write_text("\n".join(lines))
-    # one single-threaded ngspice a deck, all at once: the corner's time is its longest deck's
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = [pool.submit(run_ngspice, work / f"{name}.sp", work / f"{name}.log") for name in decks]
-    for each in runs:
-        each.result()
+    # all at once: the corner's time is its longest deck's
+    run_ngspice_at_once([work / f"{name}.sp" for name in decks])
 
 
 # PARAMETERS FROM THE BLOCK RUNS

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from common import (CONTROL, F0, IREF, ROOT, BenchError, deck_head, environment, held_pins, inner, lin_code_for,
-                    lin_levels, run, run_ngspice, trim_levels, trim_search)
+                    lin_levels, run, run_ngspice_at_once, trim_levels, trim_search)
 from tools.wakemeas import measure_wake, worse
 
 CLOCK_PERIOD = 31.25e-9
@@ -90,11 +89,7 @@ def main(argv):
     for name, offset in cases.items():
         deck = env["dir"] / f"wake{mode}_{name}.sp"
         deck.write_text(transient_deck(env, code, FIRST_EDGE + offset, name, lin_code))
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        runs = [pool.submit(run_ngspice, env["dir"] / f"wake{mode}_{name}.sp", env["dir"] / f"wake{mode}_{name}.log")
-                for name in cases]
-    for each in runs:
-        each.result()
+    run_ngspice_at_once([env["dir"] / f"wake{mode}_{name}.sp" for name in cases])
     results = {}
     for name, offset in cases.items():
         results[name] = measure_wake(env["dir"] / f"wake{mode}_{name}.txt", FIRST_EDGE + offset, EMF_PEAK, env["vdd"],

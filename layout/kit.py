@@ -47,7 +47,9 @@ def positions(low, high, size, space):
 
 
 def pins(cell, trans=db.Trans()):
-    """Each pin labelled in a cell's top level, as its metal and pin box in um after trans."""
+    """Each pin labelled in a cell's top level, as its metal and pin box in um after trans. A pin
+    is one box: a label on no box or on two, or a name labelled twice, fails rather than lose a
+    shape."""
     layout = cell.layout()
     found = {}
     for metal, number in PINS.items():
@@ -55,11 +57,14 @@ def pins(cell, trans=db.Trans()):
         boxes = [shape.box for shape in shapes.each() if shape.is_box()]
         for shape in shapes.each():
             if shape.is_text():
+                name = shape.text.string
                 point = db.Point(shape.text.x, shape.text.y)
                 hits = [box for box in boxes if box.contains(point)]
-                if not hits:
-                    raise ValueError(f"{cell.name}: label {shape.text.string} on {metal} lies on no pin shape")
-                found[shape.text.string] = (metal, (trans * hits[0]).to_dtype(layout.dbu))
+                if len(hits) != 1:
+                    raise ValueError(f"{cell.name}: label {name} on {metal} lies on {len(hits)} pin shapes, not one")
+                if name in found:
+                    raise ValueError(f"{cell.name}: pin {name} is labelled twice")
+                found[name] = (metal, (trans * hits[0]).to_dtype(layout.dbu))
     return found
 
 
