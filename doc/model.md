@@ -55,7 +55,7 @@ The defaults are the plan's first-cut values at tt where the plan gives them, so
 | LIN_CODE | the corner's lin_trim code from the datasheet's table | 4 | |
 | GM0_LIN, F_IN_LIN, Q_IN_LIN, C_NODE_LIN, G_NODE_LIN, CORE_NOISE_FACTOR_LIN | core block with lin_on high and lin_code at LIN_CODE | the normal mode's defaults | |
 
-The core block is spice/nemwakelna_analog.spice with xbankp and xbankn dropped by name (the bench fails if one is missing), so it follows the analog part. Its blocks are extracted one by one, so it lacks the straps between them, and the bench puts their wiring capacitance back to vss on rfout_p, rfout_n, g_p and g_n: the capacitance on each net in the analog top's flat extraction less that on the blocks' own nets that it joins (tools/strapmeas.py), about 15 fF on each output and 7 fF on each input at tt. Without it the model's gain error rose from 0.13 to 0.31 dB at tt and its pick at ss_cold and ss_hot fell one code from the transistors' best, once the macro was drawn (`make datasheet` on commit b669637). The core block has the fixture's input network (benches/input_network.spice), the detector, mux and the tester pad attached and the controls held as in the rf bench. It runs twice, in the normal mode and with the mode pins held at the corner's lin_trim code. The bank and detector runs instantiate lna_bias through one function of the bench (bias_instance), with bias_on, boost and the mode pins held low. The detector block is peak_det with lna_bias feeding its leg and test_mux with sel_det high into the pad's 2 pF and 1 MOhm. Each output sits at vdd through a load coil with the tone in series, and the reading is the mean over the last 25 ns of 150 ns (200 ns until the CI time was cut; on the records of a whole CI run the levels at 150 ns were within 0.1 uV of those at 200 ns at every corner). The bench fails if that mean moved by more than 0.5 mV over the 25 ns before. The model is never fitted to the whole-circuit sweep.
+The core block is spice/nemwakelna_analog.spice with xbankp and xbankn dropped by name (the bench fails if one is missing), so it follows the analog part. Its blocks are extracted one by one, so it lacks the straps between them, and the bench puts their wiring capacitance back to vss on rfout_p, rfout_n, g_p and g_n: the capacitance on each net in the analog top's flat extraction less that on the blocks' own nets that it joins (tools/strapmeas.py), about 15 fF on each output and 7 fF on each input at tt. Without it the model's gain error rose from 0.13 to 0.31 dB at tt and its pick at ss_cold and ss_hot fell one code from the transistors' best, once the macro was drawn (`make datasheet` on commit b669637). The core block has the fixture's input network (benches/input_network.spice), the detector, mux and the tester pad attached and the controls held as in the rf bench. It runs twice, in the normal mode and with the mode pins held at the corner's lin_trim code. The bank and detector runs instantiate lna_bias through one function of the bench (bias_instance), with bias_on, boost and the mode pins held low. The detector block is peak_det with lna_bias feeding its leg and test_mux with sel_det high into the pad's 2 pF and 1 MOhm. Each output sits at vdd through a load coil with the tone in series, and the reading is the mean over the last 25 ns of 150 ns (200 ns until the CI time was cut; on the extracted records of the CI run on commit f46fa52 the levels at 150 ns were within 0.1 uV of those at 200 ns at every corner). Each tone level is a deck of its own, and the two copies that read vb at the pad with no tone share a 50 ns deck at a 1 ns step; all the block decks run at once (doc/ci_time.md). The bench fails if that mean moved by more than 0.5 mV over the 25 ns before. The model is never fitted to the whole-circuit sweep.
 
 Block values of the runs below (lna_core and trim_bank extracted, capacitance only):
 
