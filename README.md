@@ -88,7 +88,7 @@ The worse IM3 product against tone spacing at tt, the normal mode at -35 dBm and
 
 The sequencer's own rows are met: its self-checking testbench around the model and its reset test in Icarus report no failure and no unknown output, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no violation, with 13.37 ns of setup slack and 0.108 ns of hold slack at the worse of its slow and fast corners with a 5 % derate (runs datasheet_seq_tt and datasheet_flow_tt, doc/sequencer.md). The power-down current includes the routed sequencer as the kit's cells extracted from their layouts, on a supply of its own, with clk running and the SoC's lin high: at ff_hot the logic draws 0.0039 uA of the 0.0107 uA. The real-number model takes its parameters from block runs at each corner, in both modes, and the trim program's pick on it equals the transistors' highest-gain code at every corner (doc/model.md). doc/datasheet.md gathers the rows, the trim procedure and the main curves.
 
-Every row of the specification is met. The tightest are the noise figure at ss_hot (0.56 dB of margin, 0.07 dB less than before the gate feeds were halved for the linearity mode, doc/gate_feeds.md) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot and tt can reach past 2.48 GHz in narrow slivers just after a carry of the bank (up to 2.4828 GHz at ss_hot and 2.4819 GHz at tt on the core before the bias amplifiers and the halved feeds, which moved the peak at the committed MIM by 0.1 MHz, doc/peak_offset.md), and this stands in signoff/pending. Of the linearity mode's own rows, the auxiliary gates' error at release is now met at every corner, and the IM3 rows are not: they stand in signoff/pending with their best figures, their attempts and the element that limits each (doc/linearity_mode.md). im3_lin_corners is met at tt and ss_cold and missed at ss_hot and ff_hot.
+Every row of the specification is met. The tightest are the noise figure at ss_hot (0.56 dB of margin, 0.07 dB less than before the gate feeds were halved for the linearity mode, doc/gate_feeds.md) and the gain peak at the trimmed code. That peak is met at every corner, but over the tuning phase that process moves, ss_hot and tt can reach past 2.48 GHz in narrow slivers just after a carry of the bank (up to 2.4828 GHz at ss_hot and 2.4819 GHz at tt on the core before the bias amplifiers and the halved feeds, which moved the peak at the committed MIM by 0.1 MHz, doc/peak_offset.md), and this stands in signoff/pending. Of the linearity mode's own rows, the auxiliary gates' error at release is now met at every corner with the RF port's common mode floating, as in the benches (with each side's 50 ohm returned to ground it fails the 3 mV at ss_cold), and the IM3 rows are not: they stand in signoff/pending with their best figures, their attempts and the element that limits each (doc/linearity_mode.md). im3_lin_corners is met at tt and ss_cold and missed at ss_hot and ff_hot.
 
 ## Layout
 
@@ -138,7 +138,7 @@ Longer runs are make targets outside CI, whose results are recorded in doc/: `ma
 | rfout_p, rfout_n | out | to the mixer, 150 fF a side, and the ends of the LL coils from vdd |
 | iref | in | 50 uA sourced into the pin, 0 in power-down; must be within 1 % of 50 uA no later than 60 ns after en rises, and may start earlier |
 | clk | in | 32 MHz clock, may run in power-down |
-| en | in | asynchronous enable, active high |
+| en | in | asynchronous enable, active high; must be low while vdd ramps up, because en low is the sequencer's only reset |
 | trim[3:0] | in | load tank code, 0 is the lowest capacitance |
 | tsel[1:0] | in | atest source: 00 off, 01 detector, 10 vb |
 | lin | in | linearity mode, taken when en rises and held while en is high |
@@ -162,7 +162,7 @@ Ls is one coil because the pair's second-order products at twice the carrier are
 
 ## Wake sequence
 
-En asserts bias, boost, fast-charge and mute at once. While mute is high the cascode gate is held low and a steering cascode on each side carries the pair's current to vdd, so the pair stays biased and the outputs are quiet. During fast-charge each gate feed resistor is bypassed by two 6 um fingers, each auxiliary feed by a 1 um nfet, and a boost diode of 20 fingers, ten times the reference and fed about 0.5 mA from vdd, holds vb near its final value. The gate nodes carry 9.6 pF and the two auxiliary MIMs, which in the normal mode hold the whole gate voltage with vaux at vss. A two-flop synchroniser starts a counter on the gated clock. The boost is removed two cycles before release, once the reference has settled, and the gates follow vb's step through the bypass in those two cycles. After 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. The gate error at release is at most 2.5 mV (ss_cold, early enable) against the 10 mV that the sequence allows (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench, run datasheet_wake_ss_cold). The vb amplifier runs from enable as well; it cannot overcome the boost diode while the boost is on, and after the boost is removed it brings vb to its level within about 20 ns (doc/bias_amplifiers.md).
+En asserts bias, boost, fast-charge and mute at once. While mute is high the cascode gate is held low and a steering cascode on each side carries the pair's current to vdd, so the pair stays biased and the outputs are quiet. During fast-charge each gate feed resistor is bypassed by two 6 um fingers, each auxiliary feed by a 1 um nfet, and a boost diode of 20 fingers, ten times the reference and fed about 0.5 mA from vdd, holds vb near its final value. The gate nodes carry 9.6 pF and the two auxiliary MIMs, which in the normal mode hold the whole gate voltage with vaux at vss. A two-flop synchroniser starts a counter on the gated clock. The boost is removed two cycles before release, once the reference has settled, and the gates follow vb's step through the bypass in those two cycles. After 3 counted cycles fast-charge and mute fall and ready rises, 125 to 156 ns after en at 32 MHz. With the RF port's common mode floating, as in the benches, the gate error at release is at most 2.5 mV (ss_cold, early enable) against the 10 mV that the sequence allows (`gate_error_early_mv`, `gate_error_late_mv` of the wake bench, run datasheet_wake_ss_cold). The vb amplifier runs from enable as well; it cannot overcome the boost diode while the boost is on, and after the boost is removed it brings vb to its level within about 20 ns (doc/bias_amplifiers.md).
 
 The wake bench drives lin and lin_trim at the sequencer, low in the normal mode. Its mode run, bench wake_lin, sets lin high and lin_trim to the datasheet's code for the corner before en rises and trims in the mode. It also prints `aux_gate_error_mv`, the distance of the auxiliary gates (gauxp, gauxn) from their settled level at release, the worse side and the worse enable phase, which must be within 3 mV (10 % of the auxiliary current). The deck fails unless the macro's lin_on and lin_code end at the held mode. With vaux driven by its amplifier the auxiliary gates lie 1.46 to 1.83 mV from their level at release over the corners (runs datasheet_wake_lin_CORNER).
 

@@ -31,7 +31,7 @@ The coils (Lg, Ls and the 3 nH load coils, Q of 8) are outside the macro. Ls is 
 | rfout_p, rfout_n | out | differential output to the mixer, which loads it with 150 fF a side, and the ends of the LL coils |
 | iref | in | 50 uA sourced into the pin while en is high, and 0 in power-down |
 | clk | in | 32 MHz clock, which may keep running in power-down |
-| en | in | enable, active high, asynchronous to clk |
+| en | in | enable, active high, asynchronous to clk; must be low while vdd ramps up, because en low is the sequencer's only reset |
 | trim[3:0] | in | load tank code, 0 is the least capacitance and the highest tuning |
 | tsel[1:0] | in | atest source while en is high: 00 off, 01 detector, 10 vb, 11 off |
 | lin | in | linearity mode, taken while en is low and held while en is high |
@@ -81,7 +81,7 @@ Unless a table says otherwise, the figures are taken at these conditions, which 
 | Item | Value |
 |---|---|
 | Corner | tt, 1.8 V, 27 C, nominal resistors and capacitors |
-| RF source | 50 ohm a side at 290 K, gain from the differential source EMF to the differential output |
+| RF source | 50 ohm a side at 290 K, the port's common mode floating (1 GOhm from each side to ground), gain from the differential source EMF to the differential output |
 | Coils | Lg 5.8 nH, Ls 1 nH a side as one centre-tapped coil with k = 0.6, LL 3 nH, each with a Q of 8 at 2.44 GHz as a series resistance |
 | Output load | 150 fF a side |
 | atest load | 2 pF and 1 MOhm |
@@ -255,7 +255,7 @@ The codes come from a two-tone scan of all eight codes at each corner, made with
 
 The IM3 and IIP3 figures at -26 dBm beyond tt come from the runs datasheet_iip3_lin_CORNER on commit b669637, made while the iip3_lin bench still ran both levels at every corner. It now runs the higher level at tt alone, where its row judges it, and `make im3-lin-corners` runs both levels at ss_cold, ss_hot and ff_hot.
 
-At 10 MHz spacing the mode meets -80 dBc at -32 dBm at tt and ss_cold. It misses -90 dBc at -32 dBm and -78 dBc at -26 dBm at tt, and -80 dBc at ss_hot and ff_hot. These rows stand in signoff/pending, and doc/linearity_mode.md gives the attempts and what limits each. The auxiliary gates settle to within 3 mV at release at every corner.
+At 10 MHz spacing the mode meets -80 dBc at -32 dBm at tt and ss_cold. It misses -90 dBc at -32 dBm and -78 dBc at -26 dBm at tt, and -80 dBc at ss_hot and ff_hot. These rows stand in signoff/pending, and doc/linearity_mode.md gives the attempts and what limits each. The auxiliary gates settle to within 3 mV at release at every corner with the RF port's common mode floating; with each side's 50 ohm returned to ground they miss 3 mV at ss_cold.
 
 The mode's IM3 depends on the tone spacing, because its common-mode terminations act at the spacing. `make im3-spacing` on commit 451828e (runs spacing_im3_spacing_tt and spacing_im3_spacing_lin_tt, extracted, tt, the trimmed code and lin_trim 5) gives, for the worse product:
 

@@ -1,6 +1,6 @@
 # Wake sequencer
 
-The sequencer (rtl/wake_seq.sv) wakes the LNA from clk, en and tsel. En is asynchronous and en low is the reset. While en is low every output is low and the flops are held cleared. When en rises, bias_on, boost, fc and mute rise at once. A two-flop synchroniser on the gated clock then starts a two-bit Gray counter, so one flop changes per clock and no decoded output can glitch.
+The sequencer (rtl/wake_seq.sv) wakes the LNA from clk, en and tsel. En is asynchronous and en low is the reset. With en high through the supply ramp, ready can rise before the supply is in range, fast-charge does not run, and the mode latch can hold the linearity mode with lin low until en first falls, so en must be low while vdd ramps up. While en is low every output is low and the flops are held cleared. When en rises, bias_on, boost, fc and mute rise at once. A two-flop synchroniser on the gated clock then starts a two-bit Gray counter, so one flop changes per clock and no decoded output can glitch.
 
 | Counter | boost | fc, mute | ready |
 |---|---|---|---|
